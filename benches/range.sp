@@ -1,0 +1,17 @@
+PENMIX range: band-pass f0 at the IS1 code extremes (0 and 31), IS2 at code 8
+* Figures (post benches/post_range.tcl): f0_min_mhz (code 0), f0_max_mhz (code 31). Rows tune_low, tune_high.
+.param c1=0 c2=8 mode=1 vin_pk=0 fin=0
+.include spice/mccta.spice
+.include spice/penmix.spice
+.include benches/fixture.spice
+.include benches/codes.spice
+.control
+set filetype=binary
+ac dec 200 1e6 200e6
+write range_0.raw v(out) v(in)
+alterparam c1 = 31
+reset
+ac dec 200 1e6 200e6
+write range_31.raw v(out) v(in)
+.endc
+.end

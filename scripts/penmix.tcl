@@ -1,0 +1,179 @@
+# penmix.tcl: runs the PENMIX filter in ngspice from a signoff command bench (tuned, sim) and measures it.
+# Decks include signoff's $SIGNOFF_HEADER (models, corner, temperature, vdd, vcm) and $SIGNOFF_NETLIST (the
+# leaf cells as signoff simulates them: schematic or extracted), then the levels above and the bench fixture.
+# Every simulation that fails or can't be measured stops the bench with a non-zero exit.
+
+namespace eval penmix {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable workdir
+    variable modes {lp 0 bp 1 hp 2 notch 3}
+}
+source [file join $penmix::root meas measure.tcl]
+
+proc penmix::fail {msg} {
+    puts stderr "penmix: $msg"
+    exit 1
+}
+
+proc penmix::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        penmix::fail "$name is not set: run this through signoff (signoff sim signoff/penmix.toml BENCH)"
+    }
+    return $::env($name)
+}
+
+proc penmix::setup {} {
+    variable workdir
+    set workdir [penmix::env SIGNOFF_DIR]
+    file mkdir $workdir
+    foreach f [list [penmix::env SIGNOFF_HEADER] [penmix::env SIGNOFF_NETLIST]] {
+        if {![file readable $f]} { penmix::fail "can't read $f" }
+    }
+    # ngspice writes its raw files where it runs: in the bench's own folder.
+    cd $workdir
+}
+
+# A deck at codes c1 (IS1) and c2 (IS2) in a mode (0..3) with a control body; a sine of vin_pk (V) at fin
+# (Hz) for a transient, and extra lines (options) before the fixture.
+proc penmix::deck {title c1 c2 mode control {vin_pk 0} {fin 0} {extra ""}} {
+    variable root
+    set d "PENMIX $title\n"
+    append d ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
+    append d ".include [file join $root spice mccta.spice]\n.include [file join $root spice penmix.spice]\n"
+    append d ".param c1=$c1 c2=$c2 mode=$mode vin_pk=$vin_pk fin=$fin\n$extra"
+    append d ".include [file join $root benches fixture.spice]\n.include [file join $root benches codes.spice]\n"
+    append d ".control\nset filetype=binary\n$control\n.endc\n.end\n"
+    return $d
+}
+
+# Runs one deck in the work folder; returns the log text. A non-zero exit, an ngspice error or a
+# convergence failure ends the bench.
+proc penmix::run {name deck} {
+    variable workdir
+    set sp [file join $workdir $name.sp]
+    set fh [open $sp w]; puts -nonewline $fh $deck; close $fh
+    set log [file join $workdir $name.log]
+    if {[catch {exec ngspice -b $sp >& $log < /dev/null} err]} {
+        penmix::fail "ngspice failed on $name ($err); see $log"
+    }
+    set fh [open $log]; set text [read $fh]; close $fh
+    foreach bad {{Error} {error:} {singular matrix} {Timestep too small} {simulation(s) aborted} {gmin stepping failed} {source stepping failed}} {
+        if {[string first $bad $text] >= 0} {
+            penmix::fail "ngspice reported '$bad' on $name; see $log"
+        }
+    }
+    return $text
+}
+
+# The controls for one analysis each; the raw files land in the work folder.
+proc penmix::ac_control {raw} {
+    return "op\nwrite [penmix::op_raw $raw] v(xdut.vcm) v(xdut.ref1) v(xdut.y) v(xdut.x) v(xdut.z1) v(xdut.z2) v(out)\nac dec 200 1e6 200e6\nwrite $raw v(out) v(in)"
+}
+proc penmix::op_raw {raw} { return "[file rootname $raw]_op.raw" }
+
+# f0 (MHz), Q and gain (dB) of the band-pass at codes c1, c2.
+proc penmix::bp {c1 c2 {tag ""}} {
+    variable workdir
+    variable bp_cache
+    set key "$c1,$c2$tag"
+    if {[info exists bp_cache($key)]} { return $bp_cache($key) }
+    set name "bp_${c1}_${c2}$tag"
+    penmix::run $name [penmix::deck "band-pass AC at IS1 $c1, IS2 $c2" $c1 $c2 1 [penmix::ac_control $name.raw]]
+    set m [meas::bp_file [file join $workdir $name.raw] v(out) v(in)]
+    set bp_cache($key) [dict create f0 [expr {[dict get $m f0_mhz] * 1e6}] q [dict get $m q] gain_db [dict get $m gain_db]]
+    return $bp_cache($key)
+}
+
+# The AC response of a mode at codes c1, c2: the raw file's path.
+proc penmix::ac {c1 c2 mode tag} {
+    variable workdir
+    set name "ac_${mode}_${c1}_${c2}$tag"
+    penmix::run $name [penmix::deck "AC, mode $mode, IS1 $c1, IS2 $c2" $c1 $c2 $mode [penmix::ac_control $name.raw]]
+    return [file join $workdir $name.raw]
+}
+
+# THD (%) at `out` for a sine of vin_pk at fin from the 50 ohm source: 2.5 us, the last 12 periods measured.
+proc penmix::thd {c1 c2 mode vin_pk fin} {
+    variable workdir
+    set name "thd_${mode}_${c1}_${c2}"
+    set tstop [expr {1.5e-6 + 12.0 / $fin}]
+    set control "tran 0.05n $tstop 0 0.05n\nwrite $name.raw v(out)"
+    penmix::run $name [penmix::deck "THD, mode $mode, IS1 $c1, IS2 $c2, $vin_pk V pk at $fin Hz" \
+        $c1 $c2 $mode $control $vin_pk $fin]
+    return [dict get [meas::thd_file [file join $workdir $name.raw] v(out) $fin 1.5e-6 12] thd_pct]
+}
+
+# Integrated output noise (uV rms) from 100 kHz to 100 MHz at `out`. SPARSE, not KLU, which breaks .noise.
+proc penmix::noise {c1 c2 mode} {
+    variable workdir
+    set name "noise_${mode}_${c1}_${c2}"
+    set control "noise v(out) vsrc dec 50 1e5 1e8\nsetplot noise2\nwrite $name.raw all"
+    penmix::run $name [penmix::deck "noise, mode $mode, IS1 $c1, IS2 $c2" $c1 $c2 $mode $control 0 0 ".options sparse\n"]
+    return [dict get [meas::noise_file [file join $workdir $name.raw]] vn_uvrms]
+}
+
+# The code in lo..hi whose figure lies nearest the target (by ratio), for a figure that rises (dir 1) or
+# falls (dir -1) with the code; by bisection on the measured figures. `figure` is a command prefix taking
+# the code. Fails with 'railed' when the nearest code is an end of the range.
+proc penmix::search {what figure lo hi target dir} {
+    set vals [dict create]
+    set get {{c} {
+        upvar 1 vals vals figure figure
+        if {![dict exists $vals $c]} { dict set vals $c [{*}$figure $c] }
+        return [dict get $vals $c]
+    }}
+    # smallest code whose figure is at or beyond the target in the rising sense
+    set a $lo; set b [expr {$hi + 1}]
+    while {$a < $b} {
+        set m [expr {($a + $b) / 2}]
+        if {$dir * ([apply $get $m] - $target) >= 0} { set b $m } else { set a [expr {$m + 1}] }
+    }
+    set cands {}
+    foreach c [list [expr {$a - 1}] $a] {
+        if {$c >= $lo && $c <= $hi} { lappend cands $c }
+    }
+    set best ""; set err Inf
+    foreach c $cands {
+        set e [expr {abs(log([apply $get $c] / double($target)))}]
+        if {$e < $err} { set err $e; set best $c }
+    }
+    puts stderr "penmix: $what search: [dict get $vals] -> code $best"
+    if {$best == $lo || $best == $hi} {
+        penmix::fail "railed: the $what trim's nearest code is $best, an end of its range $lo..$hi"
+    }
+    return $best
+}
+
+proc penmix::f0_at {c2 c1} { return [dict get [penmix::bp $c1 $c2] f0] }
+proc penmix::q_at {c1 c2} { return [dict get [penmix::bp $c1 $c2] q] }
+
+# IS1 for f0 first, then IS2 for Q, at the codes' own f0 and Q; a second pass if the Q trim moved f0 to
+# another IS1 code.
+proc penmix::trim {f0_target q_target c1 c2} {
+    for {set pass 1} {$pass <= 2} {incr pass} {
+        set n1 [penmix::search "IS1 (f0)" [list penmix::f0_at $c2] 0 31 $f0_target 1]
+        set n2 [penmix::search "IS2 (Q)" [list penmix::q_at $n1] 0 15 $q_target -1]
+        if {$pass > 1 && $n1 == $c1 && $n2 == $c2} { break }
+        set c1 $n1; set c2 $n2
+    }
+    return [list $c1 $c2]
+}
+
+# |H| in dB at frequency f (Hz) of VECTOR / DENOM in an AC raw file, interpolated in log f; refuses a
+# frequency outside the sweep.
+proc penmix::gain_at {path vector denom f} {
+    lassign [meas::Response $path $vector $denom] fs hs
+    if {[lindex $fs 0] > [lindex $fs end]} { set fs [lreverse $fs]; set hs [lreverse $hs] }
+    for {set i 1} {$i < [llength $fs]} {incr i} {
+        set fa [lindex $fs [expr {$i - 1}]]; set fb [lindex $fs $i]
+        if {$f >= $fa && $f <= $fb} {
+            set ga [penmix::db [lindex $hs [expr {$i - 1}]]]; set gb [penmix::db [lindex $hs $i]]
+            return [expr {$ga + ($gb - $ga) * log($f / $fa) / log($fb / $fa)}]
+        }
+    }
+    penmix::fail "$path: $f Hz lies outside the sweep [lindex $fs 0] .. [lindex $fs end] Hz"
+}
+proc penmix::db {z} {
+    lassign $z re im
+    return [expr {10.0 * log10($re * $re + $im * $im)}]
+}

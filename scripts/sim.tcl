@@ -1,0 +1,32 @@
+# sim.tcl: the `sim` bench behind `make sim`: the whole filter at one corner, in one mode, at given codes.
+# PENMIX_MODE (lp, bp, hp, notch; default bp), PENMIX_IS1 (0..31; 16) and PENMIX_IS2 (0..15; 8) choose.
+# Prints: f0_mhz and q (the pole, from the band-pass response at these codes), gain_f0_db (this mode's
+# gain at that f0), vn_uvrms (this mode's output noise, 100 kHz to 100 MHz) and thd_pct (200 mV
+# peak-to-peak from 50 ohm at thd_fin_mhz: 12 MHz, or 1.2 MHz in notch mode, whose f0 is notched out).
+source [file join [file dirname [info script]] penmix.tcl]
+
+proc setting {name default pattern} {
+    set v $default
+    if {[info exists ::env($name)] && $::env($name) ne ""} { set v $::env($name) }
+    if {![regexp $pattern $v]} { penmix::fail "$name=$v: choose [string map {^ {} $ {} ( {} ) {} | {, }} $pattern]" }
+    return $v
+}
+set mode [setting PENMIX_MODE bp {^(lp|bp|hp|notch)$}]
+set c1 [setting PENMIX_IS1 16 {^([0-9]|[12][0-9]|3[01])$}]
+set c2 [setting PENMIX_IS2 8 {^([0-9]|1[0-5])$}]
+set m [dict get $penmix::modes $mode]
+
+penmix::setup
+set r [penmix::bp $c1 $c2]
+set f0 [dict get $r f0]
+set raw [penmix::ac $c1 $c2 $m ""]
+set gain [penmix::gain_at $raw v(out) v(in) $f0]
+set fin [expr {$mode eq "notch" ? 1.2e6 : 12e6}]
+set thd [penmix::thd $c1 $c2 $m 0.1 $fin]
+set vn [penmix::noise $c1 $c2 $m]
+puts [format "f0_mhz = %.4f" [expr {$f0 / 1e6}]]
+puts [format "q = %.4f" [dict get $r q]]
+puts [format "gain_f0_db = %.3f" $gain]
+puts [format "vn_uvrms = %.2f" $vn]
+puts [format "thd_pct = %.4f" $thd]
+puts [format "thd_fin_mhz = %.2f" [expr {$fin / 1e6}]]

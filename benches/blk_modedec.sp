@@ -25,10 +25,10 @@ foreach m 00 01 10 11
     let lvb = v({$s}b_{$m})
     let ex = e_{$s}[k] * vd
     let exb = (1 - e_{$s}[k]) * vd
-    if abs(lv - ex) > 0.05 * vd
+    if abs(lv - ex) gt 0.05 * vd
       let bad = bad + 1
     end
-    if abs(lvb - exb) > 0.05 * vd
+    if abs(lvb - exb) gt 0.05 * vd
       let bad = bad + 1
     end
     echo "{$s}_m{$m} = $&lv"

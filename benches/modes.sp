@@ -1,7 +1,7 @@
 PENMIX modes: AC response of all four modes to 200 MHz at the mid codes (IS1 16, IS2 8)
 * Second review, case 1: low-pass must keep attenuating above the pole (it is read at z1, not at z2, where
 * the input's straight path through R1 has to be cancelled by the Z2 copy). Figures (post
-* benches/post_modes.tcl), each against the ideal biquad of the band-pass f0 and Q measured here:
+* benches/post.tcl modes), each against the ideal biquad of the band-pass f0 and Q measured here:
 * lp_att_48m_db, lp_att_120m_db (attenuation below the low-pass gain at 1 MHz), hp_att_1m_db (below the
 * high-pass gain at 200 MHz), notch_depth_db, bp_f0_mhz.
 .param c1=16 c2=8 mode=1 vin_pk=0 fin=0

@@ -320,3 +320,22 @@ proc meas::ratio {num den} {
     }
     return $out
 }
+
+# |H| in dB at frequency f (Hz), interpolated linearly in dB against log f between the two sweep points
+# around it; refuses a frequency outside the sweep. Either sweep order.
+proc meas::gain_db_at {freqs H f} {
+    if {[lindex $freqs 0] > [lindex $freqs end]} { set freqs [lreverse $freqs]; set H [lreverse $H] }
+    if {!($f >= [lindex $freqs 0] && $f <= [lindex $freqs end])} {
+        refuse "gain at $f Hz: outside the sweep [lindex $freqs 0] .. [lindex $freqs end] Hz"
+    }
+    for {set i 1} {$i < [llength $freqs]} {incr i} {
+        set fb [lindex $freqs $i]
+        if {$f <= $fb} {
+            set fa [lindex $freqs $i-1]
+            lassign [lindex $H $i-1] ra ia; lassign [lindex $H $i] rb ib
+            set ga [expr {10 * log10($ra * $ra + $ia * $ia)}]; set gb [expr {10 * log10($rb * $rb + $ib * $ib)}]
+            if {$fb == $fa} { return $gb }
+            return [expr {$ga + ($gb - $ga) * log($f / $fa) / log($fb / $fa)}]
+        }
+    }
+}

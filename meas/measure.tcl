@@ -12,6 +12,7 @@
 # From Tcl (`source meas/measure.tcl` loads raw.tcl, bp.tcl and thd.tcl and runs nothing):
 #   meas::bp_file    path vector ?denom?              -> dict f0_mhz q gain_db
 #   meas::notch_file path vector ?denom?              -> dict f_notch_mhz depth_db q
+#   meas::gain_at_file path vector denom f_hz         -> |H| in dB at f (denom may be "")
 #   meas::thd_file   path vector f0 settle nper       -> dict thd_pct
 #   meas::noise_file path                             -> dict vn_uvrms
 #   meas::main       argv                             -> the lines, or an error
@@ -60,6 +61,11 @@ proc meas::bp_file {path vector {denom ""}} {
     set r [bandpass $f $h]
     dict create f0_mhz [expr {[dict get $r f0] / 1e6}] q [dict get $r q] \
         gain_db [dict get $r gain_db]
+}
+
+proc meas::gain_at_file {path vector denom f} {
+    lassign [Response $path $vector $denom] fs h
+    gain_db_at $fs $h $f
 }
 
 proc meas::notch_file {path vector {denom ""}} {

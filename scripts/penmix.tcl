@@ -107,9 +107,42 @@ proc penmix::thd {c1 c2 mode vin_pk fin} {
 proc penmix::noise {c1 c2 mode} {
     variable workdir
     set name "noise_${mode}_${c1}_${c2}"
-    set control "noise v(out) vsrc dec 50 1e5 1e8\nsetplot noise2\nwrite $name.raw all"
+    set control "noise v(out) vsrc dec 50 1e5 1e8 1\nsetplot noise2\nwrite $name.raw all"
     penmix::run $name [penmix::deck "noise, mode $mode, IS1 $c1, IS2 $c2" $c1 $c2 $mode $control 0 0 ".options sparse\n"]
     return [dict get [meas::noise_file [file join $workdir $name.raw]] vn_uvrms]
+}
+
+# Each block's share (uV rms) of the integrated output noise of the last penmix::noise run at these codes
+# (design review DR9): the device totals of ngspice's noise summary, summed in power by the instance they
+# sit in. A device total is an entry whose name, less its last part, is no entry of its own (that last part
+# names a component of the device's noise: .id, .1overf, _thermal ...).
+proc penmix::noise_shares {c1 c2 mode} {
+    variable workdir
+    set p [raw::plot [raw::read [file join $workdir noise_${mode}_${c1}_${c2}.raw]] * onoise_total]
+    set entries {}
+    foreach n [raw::names $p] {
+        if {[regexp {^v\(onoise_total[._](.+)\)$} $n -> dev] || [regexp {^onoise_total[._](.+)$} $n -> dev]} {
+            dict set entries $dev [lindex [raw::vector $p $n] 0]
+        }
+    }
+    if {![dict size $entries]} { penmix::fail "the noise run has no device summary" }
+    set blocks {xcore.xcc ccii xcore.xgm1 gm1 xcore.xgm2 gm2 xr1 r1 xr2 r2 xvcm vcmbuf xbuf outbuf
+        xroute inroute xsel outsel xdac biasdac xdec modedec}
+    set shares [dict create]
+    dict for {dev v} $entries {
+        if {[regexp {^(.*)[._][^._]+$} $dev -> parent] && [dict exists $entries $parent]} { continue }
+        set block bench
+        if {[regexp {xdut\.(.*)$} $dev -> path]} {
+            set block other
+            foreach {prefix b} $blocks {
+                if {[string match $prefix.* $path]} { set block $b; break }
+            }
+        }
+        if {![dict exists $shares $block]} { dict set shares $block 0.0 }
+        dict set shares $block [expr {[dict get $shares $block] + $v * $v}]
+    }
+    dict for {b v2} $shares { dict set shares $b [expr {sqrt($v2) * 1e6}] }
+    return $shares
 }
 
 # The code in lo..hi whose figure lies nearest the target (by ratio), for a figure that rises (dir 1) or
@@ -157,23 +190,4 @@ proc penmix::trim {f0_target q_target c1 c2} {
         set c1 $n1; set c2 $n2
     }
     return [list $c1 $c2]
-}
-
-# |H| in dB at frequency f (Hz) of VECTOR / DENOM in an AC raw file, interpolated in log f; refuses a
-# frequency outside the sweep.
-proc penmix::gain_at {path vector denom f} {
-    lassign [meas::Response $path $vector $denom] fs hs
-    if {[lindex $fs 0] > [lindex $fs end]} { set fs [lreverse $fs]; set hs [lreverse $hs] }
-    for {set i 1} {$i < [llength $fs]} {incr i} {
-        set fa [lindex $fs [expr {$i - 1}]]; set fb [lindex $fs $i]
-        if {$f >= $fa && $f <= $fb} {
-            set ga [penmix::db [lindex $hs [expr {$i - 1}]]]; set gb [penmix::db [lindex $hs $i]]
-            return [expr {$ga + ($gb - $ga) * log($f / $fa) / log($fb / $fa)}]
-        }
-    }
-    penmix::fail "$path: $f Hz lies outside the sweep [lindex $fs 0] .. [lindex $fs end] Hz"
-}
-proc penmix::db {z} {
-    lassign $z re im
-    return [expr {10.0 * log10($re * $re + $im * $im)}]
 }

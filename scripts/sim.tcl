@@ -20,7 +20,7 @@ penmix::setup
 set r [penmix::bp $c1 $c2]
 set f0 [dict get $r f0]
 set raw [penmix::ac $c1 $c2 $m ""]
-set gain [penmix::gain_at $raw v(out) v(in) $f0]
+set gain [meas::gain_at_file $raw v(out) v(in) $f0]
 set fin [expr {$mode eq "notch" ? 1.2e6 : 12e6}]
 set thd [penmix::thd $c1 $c2 $m 0.1 $fin]
 set vn [penmix::noise $c1 $c2 $m]

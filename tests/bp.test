@@ -255,4 +255,21 @@ test bp-2.16 {command line with a missing vector: exit 1} -body {
     list $rc $out [string match {*no plot holds v(zz)*} $err]
 } -result {1 {} 1}
 
+
+# gain at a frequency: a series RLC of Q 1 is -3.01 dB at its -3 dB crossings and 0 dB at f0
+test bp-9.1 {gain at f0 and at a -3 dB frequency, either sweep order} -body {
+    set r [meas::bandpass {*}[bp_of $s1 v(b) v(in)]]
+    lassign [bp_of $s1 v(b) v(in)] fs hs
+    list [expr {abs([meas::gain_db_at $fs $hs $f0]) < 0.01}] \
+        [expr {abs([meas::gain_db_at $fs $hs [dict get $r f_upper]] + 3.0103) < 0.02}] \
+        [expr {abs([meas::gain_db_at [lreverse $fs] [lreverse $hs] [dict get $r f_lower]] + 3.0103) < 0.02}]
+} -result {1 1 1}
+test bp-9.2 {gain at a frequency outside the sweep is refused} -body {
+    lassign [bp_of $s1 v(b) v(in)] fs hs
+    meas::gain_db_at $fs $hs 150e6
+} -returnCodes error -match glob -result {*outside the sweep*}
+test bp-9.3 {gain_at_file from a raw file} -body {
+    expr {abs([meas::gain_at_file $s1 v(b) v(in) $f0]) < 0.01}
+} -result 1
+
 done

@@ -1,0 +1,70 @@
+blk_vcmbuf: vcm buffer DC levels, output impedance, noise, load range and supply current
+* vref is the system's 0.9 V behind 10 kohm; nb comes from 10 uA into the nb unit (nfet_01v8 W 40 L 1 nf 4) on
+* its own supply, so idd_ua is the cell's own current. Zo = v(vcm) for a 1 A AC current into vcm.
+* vn_vcm_nv: output noise density at vcm at 12 MHz (.noise, sparse solver); vn_r10k_nv is the 10 kohm's share,
+* printed to show the resistors' thermal noise is there. vcm_dv_mv: largest vcm move for -150..+150 uA DC into vcm.
+* Stability: a 100 uA step into vcm at 100 ns (1 ns edges): step_peak_mv = largest move, step_ring_mv = peak-to-peak
+* of vcm from 250 to 300 ns (a settled loop gives ~0).
+.options sparse
+Vdd vdd 0 {vdd}
+Vdb vdb 0 {vdd}
+Iref vdb nb 10u
+XMref nb nb 0 0 sky130_fd_pr__nfet_01v8 L=1 W=40 nf=4 ad=11.6 as=14.5 pd=49.16 ps=61.45 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+Vsrc vsys 0 {vcm} ac 1
+R10k vsys vref 10k
+X1 vref vcm ref1 nb vdd 0 vcmbuf
+Iload 0 vcm dc 0 ac 1 pulse(0 100u 100n 1n 1n 200n 1u)
+* the vcm-side switches of inroute: 1.9 to 2.6 pF at its vcm pin (scratch AC run at tt)
+Cload vcm 0 2.5p
+.control
+set num_threads=1
+op
+let vcm_v = v(vcm)
+let ref1_v = v(ref1)
+let idd_ua = -i(vdd) * 1e6
+echo "vcm_v = $&vcm_v"
+set vcm0 = "$&vcm_v"
+echo "ref1_v = $&ref1_v"
+echo "idd_ua = $&idd_ua"
+let a_v = v(x1.a)
+let g2_v = v(x1.g2)
+echo "node_a_v = $&a_v"
+echo "node_g2_v = $&g2_v"
+let g1_v = v(x1.g1)
+echo "node_g1_v = $&g1_v"
+dc iload -150u 150u 10u
+let dv = abs(v(vcm) - $vcm0) * 1000
+let vcm_dv_mv = vecmax(dv)
+echo "vcm_dv_mv = $&vcm_dv_mv"
+tran 0.1n 300n
+meas tran vlo min v(vcm) from=100n to=300n
+meas tran vhi max v(vcm) from=100n to=300n
+meas tran v0 find v(vcm) at=99n
+meas tran rlo min v(vcm) from=250n to=300n
+meas tran rhi max v(vcm) from=250n to=300n
+let step_peak_mv = (vhi - v0) * 1000
+let step_ring_mv = (rhi - rlo) * 1000
+echo "step_peak_mv = $&step_peak_mv"
+echo "step_ring_mv = $&step_ring_mv"
+alter vsrc ac = 0
+ac dec 20 1e4 1e9
+let zo = mag(v(vcm))
+meas ac zo_12m_ohm find zo at=12e6
+meas ac zo_36m_ohm find zo at=36e6
+meas ac zo_40m_ohm find zo at=40e6
+meas ac zo_max_ohm max zo from=1e4 to=40e6
+meas ac zo_peak_ohm max zo
+echo "zo_12m_ohm = $&zo_12m_ohm"
+echo "zo_36m_ohm = $&zo_36m_ohm"
+alter iload ac = 0
+alter vsrc ac = 1
+noise v(vcm) vsrc lin 3 11.9e6 12.1e6 1
+setplot noise1
+let vn = onoise_spectrum[1] * 1e9
+echo "vn_vcm_nv = $&vn"
+let vr = onoise_r10k[1] * 1e9
+echo "vn_r10k_nv = $&vr"
+echo "vn_r10k_nv = $&vr"
+
+.endc
+.end

@@ -1,0 +1,109 @@
+# post.tcl: figures of the filter decks from the raw files they wrote in $SIGNOFF_DIR.
+#   tclsh benches/post.tcl ac_mid   f0_mhz, q, gain_db of ac_mid.raw, and the operating point it relies on
+#   tclsh benches/post.tcl qsweep   f0_shift_pct over qsweep_1..15.raw, against f0 at IS2 code 8
+#   tclsh benches/post.tcl range    f0_min_mhz (IS1 code 0), f0_max_mhz (code 31)
+#   tclsh benches/post.tcl modes    low-pass, high-pass and notch against the ideal biquad of the measured pole
+#   tclsh benches/post.tcl f0law    f0 at every IS1 code, its law exponent and largest step (DR2)
+# Every figure needs every member of its set; a missing or refused one ends the post with exit code 1.
+source [file join [file dirname [info script]] .. meas measure.tcl]
+
+proc fail {msg} { puts stderr "post: $msg"; exit 1 }
+proc path {name} {
+    if {![info exists ::env(SIGNOFF_DIR)]} { fail "SIGNOFF_DIR is not set: run through signoff" }
+    set p [file join $::env(SIGNOFF_DIR) $name]
+    if {![file exists $p]} { fail "$p is missing: its simulation did not run to the end" }
+    return $p
+}
+proc bp {name} {
+    if {[catch {meas::bp_file [path $name] v(out) v(in)} r]} { fail "$name: $r" }
+    return $r
+}
+# The operating point the AC figures rely on: printed, and refused where a failed operating point shows
+# (vcm off its reference, the loop's nodes far from their levels).
+proc oppoint {name} {
+    set plots [raw::read [path $name]]
+    set p [lindex $plots 0]
+    set lim {vcm {0.88 0.92} ref1 {1.0 1.3} y {0.7 1.1} x {0.7 1.1} z1 {0.8 1.4} z2 {0.7 1.1}}
+    dict for {node win} $lim {
+        set v [lindex [raw::vector $p v(xdut.$node)] 0]
+        puts [format "op_%s_v = %.4f" $node $v]
+        lassign $win lo hi
+        if {$v < $lo || $v > $hi} { fail "operating point: $node at $v V lies outside $lo..$hi V" }
+    }
+}
+proc ideal_db {kind f f0 q} {
+    set x [expr {double($f) / $f0}]
+    set d [expr {sqrt((1 - $x * $x) ** 2 + ($x / $q) ** 2)}]
+    switch $kind {
+        lp { set n 1.0 }
+        hp { set n [expr {$x * $x}] }
+    }
+    return [expr {20 * log10($n / $d)}]
+}
+
+switch -- [lindex $argv 0] {
+    ac_mid {
+        oppoint op.raw
+        set r [bp ac_mid.raw]
+        foreach k {f0_mhz q gain_db} { puts [format "%s = %.5g" $k [dict get $r $k]] }
+    }
+    qsweep {
+        oppoint op.raw
+        set f0s {}
+        for {set c 1} {$c <= 15} {incr c} {
+            set f [dict get [bp qsweep_$c.raw] f0_mhz]
+            lappend f0s $f
+            puts [format "f0_is2_%02d_mhz = %.5g" $c $f]
+        }
+        set mid [lindex $f0s 7]
+        set span [expr {[tcl::mathfunc::max {*}$f0s] - [tcl::mathfunc::min {*}$f0s]}]
+        puts [format "f0_shift_pct = %.4g" [expr {100.0 * $span / $mid}]]
+    }
+    range {
+        puts [format "f0_min_mhz = %.5g" [dict get [bp range_0.raw] f0_mhz]]
+        puts [format "f0_max_mhz = %.5g" [dict get [bp range_31.raw] f0_mhz]]
+    }
+    modes {
+        set r [bp modes_1.raw]
+        set f0 [expr {[dict get $r f0_mhz] * 1e6}]; set q [dict get $r q]
+        puts [format "bp_f0_mhz = %.5g" [dict get $r f0_mhz]]
+        set lp [path modes_0.raw]
+        set g0 [meas::gain_at_file $lp v(out) v(in) 1e6]
+        foreach f {48e6 120e6} tag {48m 120m} {
+            set att [expr {$g0 - [meas::gain_at_file $lp v(out) v(in) $f]}]
+            puts [format "lp_att_%s_db = %.4g" $tag $att]
+            puts [format "lp_att_%s_ideal_db = %.4g" $tag [expr {[ideal_db lp 1e6 $f0 $q] - [ideal_db lp $f $f0 $q]}]]
+        }
+        set hp [path modes_2.raw]
+        set att [expr {[meas::gain_at_file $hp v(out) v(in) 200e6] - [meas::gain_at_file $hp v(out) v(in) 1e6]}]
+        puts [format "hp_att_1m_db = %.4g" $att]
+        puts [format "hp_att_1m_ideal_db = %.4g" [expr {[ideal_db hp 200e6 $f0 $q] - [ideal_db hp 1e6 $f0 $q]}]]
+        # The notch is measured between its pass bands at 1 and 60 MHz (f0/12 and 5 f0); above, the output
+        # buffer and the mirror poles roll the response off, which is no part of the notch.
+        lassign [meas::Response [path modes_3.raw] v(out) v(in)] fs hs
+        set nf {}; set nh {}
+        foreach f $fs h $hs { if {$f <= 60e6} { lappend nf $f; lappend nh $h } }
+        if {[catch {meas::notch $nf $nh} n]} { fail "notch: $n" }
+        puts [format "notch_f_mhz = %.5g" [expr {[dict get $n f_notch] / 1e6}]]
+        puts [format "notch_depth_db = %.4g" [dict get $n depth_db]]
+    }
+    f0law {
+        set xs {}; set ys {}; set prev ""; set step 0
+        for {set c 0} {$c <= 31} {incr c} {
+            set f [dict get [bp f0law_$c.raw] f0_mhz]
+            puts [format "f0_c%02d_mhz = %.5g" $c $f]
+            if {$c >= 3} {
+                lappend xs [expr {log($c + 1)}]; lappend ys [expr {log($f)}]
+                if {$prev ne "" && $c > 3} { set step [expr {max($step, 100.0 * abs($f / $prev - 1))}] }
+            }
+            set prev $f
+        }
+        set n [llength $xs]
+        set mx [expr {[tcl::mathop::+ {*}$xs] / $n}]; set my [expr {[tcl::mathop::+ {*}$ys] / $n}]
+        set sxy 0; set sxx 0
+        foreach x $xs y $ys { set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]; set sxx [expr {$sxx + ($x - $mx) ** 2}] }
+        puts [format "f0_law_exp = %.4g" [expr {$sxy / $sxx}]]
+        puts [format "f0_step_max_pct = %.4g" $step]
+    }
+    default { fail "usage: tclsh benches/post.tcl ac_mid|qsweep|range|modes|f0law" }
+}

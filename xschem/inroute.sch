@@ -1,0 +1,85 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=in}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=vcm}
+C {iopin.sym} -400 80 0 0 {name=p3 lab=v1}
+C {iopin.sym} -400 120 0 0 {name=p4 lab=v2}
+C {iopin.sym} -400 160 0 0 {name=p5 lab=v3}
+C {ipin.sym} -400 200 0 0 {name=p6 lab=s1}
+C {ipin.sym} -400 240 0 0 {name=p7 lab=s1b}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=s2}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=s2b}
+C {ipin.sym} -400 360 0 0 {name=p10 lab=s3}
+C {ipin.sym} -400 400 0 0 {name=p11 lab=s3b}
+C {iopin.sym} -400 440 0 0 {name=p12 lab=vdd}
+C {iopin.sym} -400 480 0 0 {name=p13 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MNI1 W=33.0 L=0.15 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l_MNI1_D lab=v1}
+C {lab_pin.sym} 180 0 0 1 {name=l_MNI1_G lab=s1}
+C {lab_pin.sym} 220 30 0 0 {name=l_MNI1_S lab=in}
+C {lab_pin.sym} 220 0 0 0 {name=l_MNI1_B lab=in}
+T {in side, foot v1: lvt W=33 L=0.15 (Ron <= 50 ohm at ss over 0.9 +- 0.15 V)} 270 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 0 0 0 {name=MPI1 W=250.0 L=0.35 nf=50 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 740 30 0 0 {name=l_MPI1_D lab=v1}
+C {lab_pin.sym} 700 0 0 1 {name=l_MPI1_G lab=s1b}
+C {lab_pin.sym} 740 -30 0 0 {name=l_MPI1_S lab=in}
+C {lab_pin.sym} 740 0 0 0 {name=l_MPI1_B lab=in}
+T {pfet 250 um: its Ron falls as in rises, flattening the nfet's rise} 790 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 0 0 0 {name=MNC1 W=33.0 L=0.15 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1260 -30 0 0 {name=l_MNC1_D lab=v1}
+C {lab_pin.sym} 1220 0 0 1 {name=l_MNC1_G lab=s1b}
+C {lab_pin.sym} 1260 30 0 0 {name=l_MNC1_S lab=vcm}
+C {lab_pin.sym} 1260 0 0 0 {name=l_MNC1_B lab=vcm}
+T {vcm side: same sizes, the foot sits at vcm with the same Ron} 1310 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 0 0 0 {name=MPC1 W=250.0 L=0.35 nf=50 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1780 30 0 0 {name=l_MPC1_D lab=v1}
+C {lab_pin.sym} 1740 0 0 1 {name=l_MPC1_G lab=s1}
+C {lab_pin.sym} 1780 -30 0 0 {name=l_MPC1_S lab=vcm}
+C {lab_pin.sym} 1780 0 0 0 {name=l_MPC1_B lab=vcm}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 260 0 0 {name=MNI2 W=33.0 L=0.15 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 230 0 0 {name=l_MNI2_D lab=v2}
+C {lab_pin.sym} 180 260 0 1 {name=l_MNI2_G lab=s2}
+C {lab_pin.sym} 220 290 0 0 {name=l_MNI2_S lab=in}
+C {lab_pin.sym} 220 260 0 0 {name=l_MNI2_B lab=in}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 260 0 0 {name=MPI2 W=250.0 L=0.35 nf=50 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 740 290 0 0 {name=l_MPI2_D lab=v2}
+C {lab_pin.sym} 700 260 0 1 {name=l_MPI2_G lab=s2b}
+C {lab_pin.sym} 740 230 0 0 {name=l_MPI2_S lab=in}
+C {lab_pin.sym} 740 260 0 0 {name=l_MPI2_B lab=in}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 260 0 0 {name=MNC2 W=33.0 L=0.15 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1260 230 0 0 {name=l_MNC2_D lab=v2}
+C {lab_pin.sym} 1220 260 0 1 {name=l_MNC2_G lab=s2b}
+C {lab_pin.sym} 1260 290 0 0 {name=l_MNC2_S lab=vcm}
+C {lab_pin.sym} 1260 260 0 0 {name=l_MNC2_B lab=vcm}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 260 0 0 {name=MPC2 W=250.0 L=0.35 nf=50 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1780 290 0 0 {name=l_MPC2_D lab=v2}
+C {lab_pin.sym} 1740 260 0 1 {name=l_MPC2_G lab=s2}
+C {lab_pin.sym} 1780 230 0 0 {name=l_MPC2_S lab=vcm}
+C {lab_pin.sym} 1780 260 0 0 {name=l_MPC2_B lab=vcm}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 520 0 0 {name=MNI3 W=33.0 L=0.15 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 490 0 0 {name=l_MNI3_D lab=v3}
+C {lab_pin.sym} 180 520 0 1 {name=l_MNI3_G lab=s3}
+C {lab_pin.sym} 220 550 0 0 {name=l_MNI3_S lab=in}
+C {lab_pin.sym} 220 520 0 0 {name=l_MNI3_B lab=in}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 520 0 0 {name=MPI3 W=250.0 L=0.35 nf=50 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 740 550 0 0 {name=l_MPI3_D lab=v3}
+C {lab_pin.sym} 700 520 0 1 {name=l_MPI3_G lab=s3b}
+C {lab_pin.sym} 740 490 0 0 {name=l_MPI3_S lab=in}
+C {lab_pin.sym} 740 520 0 0 {name=l_MPI3_B lab=in}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 520 0 0 {name=MNC3 W=33.0 L=0.15 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1260 490 0 0 {name=l_MNC3_D lab=v3}
+C {lab_pin.sym} 1220 520 0 1 {name=l_MNC3_G lab=s3b}
+C {lab_pin.sym} 1260 550 0 0 {name=l_MNC3_S lab=vcm}
+C {lab_pin.sym} 1260 520 0 0 {name=l_MNC3_B lab=vcm}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 520 0 0 {name=MPC3 W=250.0 L=0.35 nf=50 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1780 550 0 0 {name=l_MPC3_D lab=v3}
+C {lab_pin.sym} 1740 520 0 1 {name=l_MPC3_G lab=s3}
+C {lab_pin.sym} 1780 490 0 0 {name=l_MPC3_S lab=vcm}
+C {lab_pin.sym} 1780 520 0 0 {name=l_MPC3_B lab=vcm}
+T {Input router: three SPDT lvt transmission gates; foot vk = in when sk = 1, else vcm.} -400 820 0 0 0.25 0.25 {}
+T {Each device has its body tied to its own side (in or vcm): nfet in deep n-well, pfet in its own n-well, so no body effect.} -400 850 0 0 0.25 0.25 {}
+T {Fingers of 5 um. pfet lvt has no model under L 0.35 um; W 33 / 250 flatten Ron over the swing at ss.} -400 880 0 0 0.25 0.25 {}

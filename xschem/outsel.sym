@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -10 80 -10 {}
+L 4 -80 120 80 120 {}
+L 4 -80 -10 -80 120 {}
+L 4 80 -10 80 120 {}
+L 4 80 10 100 10 {}
+T {z1} 75 5 0 1 0.15 0.15 {}
+B 5 97.5 7.5 102.5 12.5 {name=z1 dir=inout}
+L 4 80 30 100 30 {}
+T {z2} 75 25 0 1 0.15 0.15 {}
+B 5 97.5 27.5 102.5 32.5 {name=z2 dir=inout}
+L 4 80 50 100 50 {}
+T {y} 75 45 0 1 0.15 0.15 {}
+B 5 97.5 47.5 102.5 52.5 {name=y dir=out}
+L 4 -100 10 -80 10 {}
+T {sz1} -75 5 0 0 0.15 0.15 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=sz1 dir=in}
+L 4 -100 30 -80 30 {}
+T {sz1b} -75 25 0 0 0.15 0.15 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=sz1b dir=in}
+L 4 80 70 100 70 {}
+T {vdd} 75 65 0 1 0.15 0.15 {}
+B 5 97.5 67.5 102.5 72.5 {name=vdd dir=inout}
+L 4 80 90 100 90 {}
+T {vss} 75 85 0 1 0.15 0.15 {}
+B 5 97.5 87.5 102.5 92.5 {name=vss dir=inout}
+T {@symname} -40 125 0 0 0.2 0.2 {}
+T {@name} -40 -30 0 0 0.2 0.2 {}

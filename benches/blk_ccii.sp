@@ -30,7 +30,7 @@ let idd_ua = -i(vddc)*1e6
 echo "idd_ua = $&idd_ua"
 let vx_mv = (v(x)-v(y))*1000
 echo "x_offset_mv = $&vx_mv"
-* --- headroom: Vds - Vdsat of every device at the DC point and at the swing ends (y +-0.13 V, z1 1.1 +-0.18 V, z2 0.9 +-0.13 V) ---
+* --- headroom: Vds - Vdsat of every signal-path device and of the bias units that must stay saturated, at the DC point and at the swing ends (y +-0.13 V, z1 1.1 +-0.18 V, z2 0.9 +-0.13 V) ---
 set wv = 10
 set worstdev = none
 foreach case 0 1 2
@@ -120,7 +120,7 @@ foreach case 0 1 2
     set wv = $&mgn
     set worstdev = xmpx_case$case
   end
-  let mgn = abs(@m.x1.xmpcx.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xmpcx.msky130_fd_pr__pfet_01v8[vdsat])
+  let mgn = abs(@m.x1.xmpcx.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xmpcx.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   if mgn < $wv
     set wv = $&mgn
     set worstdev = xmpcx_case$case
@@ -130,17 +130,12 @@ foreach case 0 1 2
     set wv = $&mgn
     set worstdev = xmp1_case$case
   end
-  let mgn = abs(@m.x1.xmpc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xmpc1.msky130_fd_pr__pfet_01v8[vdsat])
-  if mgn < $wv
-    set wv = $&mgn
-    set worstdev = xmpc1_case$case
-  end
   let mgn = abs(@m.x1.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
   if mgn < $wv
     set wv = $&mgn
     set worstdev = xmp2_case$case
   end
-  let mgn = abs(@m.x1.xmpc2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xmpc2.msky130_fd_pr__pfet_01v8[vdsat])
+  let mgn = abs(@m.x1.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   if mgn < $wv
     set wv = $&mgn
     set worstdev = xmpc2_case$case
@@ -150,10 +145,35 @@ foreach case 0 1 2
     set wv = $&mgn
     set worstdev = xmp3_case$case
   end
-  let mgn = abs(@m.x1.xmpc3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xmpc3.msky130_fd_pr__pfet_01v8[vdsat])
+  let mgn = abs(@m.x1.xmpc3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xmpc3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   if mgn < $wv
     set wv = $&mgn
     set worstdev = xmpc3_case$case
+  end
+  let mgn = abs(@m.x1.xmr.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xmr.msky130_fd_pr__pfet_01v8[vdsat])
+  if mgn < $wv
+    set wv = $&mgn
+    set worstdev = xmr_case$case
+  end
+  let mgn = abs(@m.x1.xmrc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xmrc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  if mgn < $wv
+    set wv = $&mgn
+    set worstdev = xmrc_case$case
+  end
+  let mgn = abs(@m.x1.xmrn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xmrn.msky130_fd_pr__nfet_01v8[vdsat])
+  if mgn < $wv
+    set wv = $&mgn
+    set worstdev = xmrn_case$case
+  end
+  let mgn = abs(@m.x1.xmbq2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xmbq2.msky130_fd_pr__nfet_01v8[vdsat])
+  if mgn < $wv
+    set wv = $&mgn
+    set worstdev = xmbq2_case$case
+  end
+  let mgn = abs(@m.x1.xmbn2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xmbn2.msky130_fd_pr__pfet_01v8[vdsat])
+  if mgn < $wv
+    set wv = $&mgn
+    set worstdev = xmbn2_case$case
   end
 end
 let worst_mv = $wv*1000
@@ -178,6 +198,10 @@ meas ac alpha_z2 find ma2 at=1e6
 meas ac alpha_z3 find ma3 at=1e6
 * excess_deg: phase of alpha_z1 * beta at 12 MHz in degrees, negative = lag
 meas ac excess_deg find pab at=12e6
+* excess_z2_deg: the same for Z2's copy (the Q path: its lag moves f0 as IS2 steps)
+let ab2 = (i(vz2)/i(vix))*beta_v
+let pab2 = 180/pi*cph(ab2)
+meas ac excess_z2_deg find pab2 at=12e6
 meas ac beta_peak max mb from=10e6 to=2e9
 * --- Rx: a current injected into X, loop closed, 2 kohm load removed from the reading ---
 alter @vy[acmag] = 0

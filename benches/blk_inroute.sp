@@ -2,6 +2,9 @@ blk_inroute: switch resistance over the input swing and off isolation of the inp
 * Foot v1 on (s1 = 1) carries 10 uA out of the foot while `in` sweeps vcm +- 0.15 V: Ron = (v(in) - v(v1)) / 10 uA.
 * Foot v2 on, v3 off (s3 = 0, foot to vcm): iso_db = -20 log |v(v3) / v(in)| at 12 MHz, with vcm behind 12 ohm
 * (the vcmbuf's Zo limit) so the on switch to vcm is not shorted by an ideal source.
+* vcm side, a second router X2 in band-pass (v1 on in, v2 and v3 on vcm): ron_vcm_ohm with 10 uA out of
+* foot w2 (a vcm-side foot does not swing), and c_vcm_pf, the capacitance that router hangs on its vcm pin,
+* from an AC source in series with that pin at 12 MHz.
 Vdd vdd 0 {vdd}
 Vmid mid 0 {vcm}
 Vsw in mid 0 ac 1
@@ -9,6 +12,10 @@ Vcm vcm0 0 {vcm}
 Rcm vcm0 vcm 12
 X1 in vcm v1 v2 v3 vdd 0 vdd 0 0 vdd vdd 0 inroute
 I1 v1 0 10u
+I2 w2 0 10u
+Vcp vcm0b 0 {vcm}
+Vca vcm0b vcmb 0 ac 0
+X2 in vcmb w1 w2 w3 vdd 0 0 vdd 0 vdd vdd 0 inroute
 .control
 set num_threads=1
 dc vsw -0.15 0.15 0.01
@@ -21,8 +28,16 @@ echo "ron_min_ohm = $&ron_min_ohm"
 echo "ron_max_ohm = $&ron_max_ohm"
 echo "ron_mid_ohm = $&ron_mid_ohm"
 echo "ron_var_pct = $&ron_var_pct"
+op
+let ron_vcm_ohm = (v(vcmb) - v(w2)) / 10u
+echo "ron_vcm_ohm = $&ron_vcm_ohm"
 ac lin 1 12e6 12e6
 let iso_db = -db(v(v3) / v(in))
 echo "iso_db = $&iso_db"
+alter vsw ac = 0
+alter vca ac = 1
+ac lin 1 12e6 12e6
+let c_vcm_pf = abs(imag(i(vca))) / (2 * pi * 12e6) * 1e12
+echo "c_vcm_pf = $&c_vcm_pf"
 .endc
 .end

@@ -1,4 +1,5 @@
-* blk_ota: gm1 and gm2 transconductors with ideal tail sinks (gm tables, power-law exponents, ro, tail voltage, HD3 of gm2)
+* blk_ota: gm1 and gm2 transconductors with ideal tail sinks (gm tables, power-law exponents, ro, tail voltage, HD3 of
+* gm2 and gm1 at their worst-case swings, tail minimum over the sine)
 * Models, temperature, {vdd} and {vcm} come from signoff. Two copies of each ota, inputs split by +-0.5 mV, share one
 * tail current (F copies the swept source), so gm = (i_a - i_b) / 1 mV from one DC sweep; outputs held at 0.9 V.
 .param ref1=1.1 vd=1m
@@ -30,6 +31,12 @@ It3 t3 0 80u
 Vin3 i3n 0 dc {vcm} sin({vcm} 0.124 12e6)
 Vo3 o3 0 {vcm}
 XG2H vcm i3n o3 t3 vdd 0 ota_gm2
+* gm1 for HD3: inn driven by a 12 MHz sine of 145 mV pk at ref1 (z1's swing at ff), inp at ref1, tail 90 uA
+* (the low IS1 code that ff trims to), output held at 0.9 V
+It4 t4 0 90u
+Vin4 i4n 0 dc {ref1} sin({ref1} 0.145 12e6)
+Vo4 o4 0 {vcm}
+XG1H r1 i4n o4 t4 vdd 0 ota_gm1
 .control
 set num_threads=1
 set noaskquit
@@ -171,9 +178,9 @@ if ro2 > $ro1v
   let rmin = $ro1v
 end
 echo "ro_kohm = $&rmin"
-* --- HD3 of gm2's output current, 124 mV pk at 12 MHz on inn, 80 uA tail ---
+* --- HD3 of gm2's output current, 124 mV pk at 12 MHz on inn, 80 uA tail; of gm1's, 145 mV pk, 90 uA ---
 tran 0.05n 500n 0 0.05n
-linearize i(vo3)
+linearize i(vo3) i(vo4) v(t3) v(t4)
 let t = time
 let w = 2*pi*12e6
 * window: the last four periods (166.67 ... 500 ns), a whole number of periods
@@ -192,5 +199,25 @@ let i1pk = 2*sqrt(c1*c1 + s1*s1)/fwin*1e6
 echo "gm2_i1_pk_ua = $&i1pk"
 echo "gm2_hd3_pct = $&hd3"
 echo "gm2_hd2_pct = $&hd2"
+* the tail's lowest voltage over the sine (DR1: the DAC's output stays saturated at the signal peaks)
+let t3w = v(t3) + (1 - win)*10
+let t3min = vecmin(t3w)
+echo "gm2_tail_min_v = $&t3min"
+let io = i(vo4) - mean(i(vo4))
+let c1 = mean(win*io*cos(w*t))
+let s1 = mean(win*io*sin(w*t))
+let c3 = mean(win*io*cos(3*w*t))
+let s3 = mean(win*io*sin(3*w*t))
+let c2 = mean(win*io*cos(2*w*t))
+let s2 = mean(win*io*sin(2*w*t))
+let hd3 = 100*sqrt(c3*c3 + s3*s3)/sqrt(c1*c1 + s1*s1)
+let hd2 = 100*sqrt(c2*c2 + s2*s2)/sqrt(c1*c1 + s1*s1)
+let i1pk = 2*sqrt(c1*c1 + s1*s1)/fwin*1e6
+echo "gm1_i1_pk_ua = $&i1pk"
+echo "gm1_hd3_pct = $&hd3"
+echo "gm1_hd2_pct = $&hd2"
+let t4w = v(t4) + (1 - win)*10
+let t4min = vecmin(t4w)
+echo "gm1_tail_min_v = $&t4min"
 .endc
 .end

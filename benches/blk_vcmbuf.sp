@@ -14,8 +14,8 @@ Vsrc vsys 0 {vcm} ac 1
 R10k vsys vref 10k
 X1 vref vcm ref1 nb vdd 0 vcmbuf
 Iload 0 vcm dc 0 ac 1 pulse(0 100u 100n 1n 1n 200n 1u)
-* the vcm-side switches of inroute: 1.9 to 2.6 pF at its vcm pin (scratch AC run at tt)
-Cload vcm 0 2.5p
+* the vcm-side switches of inroute: ~0.7 pF at its vcm pin at every corner (c_vcm_pf of blk_inroute); 1 pF
+Cload vcm 0 1p
 .control
 set num_threads=1
 op

@@ -609,3 +609,9 @@ C {lab_pin.sym} 220 7020 0 0 {name=l_M2IP3_B lab=vdd}
 T {Bias and trim DACs. The 10 uA at iref sets nb (the nb unit's Vgs at 10 uA), buffered by a lvt follower.} -400 7320 0 0 0.25 0.25 {}
 T {IS1 = (code1 + 1) x 10 uA, IS2 = (code2 + 1) x 10 uA: binary nb units switched in their gate lines, plus one unit always on.} -400 7350 0 0 0.25 0.25 {}
 T {pb: the pfet unit (W 20 L 1 nf 2) as a diode at 10 uA.} -400 7380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 7700 0 0 {name=MCCF W=40 L=20 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 7670 0 0 {name=l_MCCF_D lab=vss}
+C {lab_pin.sym} 180 7700 0 1 {name=l_MCCF_G lab=iref}
+C {lab_pin.sym} 220 7730 0 0 {name=l_MCCF_S lab=vss}
+C {lab_pin.sym} 220 7700 0 0 {name=l_MCCF_B lab=vss}
+T {noise filter: 3 nfet MOS caps W 40 L 20 (~16 pF) on iref with MCC: the helper loop's bandwidth falls to ~2 MHz, so MREF's noise on nb falls above it (biasdac share at out 65 -> 33 uV at tt) while nb stays driven by the follower; code step settles in ~0.4 us} 270 7655 0 0 0.2 0.2 {}

@@ -29,13 +29,14 @@ C {lab_pin.sym} 700 0 0 1 {name=l_MPI1_G lab=s1b}
 C {lab_pin.sym} 740 -30 0 0 {name=l_MPI1_S lab=in}
 C {lab_pin.sym} 740 0 0 0 {name=l_MPI1_B lab=in}
 T {pfet 250 um: its Ron falls as in rises, flattening the nfet's rise} 790 -45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 0 0 0 {name=MNC1 W=33.0 L=0.15 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 0 0 0 {name=MNC1 W=100.0 L=0.15 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 0 {name=l_MNC1_D lab=v1}
 C {lab_pin.sym} 1220 0 0 1 {name=l_MNC1_G lab=s1b}
 C {lab_pin.sym} 1260 30 0 0 {name=l_MNC1_S lab=vcm}
 C {lab_pin.sym} 1260 0 0 0 {name=l_MNC1_B lab=vcm}
-T {vcm side: same sizes, the foot sits at vcm with the same Ron} 1310 -45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 0 0 0 {name=MPC1 W=250.0 L=0.35 nf=50 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {vcm side: the foot sits at vcm and does not swing, so an nfet lvt 100/0.15 alone gives Ron 23 ohm at tt, 43 at ss; ~0.7 pF on vcm (the 250 um pfets put 2.2 pF there and raised the vcmbuf Zo)} 1310 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 0 0 0 {name=MPC1 W=5.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {vcm side pfet lvt 5/0.35: a token complement; it adds little conductance at 0.9 V} 1830 -45 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1780 30 0 0 {name=l_MPC1_D lab=v1}
 C {lab_pin.sym} 1740 0 0 1 {name=l_MPC1_G lab=s1}
 C {lab_pin.sym} 1780 -30 0 0 {name=l_MPC1_S lab=vcm}
@@ -50,12 +51,12 @@ C {lab_pin.sym} 740 290 0 0 {name=l_MPI2_D lab=v2}
 C {lab_pin.sym} 700 260 0 1 {name=l_MPI2_G lab=s2b}
 C {lab_pin.sym} 740 230 0 0 {name=l_MPI2_S lab=in}
 C {lab_pin.sym} 740 260 0 0 {name=l_MPI2_B lab=in}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 260 0 0 {name=MNC2 W=33.0 L=0.15 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 260 0 0 {name=MNC2 W=100.0 L=0.15 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 230 0 0 {name=l_MNC2_D lab=v2}
 C {lab_pin.sym} 1220 260 0 1 {name=l_MNC2_G lab=s2b}
 C {lab_pin.sym} 1260 290 0 0 {name=l_MNC2_S lab=vcm}
 C {lab_pin.sym} 1260 260 0 0 {name=l_MNC2_B lab=vcm}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 260 0 0 {name=MPC2 W=250.0 L=0.35 nf=50 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 260 0 0 {name=MPC2 W=5.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1780 290 0 0 {name=l_MPC2_D lab=v2}
 C {lab_pin.sym} 1740 260 0 1 {name=l_MPC2_G lab=s2}
 C {lab_pin.sym} 1780 230 0 0 {name=l_MPC2_S lab=vcm}
@@ -70,16 +71,16 @@ C {lab_pin.sym} 740 550 0 0 {name=l_MPI3_D lab=v3}
 C {lab_pin.sym} 700 520 0 1 {name=l_MPI3_G lab=s3b}
 C {lab_pin.sym} 740 490 0 0 {name=l_MPI3_S lab=in}
 C {lab_pin.sym} 740 520 0 0 {name=l_MPI3_B lab=in}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 520 0 0 {name=MNC3 W=33.0 L=0.15 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 520 0 0 {name=MNC3 W=100.0 L=0.15 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 490 0 0 {name=l_MNC3_D lab=v3}
 C {lab_pin.sym} 1220 520 0 1 {name=l_MNC3_G lab=s3b}
 C {lab_pin.sym} 1260 550 0 0 {name=l_MNC3_S lab=vcm}
 C {lab_pin.sym} 1260 520 0 0 {name=l_MNC3_B lab=vcm}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 520 0 0 {name=MPC3 W=250.0 L=0.35 nf=50 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 520 0 0 {name=MPC3 W=5.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1780 550 0 0 {name=l_MPC3_D lab=v3}
 C {lab_pin.sym} 1740 520 0 1 {name=l_MPC3_G lab=s3}
 C {lab_pin.sym} 1780 490 0 0 {name=l_MPC3_S lab=vcm}
 C {lab_pin.sym} 1780 520 0 0 {name=l_MPC3_B lab=vcm}
 T {Input router: three SPDT lvt transmission gates; foot vk = in when sk = 1, else vcm.} -400 820 0 0 0.25 0.25 {}
 T {Each device has its body tied to its own side (in or vcm): nfet in deep n-well, pfet in its own n-well, so no body effect.} -400 850 0 0 0.25 0.25 {}
-T {Fingers of 5 um. pfet lvt has no model under L 0.35 um; W 33 / 250 flatten Ron over the swing at ss.} -400 880 0 0 0.25 0.25 {}
+T {Fingers of 5 um. pfet lvt has no model under L 0.35 um; on the in side W 33 / 250 flatten Ron over the swing at ss.} -400 880 0 0 0.25 0.25 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {gm1: lvt pair, inputs at ref1 ~1.1 V, Vov ~0.3 V, gm 500 uS at IS1 ~150 uA; tail current from the DAC} 0 -200 0 0 0.4 0.4 {}
+T {gm1: lvt pair, inputs at ref1 ~1.1 V, undegenerated; gm 516 uS at IS1 150 uA (tt); tail current from the DAC} 0 -200 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p0 lab=inp}
 C {devices/ipin.sym} -300 40 0 0 {name=p1 lab=inn}
 C {devices/opin.sym} -300 80 0 0 {name=p2 lab=out}
@@ -12,8 +12,8 @@ C {devices/iopin.sym} -300 120 0 0 {name=p3 lab=tail}
 C {devices/iopin.sym} -300 160 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -300 200 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
-L=1
-W=8
+L=2
+W=15
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -29,12 +29,16 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {lvt pair side: W/L = 8/1 gives Vov ~0.3 V and gm ~500 uS at
-75 uA a side (linearity, f0 ~ IS1^1/4); L = 1 for flicker
-and ro (inp side, diode side of the load)} 70 45 0 0 0.2 0.2 {}
+T {lvt pair side: W/L = 15/2 (7.5; 8/1 before): gm 516 uS at
+IS1 150 uA (tt); the lower W/L puts every tuned IS1 code
+higher, so ff's low code keeps its overdrive (HD3 1.3 % at
+145 mV pk, 90 uA, ff); L = 2 keeps the square law at ss's
+high currents (gm ~ IS1^0.47), narrowing the ss-to-ff code
+span so ss stays below code 28 and f0 ~ IS1^1/4 (DR2);
+undegenerated (inp side, diode side of the load)} 70 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M2
-L=1
-W=8
+L=2
+W=15
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -38,24 +38,24 @@ C {lab_pin.sym} 180 260 0 1 {name=l_MPL_G lab=pbl}
 C {lab_pin.sym} 220 230 0 0 {name=l_MPL_S lab=vdd}
 C {lab_pin.sym} 220 260 0 0 {name=l_MPL_B lab=vdd}
 T {pfet unit W 20 L 1 nf 2 as a diode} 270 215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 260 0 0 {name=RPB W=1 L=100 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 720 260 0 0 {name=RPB W=0.35 L=1000 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 720 230 0 0 {name=l_RPB_P lab=pbl}
 C {lab_pin.sym} 720 290 0 0 {name=l_RPB_M lab=pbf}
 C {lab_pin.sym} 700 260 0 1 {name=l_RPB_B lab=vss}
-T {gate-line filter, 100 squares (~32 kohm): the bias chain's noise, x9 in M1S, stays off vcm} 790 215 0 0 0.2 0.2 {}
+T {gate-line filter, 0.35 x 1000 um (~0.93 Mohm): the bias chain's noise, x20 in M1S, stays off vcm} 790 215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 260 0 0 {name=MCPB W=40 L=20 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 290 0 0 {name=l_MCPB_D lab=vdd}
 C {lab_pin.sym} 1220 260 0 1 {name=l_MCPB_G lab=pbf}
 C {lab_pin.sym} 1260 230 0 0 {name=l_MCPB_S lab=vdd}
 C {lab_pin.sym} 1260 260 0 0 {name=l_MCPB_B lab=vdd}
-T {with two pfet MOS caps W 40 L 20 (~13 pF): pole ~400 kHz} 1310 215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 260 0 0 {name=MOA W=20.0 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {with two pfet MOS caps W 40 L 20 (~13 pF): pole ~13 kHz} 1310 215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 260 0 0 {name=MOA W=20.0 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 230 0 0 {name=l_MOA_D lab=oa}
 C {lab_pin.sym} 1740 260 0 1 {name=l_MOA_G lab=vf}
 C {lab_pin.sym} 1780 290 0 0 {name=l_MOA_S lab=ot}
 C {lab_pin.sym} 1780 260 0 0 {name=l_MOA_B lab=vss}
-T {servo OTA pair (vf side): nfet 20/1, compares vf with vcm, so vcm = vf within the pair's offset} 1830 215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 520 0 0 {name=MOB W=20.0 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {servo OTA pair (vf side): nfet 20/4 (4x the area of 20/1: half the flicker, lower gm, less noise current into g1), compares vf with vcm, so vcm = vf within the pair's offset} 1830 215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 520 0 0 {name=MOB W=20.0 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 490 0 0 {name=l_MOB_D lab=g1}
 C {lab_pin.sym} 180 520 0 1 {name=l_MOB_G lab=vcm}
 C {lab_pin.sym} 220 550 0 0 {name=l_MOB_S lab=ot}
@@ -78,24 +78,24 @@ C {lab_pin.sym} 1780 550 0 0 {name=l_MOLB_D lab=g1}
 C {lab_pin.sym} 1740 520 0 1 {name=l_MOLB_G lab=oa}
 C {lab_pin.sym} 1780 490 0 0 {name=l_MOLB_S lab=vdd}
 C {lab_pin.sym} 1780 520 0 0 {name=l_MOLB_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 780 0 0 {name=MCLS W=40 L=20 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 780 0 0 {name=MCLS W=40 L=20 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 750 0 0 {name=l_MCLS_D lab=vss}
 C {lab_pin.sym} 180 780 0 1 {name=l_MCLS_G lab=g1}
 C {lab_pin.sym} 220 810 0 0 {name=l_MCLS_S lab=vss}
 C {lab_pin.sym} 220 780 0 0 {name=l_MCLS_B lab=vss}
-T {servo compensation: 4 nfet MOS caps W 40 L 20 (~27 pF) on g1, the servo's dominant pole (~1 MHz); its noise at 12 MHz is filtered} 270 735 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 780 0 0 {name=M1 W=240.0 L=0.5 nf=48 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {servo compensation: 8 nfet MOS caps W 40 L 20 (~54 pF) on g1, the servo's dominant pole (a few 100 kHz); its noise at 12 MHz is filtered} 270 735 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 780 0 0 {name=M1 W=320.0 L=0.5 nf=64 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 750 0 0 {name=l_M1_D lab=a}
 C {lab_pin.sym} 700 780 0 1 {name=l_M1_G lab=g1}
 C {lab_pin.sym} 740 810 0 0 {name=l_M1_S lab=vcm}
 C {lab_pin.sym} 740 780 0 0 {name=l_M1_B lab=vcm}
-T {FVF follower: lvt 240/0.5, body to source (deep n-well), weak inversion for gm1 ~ 3.7 mS: the output pole gm / C(vcm) sets Zo} 790 735 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 780 0 0 {name=M1S W=20 L=1 nf=2 mult=15 model=pfet_01v8 spiceprefix=X}
+T {FVF follower: lvt 320/0.5, body to source (deep n-well), weak inversion at 200 uA: its noise (4kT/gm) is the largest share of vcm: the output pole gm / C(vcm) sets Zo} 790 735 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 780 0 0 {name=M1S W=20 L=1 nf=2 mult=20 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 810 0 0 {name=l_M1S_D lab=a}
 C {lab_pin.sym} 1220 780 0 1 {name=l_M1S_G lab=pbf}
 C {lab_pin.sym} 1260 750 0 0 {name=l_M1S_S lab=vdd}
 C {lab_pin.sym} 1260 780 0 0 {name=l_M1S_B lab=vdd}
-T {its current: 15 pfet units (long L: little noise)} 1310 735 0 0 0.2 0.2 {}
+T {its current: 20 pfet units (long L: little noise; 20 not 15 for the gm of M1)} 1310 735 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 780 0 0 {name=CM W=16.0 L=16.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1760 750 0 0 {name=l_CM_c0 lab=a}
 C {lab_pin.sym} 1760 810 0 0 {name=l_CM_c1 lab=vcm}
@@ -106,24 +106,24 @@ C {lab_pin.sym} 180 1040 0 1 {name=l_M3_G lab=a}
 C {lab_pin.sym} 220 1070 0 0 {name=l_M3_S lab=g2}
 C {lab_pin.sym} 220 1040 0 0 {name=l_M3_B lab=vss}
 T {level shift down: lets a sit a Vgs above g2, so M1 stays saturated} 270 995 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1040 0 0 {name=M3S W=40 L=1 nf=4 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1040 0 0 {name=M3S W=40 L=1 nf=4 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1010 0 0 {name=l_M3S_D lab=g2}
 C {lab_pin.sym} 700 1040 0 1 {name=l_M3S_G lab=nb}
 C {lab_pin.sym} 740 1070 0 0 {name=l_M3S_S lab=vss}
 C {lab_pin.sym} 740 1040 0 0 {name=l_M3S_B lab=vss}
-T {its sink: 2 nb units} 790 995 0 0 0.2 0.2 {}
+T {its sink: 4 nb units (40 uA): a faster level shift into the M2 gate, for Zo at 12 to 40 MHz} 790 995 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 1040 0 0 {name=M2 W=40 L=0.15 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 1010 0 0 {name=l_M2_D lab=vcm}
 C {lab_pin.sym} 1220 1040 0 1 {name=l_M2_G lab=g2}
 C {lab_pin.sym} 1260 1070 0 0 {name=l_M2_S lab=vss}
 C {lab_pin.sym} 1260 1040 0 0 {name=l_M2_B lab=vss}
-T {FVF shunt device: sinks the quiescent 170 uA plus any current pushed into vcm} 1310 995 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 1040 0 0 {name=M2S W=20 L=1 nf=2 mult=2 model=pfet_01v8 spiceprefix=X}
+T {FVF shunt device: sinks the quiescent 250 uA plus any current pushed into vcm} 1310 995 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 1040 0 0 {name=M2S W=20 L=1 nf=2 mult=5 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 1070 0 0 {name=l_M2S_D lab=vcm}
 C {lab_pin.sym} 1740 1040 0 1 {name=l_M2S_G lab=pbf}
 C {lab_pin.sym} 1780 1010 0 0 {name=l_M2S_S lab=vdd}
 C {lab_pin.sym} 1780 1040 0 0 {name=l_M2S_B lab=vdd}
-T {pull-up: 2 pfet units; M2 idles at M1 + this (170 uA), which is what vcm can source} 1830 995 0 0 0.2 0.2 {}
+T {pull-up: 5 pfet units; M2 idles at M1 + this (250 uA: its gm sets Zo, <= 11 ohm at 12 MHz at every corner), which is what vcm can source} 1830 995 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1300 0 0 {name=MR1 W=20 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1330 0 0 {name=l_MR1_D lab=ref1}
 C {lab_pin.sym} 180 1300 0 1 {name=l_MR1_G lab=pbf}
@@ -138,6 +138,6 @@ T {RR 68 squares ~22.1 kohm: ref1 = vcm + 10 uA x RR} 790 1255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1300 0 0 {name=CR W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1240 1270 0 0 {name=l_CR_c0 lab=ref1}
 C {lab_pin.sym} 1240 1330 0 0 {name=l_CR_c1 lab=vcm}
-T {ref1 tied to vcm at high frequency (~0.8 pF MIM)} 1310 1255 0 0 0.2 0.2 {}
-T {vcm buffer: vref filtered on chip (RF, CF); a slow servo OTA sets the gate g1 of a flipped-voltage follower} -400 1600 0 0 0.25 0.25 {}
-T {(M1, M2, level shift M3, Miller CM) so that vcm = vref; the FVF gives the low Zo. ref1 = vcm + 10 uA x RR, gates only.} -400 1630 0 0 0.25 0.25 {}
+T {ref1 tied to vcm at high frequency (~0.8 pF MIM); a 34 kHz RC filter here (0.93 Mohm, 5 pF) cut 70 uV of noise but raised f0_vs_is2 from 1.7 to 4.3 %: not used} 1310 1255 0 0 0.2 0.2 {}
+T {vcm buffer: vref filtered on chip (RF, CF); a slow servo OTA sets the gate g1 of a flipped-voltage follower} -400 1860 0 0 0.25 0.25 {}
+T {(M1, M2, level shift M3, Miller CM) so that vcm = vref; the FVF gives the low Zo. ref1 = vcm + 10 uA x RR, gates only.} -400 1890 0 0 0.25 0.25 {}

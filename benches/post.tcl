@@ -4,6 +4,7 @@
 #   tclsh benches/post.tcl range    f0_min_mhz (IS1 code 0), f0_max_mhz (code 31)
 #   tclsh benches/post.tcl modes    low-pass, high-pass and notch against the ideal biquad of the measured pole
 #   tclsh benches/post.tcl f0law    f0 at every IS1 code, its law exponent and largest step (DR2)
+#   tclsh benches/post.tcl otadac   each transconductor's gm law over the DAC codes and its gamma (DR8)
 # Every figure needs every member of its set; a missing or refused one ends the post with exit code 1.
 source [file join [file dirname [info script]] .. meas measure.tcl]
 
@@ -30,6 +31,15 @@ proc oppoint {name} {
         lassign $win lo hi
         if {$v < $lo || $v > $hi} { fail "operating point: $node at $v V lies outside $lo..$hi V" }
     }
+}
+# Least-squares line y = b + n x: returns {n b}.
+proc fit {xs ys} {
+    set k [llength $xs]
+    set mx [expr {[tcl::mathop::+ {*}$xs] / $k}]; set my [expr {[tcl::mathop::+ {*}$ys] / $k}]
+    set sxy 0.0; set sxx 0.0
+    foreach x $xs y $ys { set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]; set sxx [expr {$sxx + ($x - $mx) ** 2}] }
+    set n [expr {$sxy / $sxx}]
+    return [list $n [expr {$my - $n * $mx}]]
 }
 proc ideal_db {kind f f0 q} {
     set x [expr {double($f) / $f0}]
@@ -88,22 +98,41 @@ switch -- [lindex $argv 0] {
         puts [format "notch_depth_db = %.4g" [dict get $n depth_db]]
     }
     f0law {
-        set xs {}; set ys {}; set prev ""; set step 0
+        set xs {}; set ys {}; set prev ""; set step 0; set tstep 0
         for {set c 0} {$c <= 31} {incr c} {
             set f [dict get [bp f0law_$c.raw] f0_mhz]
             puts [format "f0_c%02d_mhz = %.5g" $c $f]
             if {$c >= 3} {
                 lappend xs [expr {log($c + 1)}]; lappend ys [expr {log($f)}]
                 if {$prev ne "" && $c > 3} { set step [expr {max($step, 100.0 * abs($f / $prev - 1))}] }
+                if {$prev ne "" && $c > 6} { set tstep [expr {max($tstep, 100.0 * abs($f / $prev - 1))}] }
             }
             set prev $f
         }
-        set n [llength $xs]
-        set mx [expr {[tcl::mathop::+ {*}$xs] / $n}]; set my [expr {[tcl::mathop::+ {*}$ys] / $n}]
-        set sxy 0; set sxx 0
-        foreach x $xs y $ys { set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]; set sxx [expr {$sxx + ($x - $mx) ** 2}] }
-        puts [format "f0_law_exp = %.4g" [expr {$sxy / $sxx}]]
+        puts [format "f0_law_exp = %.4g" [lindex [fit $xs $ys] 0]]
         puts [format "f0_step_max_pct = %.4g" $step]
+        puts [format "f0_step_tuned_pct = %.4g" $tstep]
     }
-    default { fail "usage: tclsh benches/post.tcl ac_mid|qsweep|range|modes|f0law" }
+    otadac {
+        set fh [open [path run.log]]; set log [read $fh]; close $fh
+        foreach g {1 2} top {31 15} {
+            set xs {}; set ys {}; set gms {}
+            for {set c 0} {$c <= $top} {incr c} {
+                if {![regexp -line "^gm${g}_c$c = (\\S+)\\s*$" $log -> v] || ![string is double -strict $v] || $v <= 0} {
+                    fail "gm$g at code $c is missing from the deck's log"
+                }
+                lappend gms $v
+                if {$c >= 3} { lappend xs [expr {log(($c + 1) * 10e-6)}]; lappend ys [expr {log($v)}] }
+            }
+            lassign [fit $xs $ys] n b
+            set gam {}
+            for {set c 3} {$c <= $top} {incr c} {
+                lappend gam [expr {[lindex $gms $c] / exp($b + $n * log(($c + 1) * 10e-6))}]
+            }
+            puts [format "gm%d_law_exp = %.4g" $g $n]
+            puts [format "gamma%d_min = %.4g" $g [tcl::mathfunc::min {*}$gam]]
+            puts [format "gamma%d_max = %.4g" $g [tcl::mathfunc::max {*}$gam]]
+        }
+    }
+    default { fail "usage: tclsh benches/post.tcl ac_mid|qsweep|range|modes|f0law|otadac" }
 }

@@ -1,0 +1,117 @@
+# Design failures
+
+Each failure met while building PENMIX: what failed, its cause, its fix. Newest last; the run that showed
+it is named where a bench showed it (`signoff sim signoff/penmix.toml BENCH --corner C`).
+
+## First cut (issue: the whole filter in transistors at tt)
+
+**ccii follower close to oscillation.** The first sizing of the Y-to-X follower peaked up to 32x near
+250 MHz (blk_ccii). Cause: with narrow X/Z sinks (W 20 um) the pole at the shared gate node g sat next to the
+X-node pole (2 kohm against the pair's gate and the cascodes). Fix: wider sinks (70/1) make g the dominant
+pole; shorter, narrower cascodes (NMOS 12/0.5, PMOS 40/0.5) cut the X capacitance. Peaking fell to 1.36 at tt.
+
+**Rx read with X forced by a voltage source.** The first blk_ccii read of Rx was meaningless. Cause: a source
+on X opens the follower loop at DC and g runs to a rail. Fix: inject an AC current into X with the 2 kohm load
+in place and take the 2 kohm out of the reading.
+
+**Z1 PMOS cascode out of saturation at ss, Z1 at 1.28 V.** Cause: the cascode-bias diode (3/4) put vcp at
+0.07 V; the cascode's margin is about vcp + |Vth| - Vz1, so widening the cascode could not help. Fix: diode
+4/2 (vcp 0.27 V at ss) and a wide Z1 cascode (80/0.5): ~95 mV margin at ss.
+
+**gm1 pair in triode, gm ~220 uS instead of 500.** Cause: a regular pfet_01v8 mirror load needs Vsg ~1.25 V
+at 75 uA, which put the diode node at 0.45 to 0.6 V. Fix: a pfet_01v8_lvt load (20/1) puts it at 0.95 V.
+
+**gm2 HD3 3.0 % (tt), 3.7 % (ss) at 124 mV pk with W 14 um.** Cause: the pair sat in moderate inversion,
+effective Vov ~0.13 V rather than the 0.16 V planned. Fix: W 10 um: 2.0 % / 2.5 %; gm2 = 500 uS then needs
+IS2 ~110 uA (code ~10), not 80 uA.
+
+**Scratch runs 1.5 % off the sign-off's.** Cause: signoff runs ngspice in HSPICE compatibility mode
+(ngbehavior=hsa); plain scratch runs did not. Fix: scratch folders carry `set ngbehavior=hsa`.
+
+**inroute: no model for pfet_01v8_lvt at L 0.15 um.** "could not find a valid modelname". Cause: the lvt pfet
+has no bin under L 0.35 um. Fix: pfet switches at L 0.35 um.
+
+**inroute: Ron 65 to 185 ohm at ss.** Cause: body effect at 0.9 V with bodies on the rails, and a weak lvt
+pfet. Fix: each device's body tied to its own side (the nfet in deep n-well), nfet W 33, pfet W 250:
+40.5 to 43.7 ohm, 7.8 % change (blk_inroute, ss).
+
+**biasdac: LSB 10 % low (9.01 uA).** Cause: the reference's drain sat at 1.2 V while the DAC outputs sit at
+0.4 V, so channel-length modulation set the ratio. Fix: a cascode holds the reference drain near 0.5 V:
+9.82 uA (blk_biasdac, tt).
+
+**biasdac: current fell to 14 uA at the 15 -> 16 carry.** Cause: the gate lines turning on and off crossed
+threshold together. Fix: make-before-break: strong pass switches (W/L ~ 2^k), weak long pull-downs; the
+lowest current in the step is now 133 to 145 uA.
+
+**biasdac: fatal model error at ss ("Pclm is not positive").** Cause: the nfet_01v8 bin of W 0.42 um for L 8
+to 20 um is invalid at ss. Fix: pull-downs made of series stacks of W 0.42 L 7.5.
+
+**outbuf: gain 0.90 at 12 MHz.** Cause: the L 0.15 follower's low output resistance and the sink's Cgd
+coupling `out` onto its own gate. Fix: follower lvt 80/0.25: 0.937.
+
+**vcmbuf: vcm off by -270 mV, then +100 mV at ss.** Cause: an open-loop level shift (pfet follower against
+nfet Vgs) that doesn't track over corners. Fix: a slow servo OTA sets the follower's gate: vcm within 8 mV
+at every corner.
+
+**vcmbuf: 10 to 12 nV/rtHz, then a 400 MHz oscillation.** Causes: the bias chain's noise multiplied x9 in the
+follower's current sources; vcm's own pole below the loop's bandwidth. Fixes: an RC filter on the local pfet
+gate line; a 0.5 pF Miller capacitor to vcm with the follower at 150 uA in weak inversion.
+
+**Bench control lines: `>` read as an output redirect.** In ngspice control code a comparison with `>` or `<`
+is a redirect, so a check could pass silently. Fix: `gt`/`lt`; codes never read stay at -1 uA so a failed read
+fails the monotonic figure.
+
+**Raw reader: the word "banana" read as a NaN.** The NaN/Inf test matched "nan" anywhere in a token. Fix:
+anchored to `^[+-]?(nan|inf)`; a tcltest keeps it.
+
+## Second cut (same issue: noise and THD on the whole filter)
+
+**Output noise 335 uV rms at tt against 300** (tuned bench, tt, first cut). Cause: the CCII's current
+sources: 292 uV of it, mostly the X and Z2 NMOS sinks (167 and 145 uV) and the PMOS sources (93, 80); the X
+branch's noise reaches every Z output through the follower loop. Fix: matched source degeneration, 1.2 kohm
+under each NMOS sink (gm R ~1.7) and 2.0 kohm over each PMOS source (gm R ~2.6), narrower sinks (50/1), the
+follower tail raised to 100 uA; ccii share 171 uV, filter 213 uV (tuned, tt, before the ref1 change below).
+
+**Bias-reference noise, 247 uV of biasdac share, during that change.** Cause: X, Z2 and Z3 sources moved to a
+new local reference while Z1 stayed on `pb`; a reference's noise cancels at a Z output only when that Z's
+source shares X's reference. Fix: all four PMOS sources on one degenerated local reference.
+
+**Degenerated PMOS sources in triode (-0.30 V margin at ss).** Cause: the cascode gate did not move down with
+the resistor drop, and a regular-Vt cascode needs ~1.3 V source-gate at ss. Fix: low-Vt PMOS cascodes with a
+bias through 20 kohm; Z1 (up to 1.28 V at ss) keeps no PMOS cascode.
+
+**Longer follower pair (L 1.5 to 2) to recover beta: peaking 1.5 to 4 near 100 MHz, more noise.** Cause: the
+slower mirror and a larger X node moved the second poles down into the 100 MHz noise band. Fix: L 1 kept; tail
+current up instead.
+
+**A phase-lead capacitor on Z2's sink resistor.** It brought f0_vs_is2 from 4.6 to 1.5 % but raised ss THD to
+2.35 %: a lead lowers f0 at a code, IS1 trims higher and the swing grows. Not adopted (the cause of the 4.6 %
+was elsewhere, below).
+
+**An RC filter on biasdac's nb line raised THD (1.0 to 1.5 % at tt, codes 14/11).** The mechanism was not
+found. Fix: filter inside the nb follower's loop instead (16 pF on iref): biasdac share 65 -> 33 uV.
+
+**40 outbuf sink units broke its HD3 at ss (0.31 %).** Cause: more current, more Vgs, less sink headroom at
+the negative peaks. Fix: 30 units. **Follower L 0.18 lost gain at ff (0.898).** Fix: back to L 0.25.
+
+**vcmbuf Zo at ff rose to 14.2 ohm when its follower got more current.** Cause: more drain capacitance on its
+internal node. Fix: faster level shift (M3S 4 units) and more M2 gm (M2S 5 units): 8.6 ohm.
+
+**f0_vs_is2 rose from 1.7 to 4.3 % at tt** (qsweep, tt). Cause, found by swapping one cell at a time back to
+its first cut: a 34 kHz RC filter (0.93 Mohm, 5 pF) on ref1 in vcmbuf, added to cut ref1's noise; with ref1
+held quiet (the capacitor to vcm or to vss alike) f0 moves 4.2 %, with ref1 on its first-cut network 1.7 %.
+The mechanism is not yet understood (ref1 reaches only gm1's gate). Fix: the filter removed; vcmbuf's noise
+share rose from 28 to 82 uV and the filter's total to 227 uV, inside the 300 uV limit. Open for the corners
+issue: explain it before filtering ref1 again.
+
+**The multi-tanh doublet (architecture's fallback for gm2) does not help here.** By square-law hand analysis,
+offset half-pairs at the same gm and current raise HD3 at 140 mV from 1.7 % to 1.9 to 4 %, and one tail pin
+can't feed two pairs. Fix: gm2 a plain lvt pair 19/2 with its body on its tail (deep n-well): ~50 mV more tail,
+spent on a lower W/L.
+
+**gm1 at 7/1 would run the ss trim off code 31.** Cause: mobility degradation flattens gm at ss's high
+currents. Fix: L 2 (15/2) keeps the square law; f0 law exponent 0.22 to 0.24.
+
+**gm1's output current has 2.1 % HD2 inside the filter at ss, 0.15 % in a DC sweep.** Cause: the IS1 tail
+current is modulated by the tail node's 56 mV swing through the DAC's output resistance. Open: a cascoded
+IS1 output (an ideal tail gives 1.65 % THD at ss instead of 1.87 % on that state).

@@ -1,8 +1,9 @@
 PENMIX codestep: band-pass, no signal, code steps through the states that would oscillate or latch (DR3)
 * IS1: 0 -> 15 at 2 us, 15 -> 16 at 4 us, 16 -> 31 at 6 us, 31 -> 0 at 8 us; IS2: 0 until 10 us, then 15 at
 * 10 us with IS1 at 16. Without the always-on DAC units, IS2 code 0 would oscillate near 12 MHz and IS1 code 0
-* would open the loop. Figures: the peak-to-peak of out over the last 0.5 us before each next step
-* (ring_mv_*, the largest as ring_max_mv) and the output level at the end (end_out_v).
+* would open the loop (design review DR3); here every code keeps one 10 uA unit. Figures: the peak-to-peak
+* of out over the last 0.5 us before each next step (ring_mv_*, the largest as ring_max_mv) and the output
+* level at the end (end_out_v).
 .param vin_pk=0 fin=0 mode=1
 .include spice/mccta.spice
 .include spice/penmix.spice
@@ -20,7 +21,6 @@ Vc21 is2b1 0 pwl(0 0 10u 0 {10u+tr} {vdd})
 Vc20 is2b0 0 pwl(0 0 10u 0 {10u+tr} {vdd})
 .control
 tran 0.5n 12u
-let t0 = 1.5u
 let worst = 0
 foreach seg 1 2 3 4 5 6
   let tend = $seg * 2u

@@ -7,6 +7,7 @@
 #   tclsh benches/post.tcl otadac   each transconductor's gm law over the DAC codes and its gamma (DR8)
 # Every figure needs every member of its set; a missing or refused one ends the post with exit code 1.
 source [file join [file dirname [info script]] .. meas measure.tcl]
+source [file join [file dirname [info script]] oppoint.tcl]
 
 proc fail {msg} { puts stderr "post: $msg"; exit 1 }
 proc path {name} {
@@ -19,18 +20,10 @@ proc bp {name} {
     if {[catch {meas::bp_file [path $name] v(out) v(in)} r]} { fail "$name: $r" }
     return $r
 }
-# The operating point the AC figures rely on: printed, and refused where a failed operating point shows
-# (vcm off its reference, the loop's nodes far from their levels).
+# The operating point the AC figures rely on: printed, and refused outside its window (oppoint.tcl).
 proc oppoint {name} {
-    set plots [raw::read [path $name]]
-    set p [lindex $plots 0]
-    set lim {vcm {0.88 0.92} ref1 {1.0 1.3} y {0.7 1.1} x {0.7 1.1} z1 {0.8 1.4} z2 {0.7 1.1}}
-    dict for {node win} $lim {
-        set v [lindex [raw::vector $p v(xdut.$node)] 0]
-        puts [format "op_%s_v = %.4f" $node $v]
-        lassign $win lo hi
-        if {$v < $lo || $v > $hi} { fail "operating point: $node at $v V lies outside $lo..$hi V" }
-    }
+    if {[catch {oppoint::read [path $name]} op]} { fail $op }
+    dict for {node v} $op { puts [format "op_%s_v = %.4f" $node $v] }
 }
 # Least-squares line y = b + n x: returns {n b}.
 proc fit {xs ys} {

@@ -9,6 +9,7 @@ namespace eval penmix {
     variable modes {lp 0 bp 1 hp 2 notch 3}
 }
 source [file join $penmix::root meas measure.tcl]
+source [file join $penmix::root benches oppoint.tcl]
 
 proc penmix::fail {msg} {
     puts stderr "penmix: $msg"
@@ -71,28 +72,32 @@ proc penmix::ac_control {raw} {
 }
 proc penmix::op_raw {raw} { return "[file rootname $raw]_op.raw" }
 
-# f0 (MHz), Q and gain (dB) of the band-pass at codes c1, c2.
-proc penmix::bp {c1 c2 {tag ""}} {
+# f0 (Hz), Q, gain (dB) and the operating point (dict op) of the band-pass at codes c1, c2; each code
+# pair runs once. An operating point outside its window ends the bench.
+proc penmix::bp {c1 c2} {
     variable workdir
     variable bp_cache
-    set key "$c1,$c2$tag"
+    set key "$c1,$c2"
     if {[info exists bp_cache($key)]} { return $bp_cache($key) }
-    set name "bp_${c1}_${c2}$tag"
+    set name "bp_${c1}_${c2}"
     penmix::run $name [penmix::deck "band-pass AC at IS1 $c1, IS2 $c2" $c1 $c2 1 [penmix::ac_control $name.raw]]
+    if {[catch {oppoint::read [file join $workdir [penmix::op_raw $name.raw]]} op]} { penmix::fail $op }
     set m [meas::bp_file [file join $workdir $name.raw] v(out) v(in)]
-    set bp_cache($key) [dict create f0 [expr {[dict get $m f0_mhz] * 1e6}] q [dict get $m q] gain_db [dict get $m gain_db]]
+    set bp_cache($key) [dict create f0 [expr {[dict get $m f0_mhz] * 1e6}] q [dict get $m q] \
+        gain_db [dict get $m gain_db] op $op]
     return $bp_cache($key)
 }
 
 # The AC response of a mode at codes c1, c2: the raw file's path.
-proc penmix::ac {c1 c2 mode tag} {
+proc penmix::ac {c1 c2 mode} {
     variable workdir
-    set name "ac_${mode}_${c1}_${c2}$tag"
+    set name "ac_${mode}_${c1}_${c2}"
     penmix::run $name [penmix::deck "AC, mode $mode, IS1 $c1, IS2 $c2" $c1 $c2 $mode [penmix::ac_control $name.raw]]
     return [file join $workdir $name.raw]
 }
 
-# THD (%) at `out` for a sine of vin_pk at fin from the 50 ohm source: 2.5 us, the last 12 periods measured.
+# THD (%) at `out` for a sine of vin_pk at fin from the 50 ohm source: 1.5 us to settle, then the 12
+# periods measured (2.5 us in all at 12 MHz).
 proc penmix::thd {c1 c2 mode vin_pk fin} {
     variable workdir
     set name "thd_${mode}_${c1}_${c2}"

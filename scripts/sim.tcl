@@ -19,7 +19,7 @@ set m [dict get $penmix::modes $mode]
 penmix::setup
 set r [penmix::bp $c1 $c2]
 set f0 [dict get $r f0]
-set raw [penmix::ac $c1 $c2 $m ""]
+set raw [penmix::ac $c1 $c2 $m]
 set gain [meas::gain_at_file $raw v(out) v(in) $f0]
 set fin [expr {$mode eq "notch" ? 1.2e6 : 12e6}]
 set thd [penmix::thd $c1 $c2 $m 0.1 $fin]

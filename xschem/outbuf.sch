@@ -21,5 +21,5 @@ C {lab_pin.sym} 700 0 0 1 {name=l_MSK_G lab=nb}
 C {lab_pin.sym} 740 30 0 0 {name=l_MSK_S lab=vss}
 C {lab_pin.sym} 740 0 0 0 {name=l_MSK_B lab=vss}
 T {sink: 30 x the nb unit (W 40 L 1 nf 4), 300 uA: more gm for the follower noise and the sink noise / gm; 40 units met 30 uV but pushed HD3 at ss over 0.3 %; m: its ratio needs no matching} 790 -45 0 0 0.2 0.2 {}
-T {Output buffer: lvt NMOS source follower with its body tied to its source (no body effect: gain ~0.95),} -400 300 0 0 0.25 0.25 {}
+T {Output buffer: lvt NMOS source follower with its body tied to its source (no body effect; gain 0.925 at 12 MHz into 2 pF, blk_outbuf at tt),} -400 300 0 0 0.25 0.25 {}
 T {a 300 uA sink mirrored from nb, driving 2 pF at `out`.} -400 330 0 0 0.25 0.25 {}

@@ -25,7 +25,7 @@ netlist/%.spice build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	   grep -v '^\*\* sch_path:' build/xschem/$*.spice; } > $@
 
 # ---- Simulation ----
-CORNERS := tt ss ff
+CORNERS := tt ss ff ss_hot ff_cold
 MODES := lp bp hp notch
 CORNER ?= tt
 MODE ?= bp
@@ -40,7 +40,7 @@ check-args:
 	@[[ "$(IS2)" =~ ^[0-9]+$$ ]] && (( $(IS2) <= 15 )) || { echo "IS2=$(IS2) is not a code; choose 0 to 15" >&2; exit 2; }
 
 ## sim                the whole filter at transistor level: AC, .noise and transient, printing f0, Q,
-##                    gain at f0, noise and THD (CORNER=tt|ss|ff MODE=lp|bp|hp|notch IS1=0..31 IS2=0..15)
+##                    gain at f0, noise and THD (CORNER=tt|ss|ff|ss_hot|ff_cold MODE=lp|bp|hp|notch IS1=0..31 IS2=0..15)
 sim: check-args
 	PENMIX_MODE=$(MODE) PENMIX_IS1=$(IS1) PENMIX_IS2=$(IS2) signoff sim signoff/penmix.toml sim --corner $(CORNER)
 

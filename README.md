@@ -67,7 +67,7 @@ On a fresh machine of this project's kind (ngspice 45, xschem, the sky130A kit u
 
 | target | what it does |
 |---|---|
-| `make sim CORNER=tt\|ss\|ff MODE=lp\|bp\|hp\|notch [IS1=0..31 IS2=0..15]` | the whole filter at transistor level at one corner: AC (f0, Q, gain at f0), `.noise` (100 kHz to 100 MHz) and a transient (THD of 200 mV peak-to-peak from 50 ohm); mid codes 16/8 unless given |
+| `make sim CORNER=tt\|ss\|ff\|ss_hot\|ff_cold MODE=lp\|bp\|hp\|notch [IS1=0..31 IS2=0..15]` | the whole filter at transistor level at one corner: AC (f0, Q, gain at f0), `.noise` (100 kHz to 100 MHz) and a transient (THD of 200 mV peak-to-peak from 50 ohm); mid codes 16/8 unless given |
 | `make netlist` | writes `netlist/CELL.spice` from each xschem schematic `xschem/CELL.sch` |
 | `make test` | the measurement tcltests, the netlists rebuilt for comparison, then `signoff run signoff/penmix.toml` |
 | `make signoff` | `signoff run signoff/penmix.toml` alone |

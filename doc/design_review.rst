@@ -2,7 +2,7 @@ Second review of the plan: the cases that held
 ===============================================
 
 The second review read the plan and the specification and simulated nothing. Each case below was run
-here on the built filter; the figures come from the run named R1 in ``docs/review.md`` (``signoff run`` at
+here on the built filter; the figures come from the run named R1 in ``doc/review.md`` (``signoff run`` at
 commit b080e13), where the project's review table carries both cases as rows.
 
 Case 1: low-pass read at z2 stops attenuating
@@ -28,4 +28,4 @@ while IS2 steps over codes 1 to 15, so the IS2 remap suggested (40 uA + 5 uA per
 row is kept at ss and ff as the own row ``f0_vs_is2_corners``, and the CCII's lag as the row
 ``ccii_excess_phase`` (no more than 3.5 degrees). While building, a quiet ref1 (a 34 kHz filter in vcmbuf)
 raised the movement to 4.3 % at tt by a path not yet explained; that filter was taken out
-(``docs/failures.md``).
+(``doc/failures.md``).

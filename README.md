@@ -49,7 +49,7 @@ stands on the pending list.
 | tune_high (MHz, stretch) | at least 15 (tt) | 13.92 | | | missed (stretch; expected by the review) |
 | thd_stretch (%) | at most 1 | 1.03 | 1.59 | 1.47 | missed (stretch) |
 
-The project's own rows (the design review's and the second review's cases, `docs/review.md`) all pass in the
+The project's own rows (the design review's and the second review's cases, `doc/review.md`) all pass in the
 same run: low-pass stop band 34.3 dB or more at 120 MHz, code steps settle (ripple 0.15 mV at most), inroute
 Ron 43.7 ohm at most, output buffer gain 0.923 or more, gm2 tail 0.242 V or more, vcm Zo 10.9 ohm or less at
 12 MHz and 3.4 nV/rtHz or less, f0 step 3.7 % or less over the tuned codes, CCII beta 0.982 or more and lag
@@ -96,6 +96,5 @@ not met yet, and every part of the specification not built yet.
 | `scripts/` | the trim search and measurement runs behind the `tuned` and `sim` benches (Tcl) |
 | `meas/` | the measurements as product code (Tcl): raw-file reader, band-pass f0 and Q, notch, THD, noise |
 | `tests/` | tcltests of `meas/` on RLC netlists run through ngspice and on files that must be refused |
-| `docs/` | `review.md` (the design review's rows and their runs), `failures.md` (design failures met) |
-| `doc/` | `design_review.rst`: the cases of the second review that held, and what was done |
+| `doc/` | `review.md` (the design review's rows and their runs), `design_review.rst` (the second review's cases), `failures.md` (design failures met) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

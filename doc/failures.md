@@ -3,7 +3,7 @@
 Each failure met while building PENMIX: what failed, its cause, its fix. Newest last. The figures here come
 from `signoff sim signoff/penmix.toml BENCH --corner C` runs of the bench named beside them, on the working
 tree of that moment (cells still changing, not a commit), or from scratch decks where marked; a hand
-calculation is called one. The committed design's figures are in docs/review.md (run R1).
+calculation is called one. The committed design's figures are in doc/review.md (run R1).
 
 ## First cut (issue: the whole filter in transistors at tt)
 

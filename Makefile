@@ -56,6 +56,26 @@ test-meas:
 signoff: netlist-check
 	signoff run signoff/penmix.toml
 
+# ---- The drawn core ----
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+## layout             draws the MCCTA core (layout/mccta.tcl) into build/layout/mccta.mag
+layout: build/layout/mccta.mag
+build/layout/mccta.mag: layout/mccta.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	OUT=$(CURDIR)/build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 </dev/null \
+	  || { tail -20 build/layout/magic.log >&2; exit 1; }
+	@test -s $@ || { echo "magic wrote no layout; see build/layout/magic.log" >&2; exit 1; }
+
+## lvs                DRC (Magic and KLayout) and netgen LVS of the drawn core (signoff/mccta.toml)
+lvs: layout
+	signoff run signoff/mccta.toml --only drc,lvs
+
+## pex                extracts the drawn core (C only) and runs the band-pass at the mid codes on it (CORNER=)
+pex: layout check-args
+	signoff extract signoff/mccta.toml mccta
+	signoff sim signoff/penmix.toml ac_mid --corner $(CORNER) --samples 0
+
 # Targets of the specification not built yet (each stands in signoff/pending).
-tune layout lvs pex model sweep-tuning:
+tune model sweep-tuning:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 2

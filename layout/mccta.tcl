@@ -1,0 +1,239 @@
+# MCCTA core, drawn with the kit's device generators: rows of devices, each row in its own tap ring, with a
+# metal2 channel under it (sources, drains, resistor feet) and over it (gates, resistor heads); every net then
+# runs on one metal3 spine between the two columns. Sizes follow netlist/ccii.spice, ota_gm1.spice and
+# ota_gm2.spice; each device is split into the units listed, which the extraction merges again.
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mccta.tcl
+# (the Makefile's `make layout` sets OUT, the build folder).
+drc off
+snap internal
+cd $::env(OUT)
+load mccta -force
+
+proc u {v} { return [expr {round($v / 0.005)}] }
+proc bx {x0 y0 x1 y1} { box [u $x0] [u $y0] [u $x1] [u $y1] }
+proc rect {layer x0 y0 x1 y1} { bx $x0 $y0 $x1 $y1; paint $layer }
+proc via1 {x y} { bx [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]; sky130::via1_draw }
+proc via2 {x y} { bx [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]; sky130::via2_draw }
+proc mcon {x y} { bx [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]; sky130::mcon_draw }
+
+# a generated device's rectangles, read back from its saved file, in its own coordinates (um)
+proc shapes {def} {
+    writeall force $def
+    set fh [open $def.mag]; set text [read $fh]; close $fh
+    set layer ""; set r [dict create]
+    foreach l [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $l -> layer]} { continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]} {
+            dict lappend r $layer [list [expr {$a*0.005}] [expr {$b*0.005}] [expr {$c*0.005}] [expr {$d*0.005}]]
+        }
+    }
+    return $r
+}
+
+set ::n 0
+set ::pins {}
+# one device, the lower-left corner of its drawing at x y; its pins join ::pins as {net side x y}
+proc device {model params nets x y} {
+    incr ::n
+    bx $x $y $x $y
+    magic::gencell sky130::$model d$::n {*}$params
+    set rs [shapes [instance list celldef d$::n]]
+    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+    dict for {l qs} $rs {
+        if {$l eq "checkpaint"} continue
+        foreach q $qs {
+            lassign $q a b c d
+            set x0 [expr {min($x0,$a)}]; set y0 [expr {min($y0,$b)}]; set x1 [expr {max($x1,$c)}]; set y1 [expr {max($y1,$d)}]
+        }
+    }
+    set dx [expr {$x - $x0}]; set dy [expr {$y - $y0}]
+    if {[string match *res_* $model]} {
+        lassign $nets a b
+        set ends [lsort -real -index 1 [dict get $rs xpolycontact]]
+        lassign [lindex $ends 0] p0 q0 p1 q1
+        lappend ::pins [list $a bot [expr {($p0+$p1)/2 + $dx}] [expr {$q0 + $dy}]]
+        lassign [lindex $ends end] p0 q0 p1 q1
+        lappend ::pins [list $b top [expr {($p0+$p1)/2 + $dx}] [expr {$q1 + $dy}]]
+    } else {
+        lassign $nets d g s
+        set sd {}
+        foreach l {ndiffc pdiffc} {
+            if {![dict exists $rs $l]} continue
+            foreach q [dict get $rs $l] { lappend sd [list [expr {([lindex $q 0]+[lindex $q 2])/2 + $dx}] [expr {[lindex $q 1] + $dy}]] }
+        }
+        set i 0
+        foreach q [lsort -real -index 0 $sd] {
+            lappend ::pins [list [expr {$i % 2 ? $d : $s}] bot {*}$q]
+            incr i
+        }
+        foreach q [dict get $rs polycont] {
+            lassign $q a b c e
+            lappend ::pins [list $g top [expr {($a+$c)/2 + $dx}] [expr {$e + $dy}]]
+        }
+    }
+    return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+}
+
+# spines: one vertical metal3 line a net, side by side from ::spine_x0; supplies wider
+set ::spine_x0 0
+set ::spine_next 0
+set ::spines [dict create]
+proc spine {net} {
+    if {![dict exists $::spines $net]} {
+        set w [expr {$net in {vdd vss} ? 2.0 : 0.4}]
+        set x [expr {$::spine_x0 + $::spine_next + $w / 2}]
+        set ::spine_next [expr {$::spine_next + $w + 0.4}]
+        dict set ::spines $net [list $x $w 1e9 -1e9]
+    }
+    return [lindex [dict get $::spines $net] 0]
+}
+proc spine_touch {net y} {
+    lassign [dict get $::spines $net] x w lo hi
+    dict set ::spines $net [list $x $w [expr {min($lo,$y)}] [expr {max($hi,$y)}]]
+}
+
+# a row of units {model params {d g s} | {a b}} from x0, its lowest track at y, in a ring of its well: n
+# (p-tap ring), p (n-well, n-tap ring) or iso (p-tap ring in a deep n-well whose n-ring goes to vdd); returns
+# the height its channel above reaches
+proc row {well body x0 y units} {
+    set low [list $body]
+    if {$well eq "iso"} { lappend low vdd }
+    foreach un $units {
+        set nets [lindex $un 2]
+        foreach net [expr {[llength $nets] == 3 ? [list [lindex $nets 0] [lindex $nets 2]] : [lrange $nets 0 0]}] {
+            if {$net ni $low} { lappend low $net }
+        }
+    }
+    set ty [dict create]
+    set k 0
+    foreach net [lreverse $low] { dict set ty bot,$net [expr {$y + 0.6 * $k}]; incr k }
+    set ry0 [expr {$y + 0.6 * ($k - 1) + ($well eq "iso" ? 2.6 : 0.9)}]
+    set yd [expr {$ry0 + 0.8}]
+    set ::pins {}
+    set x $x0
+    set top $yd
+    foreach un $units {
+        lassign $un model params nets
+        lassign [device $model $params $nets $x $yd] w h
+        set x [expr {$x + $w + 0.6}]
+        set top [expr {max($top, $yd + $h)}]
+    }
+    set x1 [expr {$x - 0.6}]
+    set ::row_right [expr {$x1 + 2.5}]
+    set rx0 [expr {$x0 - 0.8}]; set rx1 [expr {$x1 + 0.8}]; set ry1 [expr {$top + 0.8}]
+    bx $rx0 $ry0 $rx1 $ry1
+    switch $well {
+        n { sky130::subconn_guard_draw }
+        p { sky130::nwell_draw }
+        iso {
+            sky130::subconn_guard_draw
+            bx [expr {$rx0 - 1.6}] [expr {$ry0 - 1.6}] [expr {$rx1 + 1.6}] [expr {$ry1 + 1.6}]
+            sky130::deep_nwell_draw
+            foreach cx [list [expr {$rx0 - 1.2}] [expr {$rx1 + 1.2}]] {
+                mcon $cx [expr {$ry0 - 1.63}]
+                lappend ::pins [list vdd bot $cx [expr {$ry0 - 1.63}]]
+            }
+        }
+    }
+    foreach cx [list [expr {$rx0 + 0.3}] [expr {$rx1 - 0.3}]] {
+        mcon $cx $ry0
+        lappend ::pins [list $body bot $cx $ry0]
+    }
+    set k 0
+    foreach p $::pins {
+        lassign $p net side
+        if {$side eq "top" && ![dict exists $ty top,$net]} { dict set ty top,$net [expr {$ry1 + 0.9 + 0.6 * $k}]; incr k }
+    }
+    set xs [dict create]
+    foreach p $::pins {
+        lassign $p net side px py
+        set t [dict get $ty $side,$net]
+        if {$side eq "bot"} { rect metal1 [expr {$px-0.115}] [expr {$t-0.18}] [expr {$px+0.115}] [expr {$py+0.1}] } \
+        else { rect metal1 [expr {$px-0.115}] [expr {$py-0.1}] [expr {$px+0.115}] [expr {$t+0.18}] }
+        via1 $px $t
+        dict lappend xs $side,$net $px
+    }
+    dict for {key pxs} $xs {
+        set net [lindex [split $key ,] 1]
+        set t [dict get $ty $key]
+        set sx [spine $net]
+        rect metal2 [expr {min($sx, [tcl::mathfunc::min {*}$pxs]) - 0.18}] [expr {$t - 0.18}] \
+            [expr {max($sx, [tcl::mathfunc::max {*}$pxs]) + 0.18}] [expr {$t + 0.18}]
+        via2 $sx $t
+        spine_touch $net $t
+    }
+    return [expr {$ry1 + 0.9 + 0.6 * ($k - 1) + 1.5}]
+}
+
+proc spines_draw {ports} {
+    dict for {net s} $::spines {
+        lassign $s x w lo hi
+        if {$hi - $lo < 1.0} { set hi [expr {$lo + 1.0}] }
+        rect metal3 [expr {$x - $w/2}] [expr {$lo - 0.3}] [expr {$x + $w/2}] [expr {$hi + 0.3}]
+        if {$net in $ports} {
+            bx [expr {$x - 0.2}] [expr {$hi - 0.1}] [expr {$x + 0.2}] [expr {$hi + 0.3}]
+            label $net c metal3
+        }
+    }
+}
+
+# unit shorthands: total width, length, fingers
+proc mos {model w l nf nets} {
+    list sky130_fd_pr__$model [list w [expr {$w / double($nf)}] l $l nf $nf m 1 guard 0 topc 1 botc 0 full_metal 1] $nets
+}
+proc n  {w l nf nets} { mos nfet_01v8     $w $l $nf $nets }
+proc nl {w l nf nets} { mos nfet_01v8_lvt $w $l $nf $nets }
+proc p  {w l nf nets} { mos pfet_01v8     $w $l $nf $nets }
+proc pl {w l nf nets} { mos pfet_01v8_lvt $w $l $nf $nets }
+proc r  {w l nets} { list sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]] [list w $w l $l m 1 nx 1 guard 0] $nets }
+proc times {k args} { set l {}; for {set i 0} {$i < $k} {incr i} { lappend l {*}$args }; return $l }
+
+set ports {y x z1 z2 z3 o1 o2 ref1 ref2 is1 is2 nb pb vdd vss}
+set ::spine_x0 84
+
+# nfet column: ccii tail and bias sinks, follower pair, X/Z sinks, cascodes, gm1, resistors
+set dn [n 10 1 1 {vss vss vss}]
+set t  [n 40 1 4 {tl nb vss}]
+set y 0
+set y [row n vss 1 $y [list $dn {*}[times 5 $t] [n 40 1 4 {vcp2 nb vss}] [n 40 1 4 {pbl nb vss}] {*}[times 5 $t] $dn]]
+set da [nl 10 1 1 {vss vss vss}]
+set ma [nl 20 1 2 {d1 x tl}]
+set mb [nl 20 1 2 {g y tl}]
+set y [row n vss 1 $y [list $da $ma $mb $mb $ma $da]]
+set ds [n 12.5 1 1 {vss vss vss}]
+set kx [n 25 1 2 {ax g snx}]; set k1 [n 25 1 2 {a1 g sn1}]; set k2 [n 25 1 2 {a2 g sn2}]; set k3 [n 25 1 2 {a3 g sn3}]
+set y [row n vss 1 $y [list $ds $kx $k1 $k2 $k3 $k3 $k2 $k1 $kx $ds]]
+set dc [n 12 0.5 1 {vss vss vss}]
+set cx [n 12 0.5 1 {x vcn ax}]; set c1 [n 12 0.5 1 {z1 vcn a1}]; set c2 [n 12 0.5 1 {z2 vcn a2}]; set c3 [n 12 0.5 1 {z3 vcn a3}]
+set y [row n vss 1 $y [list $dc $cx $c1 $c2 $c3 $c3 $c2 $c1 $cx $dc [n 1 4 1 {vcn vcn sbn}] [n 20 10 2 {vss vcn vss}]]]
+set dg [nl 7.5 2 1 {vss vss vss}]
+set ga [nl 7.5 2 1 {g1n ref1 is1}]; set gb [nl 7.5 2 1 {o1 z1 is1}]
+set y [row n vss 1 $y [list $dg $ga $gb $gb $ga $dg]]
+set rn {2.85 9.28}; set rp {2.85 16.3}
+set y [row n vss 1 $y [list [r {*}$rn {vss snx}] [r {*}$rn {vss sn1}] [r {*}$rn {vss sn2}] [r {*}$rn {vss sn3}] \
+    [r {*}$rp {spx vdd}] [r {*}$rp {sp1 vdd}] [r {*}$rp {sp2 vdd}] [r {*}$rp {sp3 vdd}] \
+    [r 0.69 29.88 {vss sbn}] [r 0.69 41.35 {sq vdd}] [r 0.69 41.35 {sr vdd}]]]
+
+# pfet column: Z and X sources, bias sources, lvt cascodes and the follower's load, the otas' loads; gm2 in
+# its deep n-well
+set x0 1
+set dp [p 10 1 1 {vdd vdd vdd}]
+set sx [p 20 1 2 {bx pbl spx}]; set s1 [p 20 1 2 {z1 pbl sp1}]; set s2 [p 20 1 2 {b2 pbl sp2}]; set s3 [p 20 1 2 {b3 pbl sp3}]
+set y [row p vdd $x0 $y [list $dp {*}[times 5 $sx $s1 $s2 $s3] $dp]]
+set y [row p vdd $x0 $y [list $dp {*}[times 5 $s3 $s2 $s1 $sx] $dp]]
+set y [row p vdd $x0 $y [list $dp [p 20 1 2 {br pbl sr}] [p 20 1 2 {vcn pb vdd}] [p 20 10 2 {vdd vcp2 vdd}] $dp]]
+set dq [pl 10 0.5 1 {vdd vdd vdd}]
+set qx [pl 20 0.5 2 {x vcp2 bx}]; set q2 [pl 20 0.5 2 {z2 vcp2 b2}]; set q3 [pl 20 0.5 2 {z3 vcp2 b3}]
+set la [pl 8 1 1 {d1 d1 vdd}]; set lb [pl 8 1 1 {g d1 vdd}]
+set y [row p vdd $x0 $y [list $dq $qx $q2 $q3 $q3 $q2 $qx $la $lb $lb $la [pl 4 0.5 1 {pbl vcp2 br}] [pl 4 2 1 {vcp2 vcp2 sq}] $dq]]
+set dl [pl 6 1 1 {vdd vdd vdd}]
+set ha [pl 10 1 1 {g1n g1n vdd}]; set hb [pl 10 1 1 {o1 g1n vdd}]
+set ja [pl 6 1 1 {g2n g2n vdd}]; set jb [pl 6 1 1 {o2 g2n vdd}]
+set y [row p vdd $x0 $y [list $dl $ha $hb $hb $ha $ja $jb $jb $ja $dl]]
+set di [nl 9.5 2 1 {is2 is2 is2}]
+set ia [nl 9.5 2 1 {g2n ref2 is2}]; set ib [nl 9.5 2 1 {o2 z2 is2}]
+set y [row iso is2 [expr {$x0 + 2}] [expr {$y + 1}] [list $di $ia $ib $ib $ia $di]]
+
+spines_draw $ports
+save mccta
+quit -noprompt

@@ -1,35 +1,3 @@
-# bp.tcl - band-pass and notch figures from a frequency response.
-#
-# Input: a frequency vector (Hz, ascending or descending) and a complex response, one
-# {re im} pair a point.  Each proc returns a dict of figures or refuses the data with an
-# error whose code is {MEAS REFUSED}; the message says why.
-#
-#   meas::bandpass freqs H ?-inband N? ?-minpoints N?
-#       -> dict f0 gain_db q f_lower f_upper npoints
-#       f0: frequency of max |H|, the vertex of a parabola in dB against log f through the
-#       three points around the largest sample; gain_db: the parabola's value there;
-#       f_lower, f_upper: where |H| crosses gain_db - 3.0103 dB (half power), each found
-#       on a cubic in dB against log f through the four points around the crossing;
-#       q = f0 / (f_upper - f_lower).
-#   meas::notch freqs H ?-inband N? ?-minpoints N? ?-flat DB?
-#       -> dict f_notch depth_db ref_db q f_lower f_upper npoints
-#       ref_db: the pass-band level, the mean of the two ends of the sweep (which must
-#       agree within -flat dB); f_notch: vertex of a parabola in |H|^2 against log f
-#       around the smallest sample (|H|^2 is smooth through a zero, dB is not);
-#       depth_db = ref_db - (smallest sample in dB): the depth the sweep shows, a lower
-#       bound for a zero that falls between points; f_lower, f_upper: where |H| crosses
-#       ref_db - 3.0103 dB, falling below the notch and rising above it;
-#       q = f_notch / (f_upper - f_lower).
-#
-# Refused: fewer than -minpoints points (default 7) or fewer than -inband points (default
-# 5) inside the -3 dB band (the sweep too coarse for the figure); frequencies not strictly
-# monotonic or not positive; a NaN or Inf; the extremum at the sweep's edge; a -3 dB
-# crossing outside the sweep; an unstable response.  Stability: for a stable pole pair the
-# phase falls with frequency through the peak and at both -3 dB crossings (a band-pass of
-# either sign, and a notch on either side of its zero); a right-half-plane pair has the
-# same magnitude and a rising phase.  The phase slope is taken from the angle between
-# neighbouring samples, so it needs no unwrapping.
-
 namespace eval meas {
     variable HALF_DB [expr {10.0 * log10(0.5)}]   ;# -3.0103 dB, half power
 }
@@ -175,6 +143,8 @@ proc meas::Dphase {h i j} {
     expr {atan2($bi * $ar - $br * $ai, $br * $ar + $bi * $ai)}
 }
 
+# f0 at the parabola's vertex (dB against log f) round the largest sample, the -3 dB crossings on cubics;
+# refused: too few points, an edge extremum, a crossing outside the sweep, a rising phase (unstable pair)
 proc meas::bandpass {freqs H args} {
     variable HALF_DB
     set o [Opts {inband 5 minpoints 7} $args]
@@ -231,6 +201,7 @@ proc meas::bandpass {freqs H args} {
         f_lower $fl f_upper $fu npoints $n]
 }
 
+# depth below the mean of the sweep's two ends, the zero's frequency from a parabola in |H|^2
 proc meas::notch {freqs H args} {
     variable HALF_DB
     set o [Opts {inband 5 minpoints 7 flat 1.0} $args]

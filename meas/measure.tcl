@@ -1,24 +1,3 @@
-# measure.tcl - the benches' measurements, from ngspice raw files.
-#
-# Command line (prints `name = number` lines on stdout; any refusal: the reason on stderr,
-# nothing on stdout, exit code 1):
-#   tclsh meas/measure.tcl bp    FILE.raw VECTOR ?DENOM?          f0_mhz, q, gain_db
-#   tclsh meas/measure.tcl notch FILE.raw VECTOR ?DENOM?          f_notch_mhz, depth_db, q
-#   tclsh meas/measure.tcl thd   FILE.raw VECTOR F0_HZ SETTLE_S NPER   thd_pct
-#   tclsh meas/measure.tcl noise FILE.raw                         vn_uvrms
-# VECTOR (and DENOM, by which it is divided point by point) name vectors of the file's
-# first plot that holds them: `v(out)` or `out`.
-#
-# From Tcl (`source meas/measure.tcl` loads raw.tcl, bp.tcl and thd.tcl and runs nothing):
-#   meas::bp_file    path vector ?denom?              -> dict f0_mhz q gain_db
-#   meas::notch_file path vector ?denom?              -> dict f_notch_mhz depth_db q
-#   meas::gain_at_file path vector denom f_hz         -> |H| in dB at f (denom may be "")
-#   meas::thd_file   path vector f0 settle nper       -> dict thd_pct
-#   meas::noise_file path                             -> dict vn_uvrms
-#   meas::main       argv                             -> the lines, or an error
-# Errors carry the code {MEAS REFUSED} (the data can't carry the figure) or {RAW ...}
-# (the file can't be read; see raw.tcl).
-
 namespace eval meas {}
 set ::meas::dir [file dirname [file normalize [info script]]]
 source [file join $::meas::dir raw.tcl]
@@ -86,6 +65,7 @@ proc meas::noise_file {path} {
     dict create vn_uvrms [expr {[noise_total [raw::read $path]] * 1e6}]
 }
 
+# command line: bp|notch FILE VECTOR ?DENOM?, thd FILE VECTOR F0 SETTLE NPER, noise FILE
 proc meas::main {argv} {
     set usage "usage: measure.tcl bp|notch FILE.raw VECTOR ?DENOM? | thd FILE.raw VECTOR F0_HZ\
         SETTLE_S NPER | noise FILE.raw"

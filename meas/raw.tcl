@@ -1,21 +1,3 @@
-# raw.tcl - reader (and a small writer) of ngspice raw files.
-#
-# Reads the ascii and binary forms, real and complex plots, and files holding several
-# plots one after another (ngspice `write file plotA.all plotB.all`).  It refuses, with an
-# error whose code is {RAW <kind>}, any file that can't carry its data:
-#   RAW MALFORMED   a header line missing or unreadable, a value that is not a number
-#   RAW SHORT       fewer points in the file than its header says (a truncated file)
-#   RAW NAN         a NaN or Inf value anywhere in the data
-#   RAW NOVECTOR    a vector or plot asked for that the file doesn't hold
-#
-# A plot is a dict:
-#   title plotname date flags   header strings
-#   complex                     1 for a complex plot, else 0
-#   npoints nvars               counts from the header (checked against the data)
-#   names types                 variable names (lower case, as ngspice writes them) and types
-#   vectors                     dict name -> list of values; a complex value is a {re im} pair
-# The first variable is the plot's scale (time, frequency).
-
 namespace eval raw {
     namespace export read write plot vector scale names complex
 }
@@ -40,7 +22,9 @@ proc raw::Finite {x} {
     expr {$x == $x && $x <= 1.7976931348623157e308 && $x >= -1.7976931348623157e308}
 }
 
-# Read every plot of a raw file; returns a list of plot dicts (see above).
+
+# each plot a dict: dict of title plotname date flags complex npoints nvars names types vectors (complex values as
+# {re im}); errors RAW MALFORMED, RAW SHORT, RAW NAN, RAW NOVECTOR
 proc raw::read {path} {
     if {![file readable $path]} {
         Fail MALFORMED $path "can't be read"

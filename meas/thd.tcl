@@ -1,21 +1,6 @@
-# thd.tcl - harmonic distortion of a transient, and the integrated noise of a .noise run.
-#
-#   meas::thd t v f0 settle nper ?-spp N? ?-minstep N?
-#       -> dict thd_pct h1 harmonics tstart tend
-#       The window is the last nper whole periods of f0 ending at the run's last time
-#       point, and must start at or after `settle` (else the run stopped early).  The
-#       waveform is resampled there uniformly, -spp samples a period (default 256), by
-#       linear interpolation; a coherent DFT gives the amplitude |Xk| of harmonics 1..9
-#       (`harmonics`, amplitudes in the waveform's unit; h1 the fundamental);
-#       thd_pct = 100 sqrt(sum k=2..9 |Xk|^2) / |X1|.
-#       Refused ({MEAS REFUSED}): a run shorter than settle + nper periods; time not
-#       increasing; a NaN or Inf; fewer than -minstep raw samples (default 10) in a period
-#       of the 9th harmonic anywhere in the window (largest time step); no fundamental.
-#   meas::noise_total plots ?vector?
-#       -> onoise_total in V rms, from the "Integrated Noise" plot of a .noise run.
-
 namespace eval meas {}
 
+# coherent DFT over the last nper whole periods, resampled -spp points a period; harmonics 2 to 9
 proc meas::thd {t v f0 settle nper args} {
     set o [Opts {spp 256 minstep 10} $args]
     set n [llength $t]
@@ -110,6 +95,7 @@ proc meas::thd {t v f0 settle nper args} {
 }
 
 # onoise_total (V rms) from the integrated plot of a .noise run.
+# onoise_total (V rms) of a .noise run's integrated plot
 proc meas::noise_total {plots {vector onoise_total}} {
     set p [raw::plot $plots "Integrated Noise" $vector]
     set v [raw::vector $p $vector]

@@ -22,9 +22,8 @@ proc raw::Finite {x} {
     expr {$x == $x && $x <= 1.7976931348623157e308 && $x >= -1.7976931348623157e308}
 }
 
-
-# each plot a dict: dict of title plotname date flags complex npoints nvars names types vectors (complex values as
-# {re im}); errors RAW MALFORMED, RAW SHORT, RAW NAN, RAW NOVECTOR
+# the file's plots, each a dict of title plotname date flags complex npoints nvars names types vectors
+# (complex values as {re im}); errors RAW MALFORMED, RAW SHORT, RAW NAN, RAW NOVECTOR
 proc raw::read {path} {
     if {![file readable $path]} {
         Fail MALFORMED $path "can't be read"

@@ -44,16 +44,18 @@ check-args:
 sim: check-args
 	PENMIX_MODE=$(MODE) PENMIX_IS1=$(IS1) PENMIX_IS2=$(IS2) signoff sim signoff/penmix.toml sim --corner $(CORNER)
 
-## test               the measurement tcltests, then the netlists rebuilt, then the whole sign-off
-test: test-meas netlist-check
+## test               the measurement tcltests, the netlists rebuilt, the core drawn, then both sign-offs
+test: test-meas netlist-check layout
+	signoff run signoff/mccta.toml
 	signoff run signoff/penmix.toml
 
 ## test-meas          the tcltests of the measurement code (meas/)
 test-meas:
 	tclsh tests/all.tcl
 
-## signoff            signoff run on the committed netlists (only SIGNOFF PASS is signed off)
-signoff: netlist-check
+## signoff            both sign-offs on the committed netlists and the drawn core (only SIGNOFF PASS is signed off)
+signoff: netlist-check layout
+	signoff run signoff/mccta.toml
 	signoff run signoff/penmix.toml
 
 # ---- The drawn core ----

@@ -4,7 +4,8 @@ blk_vcmbuf: vcm buffer DC levels, output impedance, noise, load range and supply
 * vn_vcm_nv: output noise density at vcm at 12 MHz (.noise, sparse solver); vn_r10k_nv is the 10 kohm's share,
 * printed to show the resistors' thermal noise is there. vcm_dv_mv: largest vcm move for -150..+150 uA DC into vcm.
 * Stability: a 100 uA step into vcm at 100 ns (1 ns edges): step_peak_mv = largest move, step_ring_mv = peak-to-peak
-* of vcm from 250 to 300 ns (a settled loop gives ~0).
+* of vcm from 250 to 300 ns (a settled loop gives ~0). zo_max40_ohm: the largest |Zo| to 40 MHz; zo_peak_ohm and
+* zo_peak_mhz: its peak to 2 GHz (the filter's own load is judged in the modes and stability benches).
 .options sparse
 Vdd vdd 0 {vdd}
 Vdb vdb 0 {vdd}
@@ -47,15 +48,21 @@ let step_ring_mv = (rhi - rlo) * 1000
 echo "step_peak_mv = $&step_peak_mv"
 echo "step_ring_mv = $&step_ring_mv"
 alter vsrc ac = 0
-ac dec 20 1e4 1e9
+ac dec 20 1e4 2e9
 let zo = mag(v(vcm))
 meas ac zo_12m_ohm find zo at=12e6
 meas ac zo_36m_ohm find zo at=36e6
 meas ac zo_40m_ohm find zo at=40e6
-meas ac zo_max_ohm max zo from=1e4 to=40e6
-meas ac zo_peak_ohm max zo
+meas ac zo_max40_ohm max zo from=1e4 to=40e6
+meas ac zo_peak_ohm max zo from=1e4 to=2e9
+meas ac zo_peak_f max_at zo from=1e4 to=2e9
+let zo_peak_mhz = zo_peak_f / 1e6
 echo "zo_12m_ohm = $&zo_12m_ohm"
 echo "zo_36m_ohm = $&zo_36m_ohm"
+echo "zo_40m_ohm = $&zo_40m_ohm"
+echo "zo_max40_ohm = $&zo_max40_ohm"
+echo "zo_peak_ohm = $&zo_peak_ohm"
+echo "zo_peak_mhz = $&zo_peak_mhz"
 alter iload ac = 0
 alter vsrc ac = 1
 noise v(vcm) vsrc lin 3 11.9e6 12.1e6 1
@@ -63,7 +70,6 @@ setplot noise1
 let vn = onoise_spectrum[1] * 1e9
 echo "vn_vcm_nv = $&vn"
 let vr = onoise_r10k[1] * 1e9
-echo "vn_r10k_nv = $&vr"
 echo "vn_r10k_nv = $&vr"
 
 .endc

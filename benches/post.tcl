@@ -77,6 +77,39 @@ switch -- [lindex $argv 0] {
             puts [format "lp_att_%s_db = %.4g" $tag $att]
             puts [format "lp_att_%s_ideal_db = %.4g" $tag [expr {[ideal_db lp 1e6 $f0 $q] - [ideal_db lp $f $f0 $q]}]]
         }
+        # Stop band to 2 GHz (DR13). A second-order low-pass at 12 MHz attenuates only ~24 dB at 48 MHz, so
+        # the mask is 30 dB where the ideal biquad gives more than 33 dB, and the ideal less 3 dB below that.
+        lassign [meas::Response $lp v(out) v(in)] fs hs
+        set amin 1e9; set fmin 0; set margin 1e9; set fmar 0
+        foreach f $fs h $hs {
+            if {$f < 48e6} continue
+            lassign $h re im
+            set att [expr {$g0 - 10 * log10($re * $re + $im * $im)}]
+            set ideal [expr {[ideal_db lp 1e6 $f0 $q] - [ideal_db lp $f $f0 $q]}]
+            set m [expr {$att - min(30.0, $ideal - 3.0)}]
+            if {$att < $amin} { set amin $att; set fmin $f }
+            if {$m < $margin} { set margin $m; set fmar $f }
+        }
+        if {$fmin == 0 || [lindex $fs end] < 1.99e9} { fail "modes_0.raw: the low-pass sweep does not reach 2 GHz" }
+        puts [format "lp_stop_min_db = %.4g" $amin]
+        puts [format "lp_stop_min_f_mhz = %.5g" [expr {$fmin / 1e6}]]
+        puts [format "lp_stop_margin_db = %.4g" $margin]
+        puts [format "lp_stop_margin_f_mhz = %.5g" [expr {$fmar / 1e6}]]
+        # vcm over the input above 100 MHz, the largest over the four modes
+        set vpk -1e9; set fpk 0; set mpk ""
+        foreach m {0 1 2 3} {
+            lassign [meas::Response [path modes_$m.raw] v(xdut.vcm) v(in)] fs hs
+            foreach f $fs h $hs {
+                if {$f < 100e6} continue
+                lassign $h re im
+                set g [expr {10 * log10($re * $re + $im * $im)}]
+                if {$g > $vpk} { set vpk $g; set fpk $f; set mpk $m }
+            }
+        }
+        puts [format "vcm_peak_db = %.4g" $vpk]
+        puts [format "vcm_below_in_db = %.4g" [expr {-$vpk}]]
+        puts [format "vcm_peak_f_mhz = %.5g" [expr {$fpk / 1e6}]]
+        puts [format "vcm_peak_mode = %d" $mpk]
         set hp [path modes_2.raw]
         set att [expr {[meas::gain_at_file $hp v(out) v(in) 200e6] - [meas::gain_at_file $hp v(out) v(in) 1e6]}]
         puts [format "hp_att_1m_db = %.4g" $att]

@@ -86,7 +86,7 @@ C {lab_pin.sym} 220 780 0 0 {name=l_MCLS_B lab=vss}
 T {servo compensation: 8 nfet MOS caps W 40 L 20 (~54 pF) on g1, the servo's dominant pole (a few 100 kHz); its noise at 12 MHz is filtered} 270 735 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 780 0 0 {name=M1 W=320.0 L=0.5 nf=64 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 750 0 0 {name=l_M1_D lab=a}
-C {lab_pin.sym} 700 780 0 1 {name=l_M1_G lab=g1}
+C {lab_pin.sym} 700 780 0 1 {name=l_M1_G lab=g1m}
 C {lab_pin.sym} 740 810 0 0 {name=l_M1_S lab=vcm}
 C {lab_pin.sym} 740 780 0 0 {name=l_M1_B lab=vcm}
 T {FVF follower: lvt 320/0.5, body to source (deep n-well), weak inversion at 200 uA: its noise (4kT/gm) is the largest share of vcm: the output pole gm / C(vcm) sets Zo} 790 735 0 0 0.2 0.2 {}
@@ -96,10 +96,23 @@ C {lab_pin.sym} 1220 780 0 1 {name=l_M1S_G lab=pbf}
 C {lab_pin.sym} 1260 750 0 0 {name=l_M1S_S lab=vdd}
 C {lab_pin.sym} 1260 780 0 0 {name=l_M1S_B lab=vdd}
 T {its current: 20 pfet units (long L: little noise; 20 not 15 for the gm of M1)} 1310 735 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 780 0 0 {name=CM W=16.0 L=16.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1760 750 0 0 {name=l_CM_c0 lab=a}
-C {lab_pin.sym} 1760 810 0 0 {name=l_CM_c1 lab=vcm}
-T {loop compensation, Miller a to vcm (~0.5 pF MIM): splits the poles of a and vcm; 14 rings at tt, 16 keeps ff settled} 1830 735 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1760 780 0 0 {name=RS W=40 L=1 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1760 750 0 0 {name=l_RS_P lab=vcm}
+C {lab_pin.sym} 1760 810 0 0 {name=l_RS_M lab=sn}
+C {lab_pin.sym} 1740 780 0 1 {name=l_RS_B lab=vss}
+T {snubber resistor W 40 L 1 (~19 ohm with its heads): about 1.2 sqrt(L/CS) of the follower's inductive Zo (~17 nH), which puts the zero R C below the follower loop's unity frequency (~50 deg)} 1830 735 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1560 0 0 {name=CD W=240 L=5 nf=24 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1530 0 0 {name=l_CD_D lab=vss}
+C {lab_pin.sym} 180 1560 0 1 {name=l_CD_G lab=vcm}
+C {lab_pin.sym} 220 1590 0 0 {name=l_CD_S lab=vss}
+C {lab_pin.sym} 220 1560 0 0 {name=l_CD_B lab=vss}
+T {direct decoupling, nfet MOS cap W 240 L 5 (~10 pF): takes vcm above ~800 MHz, where RS alone would leave ~19 ohm; more of it pulls the follower margin under 45 deg} 270 1515 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1560 0 0 {name=CS W=2400 L=5 nf=240 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1530 0 0 {name=l_CS_D lab=vss}
+C {lab_pin.sym} 700 1560 0 1 {name=l_CS_G lab=sn}
+C {lab_pin.sym} 740 1590 0 0 {name=l_CS_S lab=vss}
+C {lab_pin.sym} 740 1560 0 0 {name=l_CS_B lab=vss}
+T {snubber capacitor: nfet MOS cap W 2400 L 5 in 240 fingers (~100 pF, inverted at 0.9 V; L 5 keeps its channel near 2 ohm): vcm's AC ground from ~100 MHz, where the follower's loop has run out} 790 1515 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1040 0 0 {name=M3 W=10 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 1010 0 0 {name=l_M3_D lab=vdd}
 C {lab_pin.sym} 180 1040 0 1 {name=l_M3_G lab=a}
@@ -112,12 +125,12 @@ C {lab_pin.sym} 700 1040 0 1 {name=l_M3S_G lab=nb}
 C {lab_pin.sym} 740 1070 0 0 {name=l_M3S_S lab=vss}
 C {lab_pin.sym} 740 1040 0 0 {name=l_M3S_B lab=vss}
 T {its sink: 4 nb units (40 uA): a faster level shift into the M2 gate, for Zo at 12 to 40 MHz} 790 995 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 1040 0 0 {name=M2 W=40 L=0.15 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 1040 0 0 {name=M2 W=80 L=0.15 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 1010 0 0 {name=l_M2_D lab=vcm}
-C {lab_pin.sym} 1220 1040 0 1 {name=l_M2_G lab=g2}
+C {lab_pin.sym} 1220 1040 0 1 {name=l_M2_G lab=g2m}
 C {lab_pin.sym} 1260 1070 0 0 {name=l_M2_S lab=vss}
 C {lab_pin.sym} 1260 1040 0 0 {name=l_M2_B lab=vss}
-T {FVF shunt device: sinks the quiescent 250 uA plus any current pushed into vcm} 1310 995 0 0 0.2 0.2 {}
+T {FVF shunt device, lvt 80/0.15: sinks the quiescent 250 uA plus any current pushed into vcm; its gm (~5 mS) with M1 sets the follower inductance} 1310 995 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 1040 0 0 {name=M2S W=20 L=1 nf=2 mult=5 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 1070 0 0 {name=l_M2S_D lab=vcm}
 C {lab_pin.sym} 1740 1040 0 1 {name=l_M2S_G lab=pbf}
@@ -139,5 +152,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1300 0 0 {name=CR W=20 L=20 MF=1 model=ca
 C {lab_pin.sym} 1240 1270 0 0 {name=l_CR_c0 lab=ref1}
 C {lab_pin.sym} 1240 1330 0 0 {name=l_CR_c1 lab=vcm}
 T {ref1 tied to vcm at high frequency (~0.8 pF MIM); a 34 kHz RC filter here (0.93 Mohm, 5 pF) cut 70 uV of noise but raised f0_vs_is2 from 1.7 to 4.3 %: not used} 1310 1255 0 0 0.2 0.2 {}
+C {vsource.sym} 1240 1560 0 0 {name=VPF value=0}
+C {lab_pin.sym} 1240 1530 0 0 {name=l_VPF_P lab=g2m}
+C {lab_pin.sym} 1240 1590 0 0 {name=l_VPF_M lab=g2}
+T {loop probe, 0 V: the follower loop broken at M2's gate for the stability bench (double injection)} 1310 1515 0 0 0.2 0.2 {}
+C {vsource.sym} 1760 1560 0 0 {name=VPS value=0}
+C {lab_pin.sym} 1760 1530 0 0 {name=l_VPS_P lab=g1m}
+C {lab_pin.sym} 1760 1590 0 0 {name=l_VPS_M lab=g1}
+T {loop probe, 0 V: the servo loop broken at M1's gate} 1830 1515 0 0 0.2 0.2 {}
 T {vcm buffer: vref filtered on chip (RF, CF); a slow servo OTA sets the gate g1 of a flipped-voltage follower} -400 1860 0 0 0.25 0.25 {}
-T {(M1, M2, level shift M3, Miller CM) so that vcm = vref; the FVF gives the low Zo. ref1 = vcm + 10 uA x RR, gates only.} -400 1890 0 0 0.25 0.25 {}
+T {(M1, M2, level shift M3) so that vcm = vref; the FVF gives the low Zo to ~100 MHz and the damped snubber (RS, CS) and CD above. ref1 = vcm + 10 uA x RR, gates only.} -400 1890 0 0 0.25 0.25 {}

@@ -117,3 +117,29 @@ currents. Fix: L 2 (15/2) keeps the square law; f0 law exponent 0.22 to 0.24.
 **gm1's output current has 2.1 % HD2 inside the filter at ss, 0.15 % in a DC sweep.** Cause: the IS1 tail
 current is modulated by the tail node's 56 mV swing through the DAC's output resistance. Open: a cascoded
 IS1 output (an ideal tail gives 1.65 % THD at ss instead of 1.87 % on that state).
+
+## vcm network, stability and start-up (design review DR13, DR14)
+
+**vcmbuf resonated with its load at 320 to 500 MHz.** `modes` swept to 2 GHz on the first cut's cell: the
+low-pass output came within 2.2 dB of its 1 MHz gain at 399 MHz (tt) and rose 4.1 dB above it at 502 MHz
+(ff_cold); vcm stood 4.6 dB (tt) to 9.4 dB (ff_cold) above the input. Cause: above its dominant pole (node a)
+the flipped-voltage follower's output impedance is an inductor, L ~ Ca / (gm1 gm2), ~61 nH with the 0.5 pF
+Miller capacitor on a, damped only by M1's source conductance; with the ~2.6 pF that inroute and C2's foot
+hang on vcm it peaked at 1.2 kohm (399 MHz, tt), and the input drives vcm through the off switches (~0.5 pF).
+Fix: the Miller capacitor removed and M2 made an lvt 80/0.15 (L ~17 nH); a series snubber on vcm (RS ~19 ohm,
+CS ~100 pF MOS) and 10 pF (CD) straight on it. Zo peaks at 19 to 26 ohm (blk_vcmbuf) and vcm stays 26.8 dB
+or more under the input (modes, all corners).
+
+**A snubber sized for the stop band alone left the follower loop at 30 deg** (stability, tt; RS ~7 ohm,
+CS ~70 pF). Cause: the loop crosses unity near the resonance of L with CS, where the phase is
+-180 deg + atan(w RS CS); with RS CS too small that is ~25 deg. Fix: RS ~1.2 sqrt(L / CS) with CS 100 pF
+(~53 deg); the plateau of ~19 ohm that RS leaves above 300 MHz is taken down by CD. More CD (20 pF) cost
+~7 deg more of margin.
+
+**A pfet follower without the level shift had too little loop gain** (scratch runs, tt). An lvt pfet M1 with
+its drain straight on M2's gate needs no level shift, but at L 0.35 its gm/gds is ~9 and vcm's Zo stood at
+30 to 70 ohm at 12 MHz (L 1: 14 ohm and a larger node a). Not adopted.
+
+**The stop band cannot be 30 dB from 48 MHz.** The ideal biquad of the measured pole attenuates only 23.7 dB
+at 48 MHz (tt), so a flat 30 dB from 48 MHz fails on any correct low-pass. The row judges a mask instead:
+30 dB below the 1 MHz gain, or the ideal less 3 dB where the ideal gives under 33 dB (48 to ~70 MHz).

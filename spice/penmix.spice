@@ -25,4 +25,6 @@ XR2 x v3 vss sky130_fd_pr__res_high_po_2p85 L=16.3 mult=1 m=1
 * Output: z1 in low-pass, z2 otherwise, into the source follower.
 Xsel   z1 z2 ybuf sz1 sz1b vdd vss outsel
 Xbuf   ybuf out nb vdd vss outbuf
+* estimated wire loads until the core is drawn (spice/wires.spice)
+.include wires.spice
 .ends penmix

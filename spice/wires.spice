@@ -1,0 +1,129 @@
+* wires: estimated wire capacitance of the PENMIX floorplan, included inside the penmix subcircuit
+* (architecture, "Wire loads"; design review DR16). Each value is its route length at 0.1 fF/um to
+* substrate, 5 fF at least. Once the mccta core is drawn its inner part below is dropped and extraction
+* stands in for it.
+*
+* floorplan (um, origin at the core's lower-left corner, x to the right, y up)
+*   mccta core    0..200 x 0..200    ccii in x 0..100 (Y in the middle, X and the Z copies along its
+*                                     lower edge), gm1 array x 100..200 y 0..130, gm2 x 100..200 y 130..200
+*   C1            215..272 x 140..197 beside gm1/gm2's outputs (y)
+*   C2            215..272 x 20..77   beside gm1's inputs (z1)
+*   R1, R2        x 20..40 and 60..80, y -30..-14: heads up to z2 and x, feet down to inroute
+*   inroute       0..200 x -110..-40  under R1, R2; v1 runs up the right side to C2's bottom plate
+*   vcmbuf        -130..-10 x -110..-20
+*   biasdac       -130..-10 x 0..200  left of the ccii
+*   modedec       -130..-60 x -180..-120
+*   outsel, outbuf 290..340 x 60..140 right of C1, C2; pads beyond them
+*
+*   -130        0 ccii 100  gm  200  C1/C2 272  outsel 340
+*    biasdac  |  y    x z  | gm2 / gm1 |  [C1] [C2]  | outbuf | out
+*    vcmbuf   |  R1 R2 -- inroute --  |
+*    modedec
+
+* ---- nets between blocks (kept when the core is drawn) ----
+* y: core's right edge to C1's top plate, 40 um
+Cw_y      y      vss  5f
+* x: core's lower edge to R2's head, 20 um
+Cw_x      x      vss  5f
+* z1: core's right edge to C2's top plate 20 um, on to outsel 40 um
+Cw_z1     z1     vss  6f
+* z2: core's lower edge to R1's head 20 um; core's right edge past C2 to outsel 100 um
+Cw_z2     z2     vss  12f
+* iz3: core's lower edge to its pad, 150 um
+Cw_iz3    iz3    vss  15f
+* ref1: vcmbuf round the core's lower-right corner to gm1's inputs, 300 um
+Cw_ref1   ref1   vss  30f
+* vcm: vcmbuf along inroute's three vcm switches 200 um, to the R1 and R2 bodies' row, and up to gm2's ref2, 250 um
+Cw_vcm    vcm    vss  45f
+* is1: biasdac under the ccii to the gm1 array's tails, 200 um
+Cw_is1    is1    vss  20f
+* is2: biasdac over the ccii to gm2's tail, 250 um
+Cw_is2    is2    vss  25f
+* nb: biasdac to the ccii 30 um, vcmbuf 100 um, outbuf round the core 350 um
+Cw_nb     nb     vss  48f
+* pb: biasdac to the ccii, 50 um
+Cw_pb     pb     vss  5f
+* v1: inroute's right end up to C2's bottom plate, 120 um
+Cw_v1     v1     vss  12f
+* v2, v3: inroute to the feet of R1 and R2, 30 um each
+Cw_v2     v2     vss  5f
+Cw_v3     v3     vss  5f
+* in: pad to inroute's three in switches, 150 um along inroute and 100 um to it
+Cw_in     in     vss  25f
+* mode lines: modedec to inroute, 150 um each; sz1, sz1b to outsel on the far side, 500 um each
+Cw_s1     s1     vss  15f
+Cw_s1b    s1b    vss  15f
+Cw_s2     s2     vss  15f
+Cw_s2b    s2b    vss  15f
+Cw_s3     s3     vss  15f
+Cw_s3b    s3b    vss  15f
+Cw_sz1    sz1    vss  50f
+Cw_sz1b   sz1b   vss  50f
+* ybuf: outsel to outbuf, 20 um; out: outbuf to its pad, 100 um
+Cw_ybuf   ybuf   vss  5f
+Cw_out    out    vss  10f
+* vref, iref: pads to vcmbuf and biasdac, 100 um each
+Cw_vref   vref   vss  10f
+Cw_iref   iref   vss  10f
+* m1, m0, code pins: pads to modedec and biasdac, 50 um or less each
+Cw_m1     m1     vss  5f
+Cw_m0     m0     vss  5f
+Cw_is1b4  is1b4  vss  5f
+Cw_is1b3  is1b3  vss  5f
+Cw_is1b2  is1b2  vss  5f
+Cw_is1b1  is1b1  vss  5f
+Cw_is1b0  is1b0  vss  5f
+Cw_is2b3  is2b3  vss  5f
+Cw_is2b2  is2b2  vss  5f
+Cw_is2b1  is2b1  vss  5f
+Cw_is2b0  is2b0  vss  5f
+
+* ---- mccta inner nets: dropped when the core is drawn (extraction replaces them) ----
+* between the cells of the core
+* y: ccii's Y gate in the core's middle to the gm1 and gm2 output drains, 150 um
+Cwi_y     y               vss  15f
+* z1: ccii's Z1 copy to gm1's inn gates across the array, 100 um
+Cwi_z1    z1              vss  10f
+* z2: ccii's Z2 copy to gm2's inn gate, 130 um
+Cwi_z2    z2              vss  13f
+* ref1, ref2, is1, is2: core edge to the pairs' gates and tails, 60 um each
+Cwi_ref1  ref1            vss  6f
+Cwi_ref2  vcm             vss  6f
+* ccii
+* g, the shared X/Z gate node: M2/M4 drains along the four NMOS sinks, 100 um
+Cwi_g     xcore.xcc.g     vss  10f
+* x inside the ccii: M1's gate to the X cascodes' drains, 60 um
+Cwi_x     x               vss  6f
+* follower: mirror node d1 and tail tl, 30 um each
+Cwi_d1    xcore.xcc.d1    vss  5f
+Cwi_tl    xcore.xcc.tl    vss  5f
+* bias lines along the five branches: vcn, vcp2 (cascode gates), pbl (PMOS sources' gates), 120 um each
+Cwi_vcn   xcore.xcc.vcn   vss  12f
+Cwi_vcp2  xcore.xcc.vcp2  vss  12f
+Cwi_pbl   xcore.xcc.pbl   vss  12f
+* cascode and degeneration nodes of each branch, 20 um each
+Cwi_ax    xcore.xcc.ax    vss  5f
+Cwi_a1    xcore.xcc.a1    vss  5f
+Cwi_a2    xcore.xcc.a2    vss  5f
+Cwi_a3    xcore.xcc.a3    vss  5f
+Cwi_bx    xcore.xcc.bx    vss  5f
+Cwi_b2    xcore.xcc.b2    vss  5f
+Cwi_b3    xcore.xcc.b3    vss  5f
+Cwi_snx   xcore.xcc.snx   vss  5f
+Cwi_sn1   xcore.xcc.sn1   vss  5f
+Cwi_sn2   xcore.xcc.sn2   vss  5f
+Cwi_sn3   xcore.xcc.sn3   vss  5f
+Cwi_spx   xcore.xcc.spx   vss  5f
+Cwi_sp1   xcore.xcc.sp1   vss  5f
+Cwi_sp2   xcore.xcc.sp2   vss  5f
+Cwi_sp3   xcore.xcc.sp3   vss  5f
+* z3 inside the ccii, Z3 copy to the core's edge, 40 um
+Cwi_z3    iz3             vss  5f
+* gm2: mirror node, 30 um; tail, 30 um
+Cwi_gm2n1 xcore.xgm2.n1   vss  5f
+Cwi_is2   is2             vss  5f
+* gm1 as the single pair of the current cell: to be redone for the segmented gm1 (slices' mirror and
+* tail nodes along the common-centroid array)
+* mirror node, 30 um; tail, 40 um
+Cwi_gm1n1 xcore.xgm1.n1   vss  5f
+Cwi_is1   is1             vss  5f

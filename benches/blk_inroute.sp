@@ -5,6 +5,8 @@ blk_inroute: switch resistance over the input swing and off isolation of the inp
 * vcm side, a second router X2 in band-pass (v1 on in, v2 and v3 on vcm): ron_vcm_ohm with 10 uA out of
 * foot w2 (a vcm-side foot does not swing), and c_vcm_pf, the capacitance that router hangs on its vcm pin,
 * from an AC source in series with that pin at 12 MHz.
+* C2's foot to vcm, a third router X3 in notch routing (v2 on in, v1 and v3 on vcm): r_foot1_vcm_ohm with 10 uA
+* out of foot u1, its switch and the 50 ohm lead resistor in series.
 Vdd vdd 0 {vdd}
 Vmid mid 0 {vcm}
 Vsw in mid 0 ac 1
@@ -16,6 +18,9 @@ I2 w2 0 10u
 Vcp vcm0b 0 {vcm}
 Vca vcm0b vcmb 0 ac 0
 X2 in vcmb w1 w2 w3 vdd 0 0 vdd 0 vdd vdd 0 inroute
+Vcq vcmc 0 {vcm}
+I3 u1 0 10u
+X3 in vcmc u1 u2 u3 0 vdd vdd 0 0 vdd vdd 0 inroute
 .control
 set num_threads=1
 dc vsw -0.15 0.15 0.01
@@ -31,6 +36,8 @@ echo "ron_var_pct = $&ron_var_pct"
 op
 let ron_vcm_ohm = (v(vcmb) - v(w2)) / 10u
 echo "ron_vcm_ohm = $&ron_vcm_ohm"
+let r_foot1_vcm_ohm = (v(vcmc) - v(u1)) / 10u
+echo "r_foot1_vcm_ohm = $&r_foot1_vcm_ohm"
 ac lin 1 12e6 12e6
 let iso_db = -db(v(v3) / v(in))
 echo "iso_db = $&iso_db"

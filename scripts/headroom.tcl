@@ -3,7 +3,7 @@
 # from 50 ohm at 12 MHz) and takes, over the 12 settled periods, the least Vds - Vdsat of every conducting
 # transistor of the ccii, both transconductors and the DAC output devices, and the swings of y, x, z1, z2.
 # Prints headroom_mv (least margin), headroom_ccii_mv, headroom_gm1_mv, headroom_gm2_mv, headroom_dac_mv,
-# is1_code, is2_code, and y_swing_mv, x_swing_mv, z1_swing_mv, z2_swing_mv (half of peak-to-peak), with the
+# is1_code, is2_code, trimmed, and y_swing_mv, x_swing_mv, z1_swing_mv, z2_swing_mv (half of peak-to-peak), with the
 # levels y_min_v ... z2_max_v; the device of the least margin is named on its own line.
 # The devices are found by walking the subcircuits of the netlist under test from mccta and biasdac, so the
 # bench follows the cells as they change; it reads them as schematics (device names of the netlist).
@@ -69,7 +69,16 @@ foreach d [headroom::devices $subs biasdac xdut.xdac dac] {
     if {[regexp {^is[12]([ag][0-9]*)?$} [lindex $d 2]]} { lappend devs $d }
 }
 
-lassign [penmix::trim 12e6 1.0 16 8] c1 c2
+# HEADROOM_IS1 and HEADROOM_IS2 (both) run the transient at those codes without a trim, for a corner whose
+# trim rails; the figures then print trimmed = 0.
+if {[info exists ::env(HEADROOM_IS1)] && [info exists ::env(HEADROOM_IS2)]} {
+    set c1 $::env(HEADROOM_IS1); set c2 $::env(HEADROOM_IS2); set trimmed 0
+    if {![string is integer -strict $c1] || $c1 < 0 || $c1 > 31 || ![string is integer -strict $c2] || $c2 < 0 || $c2 > 15} {
+        penmix::fail "HEADROOM_IS1=$c1, HEADROOM_IS2=$c2: codes 0..31 and 0..15"
+    }
+} else {
+    lassign [penmix::trim 12e6 1.0 16 8] c1 c2; set trimmed 1
+}
 set fin 12e6
 set tstop [expr {1.5e-6 + 12.0 / $fin}]
 set saves {}
@@ -104,6 +113,7 @@ foreach {- k h i} [regexp -all -inline -line {^hr (\d+) (\S+) (\S+)\s*$} $log] {
 if {$seen != [llength $devs]} { penmix::fail "margins read for $seen of [llength $devs] devices" }
 puts "is1_code = $c1"
 puts "is2_code = $c2"
+puts "trimmed = $trimmed"
 puts [format "headroom_mv = %.1f" [expr {1e3 * $bmin}]]
 regsub {^m\.xdut\.} $best {} where
 regsub {\.msky130_fd_pr__.*$} $where {} where

@@ -32,15 +32,36 @@ T {pfet 250 um: its Ron falls as in rises, flattening the nfet's rise} 790 -45 0
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 0 0 0 {name=MNC1 W=100.0 L=0.15 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 0 {name=l_MNC1_D lab=v1}
 C {lab_pin.sym} 1220 0 0 1 {name=l_MNC1_G lab=s1b}
-C {lab_pin.sym} 1260 30 0 0 {name=l_MNC1_S lab=vcm}
-C {lab_pin.sym} 1260 0 0 0 {name=l_MNC1_B lab=vcm}
+C {lab_pin.sym} 1260 30 0 0 {name=l_MNC1_S lab=vl1}
+C {lab_pin.sym} 1260 0 0 0 {name=l_MNC1_B lab=vl1}
 T {vcm side: the foot sits at vcm and does not swing, so an nfet lvt 100/0.15 alone gives Ron 23 ohm at tt, 43 at ss; ~0.7 pF on vcm (the 250 um pfets put 2.2 pF there and raised the vcmbuf Zo)} 1310 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 0 0 0 {name=MPC1 W=5.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {vcm side pfet lvt 5/0.35: a token complement; it adds little conductance at 0.9 V} 1830 -45 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1780 30 0 0 {name=l_MPC1_D lab=v1}
 C {lab_pin.sym} 1740 0 0 1 {name=l_MPC1_G lab=s1}
-C {lab_pin.sym} 1780 -30 0 0 {name=l_MPC1_S lab=vcm}
-C {lab_pin.sym} 1780 0 0 0 {name=l_MPC1_B lab=vcm}
+C {lab_pin.sym} 1780 -30 0 0 {name=l_MPC1_S lab=vl1}
+C {lab_pin.sym} 1780 0 0 0 {name=l_MPC1_B lab=vl1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2200 0 0 0 {name=RL1a
+L=0.5
+mult=1
+model=res_high_po_5p73
+spiceprefix=X
+}
+C {lab_pin.sym} 2200 -30 0 0 {name=l_RL1a_P lab=vl1}
+C {lab_pin.sym} 2200 30 0 0 {name=l_RL1a_M lab=vcm}
+C {lab_pin.sym} 2180 0 0 1 {name=l_RL1a_B lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2400 0 0 0 {name=RL1b
+L=0.5
+mult=1
+model=res_high_po_5p73
+spiceprefix=X
+}
+C {lab_pin.sym} 2400 -30 0 0 {name=l_RL1b_P lab=vl1}
+C {lab_pin.sym} 2400 30 0 0 {name=l_RL1b_M lab=vcm}
+C {lab_pin.sym} 2380 0 0 1 {name=l_RL1b_B lab=vss}
+T {C2's foot to vcm through 2 x 101 ohm of res_high_po (5.73 x 0.5 um each, apart for matching): 50 ohm, as the
+band-pass input's 50 ohm source is there, so every mode has the same lead in the z1 integrator; it offsets part
+of the loop's excess phase at the notch (DR15)} 2250 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 260 0 0 {name=MNI2 W=33.0 L=0.15 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l_MNI2_D lab=v2}
 C {lab_pin.sym} 180 260 0 1 {name=l_MNI2_G lab=s2}

@@ -19,9 +19,10 @@ foreach b $benches {
     foreach c $corners {
         puts stderr "crossings: $b at $c"
         set rc [catch {exec signoff sim $config $b --corner $c --samples 0 2>@1} out]
-        set status($b,$c) [expr {$rc ? "stopped" : "ran"}]
+        set status($b,$c) stopped
         foreach line [split $out \n] {
             if {[regexp "^$b $c: (.*)$" $line -> figs]} {
+                set status($b,$c) ran
                 foreach kv [split $figs ,] {
                     if {[regexp {^\s*(\S+)=(\S+)\s*$} $kv -> k v]} {
                         regsub {^(\S+)\.\.\1$} $v {\1} v
@@ -29,12 +30,13 @@ foreach b $benches {
                         if {![info exists names($b)] || $k ni $names($b)} { lappend names($b) $k }
                     }
                 }
-            } elseif {[regexp {^row (\S+), ([^:]+): (\S+ \S*)} $line -> row verdict val]} {
-                set rowv($row,$c) [list $verdict [string trim $val]]
+            } elseif {[regexp {^row (\S+), ([^:]+): (\S+)( [^ (]+)?} $line -> row verdict val unit]} {
+                set rowv($row,$c) [list $verdict "$val$unit"]
                 if {![info exists rowbench($row)]} { set rowbench($row) $b }
             }
         }
-        if {$rc} { set err($b,$c) [lindex [split [string trim $out] \n] end] }
+        # a bench that printed its figures ran, whatever rows it missed; one that printed none stopped
+        if {$status($b,$c) eq "stopped"} { set err($b,$c) [lindex [split [string trim $out] \n] end] }
     }
 }
 

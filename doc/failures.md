@@ -117,3 +117,39 @@ currents. Fix: L 2 (15/2) keeps the square law; f0 law exponent 0.22 to 0.24.
 **gm1's output current has 2.1 % HD2 inside the filter at ss, 0.15 % in a DC sweep.** Cause: the IS1 tail
 current is modulated by the tail node's 56 mV swing through the DAC's output resistance. Open: a cascoded
 IS1 output (an ideal tail gives 1.65 % THD at ss instead of 1.87 % on that state).
+
+## Wire loads, notch depth and headroom
+
+Runs here: `signoff sim signoff/penmix.toml BENCH --corner C --samples 0` on the working tree of branch wt-wire
+with the wire loads in (`spice/wires.spice`), and scratch copies of its decks where marked. Tuned codes are
+the trim's: tt 15/11, ss 26/10, ff 9/12, ff_cold 4/7; ss_hot's trim rails at IS1 code 31.
+
+**Notch depth 26.5 / 55.6 / 20.8 dB (tt / ss / ff) at the tuned codes, 24.5 / 38.3 / 17.8 dB at the mid
+codes** (notch bench, before the inroute change). Cause: the notch's zeros, s^2 C1 C2 R2 + alpha beta
+gamma1 gm1, lie on the jw axis only while the loop z1 -> gm1 -> y -> ccii -> z1 has no net excess phase at
+f0; the residue is about that phase in radians. Read in place (scratch: 0 V probes on z1, o1, o2), the
+loop's phase at the null was +0.31 / -2.25 / -4.42 deg: the ccii's Y -> Z1 path -2.22 / -2.87 / -3.80, the
+z1 integrator (C2 through its foot's switch to vcm) +1.32 / +0.62 / +0.43, gm1 with its output conductance
++1.25 / +0.05 / -0.98 (codes 26 / 15 / 9). An ideal vcm gains 1.7 dB at tt; Cz2, the Z2 copy's phase, outsel
+and outbuf drop out of the numerator; inroute's off switches couple under -70 dB. 30 dB needs the net
+within about +-1.4 deg.
+- Attempt 1 (scratch): an ideal 75 ohm in series with C2's foot switch to vcm: 38.2 / 27.8 / 24.2 dB. A
+  fixed lead centres tt, but the spread ss to ff (4.7 deg) exceeds the window, and the lead w R C2 is
+  largest at ss (R and C high), where the least is wanted.
+- Attempt 2, kept: 50 ohm of res_high_po (two 5.73 x 0.5 um) between that switch and vcm in inroute, so C2's
+  foot sees 73.6 ohm to vcm (blk_inroute, tt), as the band-pass input's foot sees the 50 ohm source and
+  29 ohm: every mode now has the lead in the z1 integrator that the band-pass trim saw. Tuned 32.7 / 30.25 /
+  22.9 dB, ff_cold 23.4; mid codes 30.4 / 36.2 / 20.3, ff_cold 22.5. Loop phase +2.00 / -0.91 / -3.37, ff_cold
+  -3.01 deg.
+- Attempt 3 (scratch): the lead from a narrower vcm switch (nfet 30/0.15 for 100/0.15), no resistor: 32.6 /
+  25.8 / 22.2, ff_cold 22.4 dB. A switch's Ron rises at ss more than poly does. Not kept.
+- Still missed at ff and ff_cold. The rest lies in other cells: gm1's phase moves with its code (+1.25 deg
+  at code 26 to -1.47 at code 4, ff_cold) and the ccii's Y -> Z1 lag grows hot (-2.3 deg cold, -3.8 at 85 C).
+
+**The modes bench's notch read 1 dB shallow at tt** (29.4 against 30.4 dB). Cause: its 100 points a decade
+(2.3 % steps) can miss the null by half a step, which alone caps a reading near 33 dB. Fix in the notch
+bench: a fine sweep of 0.025 % steps over +-15 % of f0 joined to the decade sweep.
+
+**Headroom 2.3 mV at ss_hot** (headroom bench at codes 31/11, untrimmed: the trim rails there). Cause: the
+ccii's PMOS cascodes of Z2 and X (XMpc2 2.3 mV, XMpcx 2.7 mV) and its NMOS cascodes (27 mV) as y, x and z2
+swing 0.78 to 1.01 V when hot and slow. Open: the ccii's cascode bias (not this block's cell).

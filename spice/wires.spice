@@ -8,17 +8,26 @@
 *                                     lower edge), gm1 array x 100..200 y 0..130, gm2 x 100..200 y 130..200
 *   C1            215..272 x 140..197 beside gm1/gm2's outputs (y)
 *   C2            215..272 x 20..77   beside gm1's inputs (z1)
-*   R1, R2        x 20..40 and 60..80, y -30..-14: heads up to z2 and x, feet down to inroute
+*   R1, R2        x 20..23 and 60..63, y -30..-14 (2.85 x 16.3): heads up to z2 and x, feet to inroute
 *   inroute       0..200 x -110..-40  under R1, R2; v1 runs up the right side to C2's bottom plate
-*   vcmbuf        -130..-10 x -110..-20
+*   vcmbuf        -130..-10 x -110..-40
 *   biasdac       -130..-10 x 0..200  left of the ccii
 *   modedec       -130..-60 x -180..-120
 *   outsel, outbuf 290..340 x 60..140 right of C1, C2; pads beyond them
 *
-*   -130        0 ccii 100  gm  200  C1/C2 272  outsel 340
-*    biasdac  |  y    x z  | gm2 / gm1 |  [C1] [C2]  | outbuf | out
-*    vcmbuf   |  R1 R2 -- inroute --  |
-*    modedec
+*        -130     -10  0             100           200  215    272   290     340
+*    200  +--------+   +--------------+-------------+
+*         |        |   |              |    gm2      |   +------+
+*    130  | biasdac|   |     ccii     +-------------+   |  C1  |   +--------+
+*         |        |   |  (Y middle)  |             |   +------+   | outsel |
+*         |        |   |              |  gm1 array  |   +------+   | outbuf |-- out
+*      0  +--------+   +--X-Z1-Z2-Z3--+-------------+   |  C2  |   +--------+
+*    -14                 R1  R2                         +------+
+*    -40  +--------+   +----------------------------+
+*         | vcmbuf |   |          inroute           |
+*   -110  +--------+   +----------------------------+
+*   -120  | modedec|
+*   -180  +--------+
 
 * ---- nets between blocks (kept when the core is drawn) ----
 * y: core's right edge to C1's top plate, 40 um

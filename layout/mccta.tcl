@@ -212,7 +212,8 @@ set y [row n vss 1 $y [list $dg $ga $gb $gb $ga $dg]]
 set rn {2.85 9.28}; set rp {2.85 16.3}
 set y [row n vss 1 $y [list [r {*}$rn {vss snx}] [r {*}$rn {vss sn1}] [r {*}$rn {vss sn2}] [r {*}$rn {vss sn3}] \
     [r {*}$rp {spx vdd}] [r {*}$rp {sp1 vdd}] [r {*}$rp {sp2 vdd}] [r {*}$rp {sp3 vdd}] \
-    [r 0.69 29.88 {vss sbn}] [r 0.69 41.35 {sq vdd}] [r 0.69 41.35 {sr vdd}]]]
+    [r 0.69 14.94 {vss sbnm}] [r 0.69 14.94 {sbnm sbn}] [r 0.69 20.675 {sq sqm}] [r 0.69 20.675 {sqm vdd}] \
+    [r 0.69 20.675 {sr srm}] [r 0.69 20.675 {srm vdd}]]]
 
 # pfet column: Z and X sources, bias sources, lvt cascodes and the follower's load, the otas' loads; gm2 in
 # its deep n-well

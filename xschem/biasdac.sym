@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 200 80 200 {}
-L 4 -80 -10 -80 200 {}
-L 4 80 -10 80 200 {}
+L 4 -80 250 80 250 {}
+L 4 -80 -10 -80 250 {}
+L 4 80 -10 80 250 {}
 L 4 80 10 100 10 {}
 T {iref} 75 5 0 1 0.15 0.15 {}
 B 5 97.5 7.5 102.5 12.5 {name=iref dir=inout}
@@ -42,22 +42,37 @@ L 4 -100 170 -80 170 {}
 T {is2b0} -75 165 0 0 0.15 0.15 {}
 B 5 -102.5 167.5 -97.5 172.5 {name=is2b0 dir=in}
 L 4 80 30 100 30 {}
-T {is1} 75 25 0 1 0.15 0.15 {}
-B 5 97.5 27.5 102.5 32.5 {name=is1 dir=inout}
+T {is1a} 75 25 0 1 0.15 0.15 {}
+B 5 97.5 27.5 102.5 32.5 {name=is1a dir=inout}
 L 4 80 50 100 50 {}
-T {is2} 75 45 0 1 0.15 0.15 {}
-B 5 97.5 47.5 102.5 52.5 {name=is2 dir=inout}
+T {is1g4} 75 45 0 1 0.15 0.15 {}
+B 5 97.5 47.5 102.5 52.5 {name=is1g4 dir=inout}
 L 4 80 70 100 70 {}
-T {nb} 75 65 0 1 0.15 0.15 {}
-B 5 97.5 67.5 102.5 72.5 {name=nb dir=out}
+T {is1g3} 75 65 0 1 0.15 0.15 {}
+B 5 97.5 67.5 102.5 72.5 {name=is1g3 dir=inout}
 L 4 80 90 100 90 {}
-T {pb} 75 85 0 1 0.15 0.15 {}
-B 5 97.5 87.5 102.5 92.5 {name=pb dir=out}
+T {is1g2} 75 85 0 1 0.15 0.15 {}
+B 5 97.5 87.5 102.5 92.5 {name=is1g2 dir=inout}
 L 4 80 110 100 110 {}
-T {vdd} 75 105 0 1 0.15 0.15 {}
-B 5 97.5 107.5 102.5 112.5 {name=vdd dir=inout}
+T {is1g1} 75 105 0 1 0.15 0.15 {}
+B 5 97.5 107.5 102.5 112.5 {name=is1g1 dir=inout}
 L 4 80 130 100 130 {}
-T {vss} 75 125 0 1 0.15 0.15 {}
-B 5 97.5 127.5 102.5 132.5 {name=vss dir=inout}
-T {@symname} -40 205 0 0 0.2 0.2 {}
+T {is1g0} 75 125 0 1 0.15 0.15 {}
+B 5 97.5 127.5 102.5 132.5 {name=is1g0 dir=inout}
+L 4 80 150 100 150 {}
+T {is2} 75 145 0 1 0.15 0.15 {}
+B 5 97.5 147.5 102.5 152.5 {name=is2 dir=inout}
+L 4 80 170 100 170 {}
+T {nb} 75 165 0 1 0.15 0.15 {}
+B 5 97.5 167.5 102.5 172.5 {name=nb dir=out}
+L 4 80 190 100 190 {}
+T {pb} 75 185 0 1 0.15 0.15 {}
+B 5 97.5 187.5 102.5 192.5 {name=pb dir=out}
+L 4 80 210 100 210 {}
+T {vdd} 75 205 0 1 0.15 0.15 {}
+B 5 97.5 207.5 102.5 212.5 {name=vdd dir=inout}
+L 4 80 230 100 230 {}
+T {vss} 75 225 0 1 0.15 0.15 {}
+B 5 97.5 227.5 102.5 232.5 {name=vss dir=inout}
+T {@symname} -40 255 0 0 0.2 0.2 {}
 T {@name} -40 -30 0 0 0.2 0.2 {}

@@ -1,16 +1,26 @@
 blk_biasdac: trim DAC currents at every code, DNL, monotonicity and settling after a code step
-* One DAC instance, 10 uA into iref from vdd, both outputs held at 0.4 V (the ota tails sit at 0.35 to 0.5 V).
+* One DAC instance, 10 uA into iref from vdd, every output held at 0.3 V (the ota tails sit at 0.26 to 0.36 V).
+* IS1 = (8 + code) x 9 uA is the sum of its six tails (is1a, is1g4..is1g0); IS2 = (4 + code) x 12 uA.
 * The codes walk up in one transient, 2 us a code: IS1 code = n, IS2 code = n mod 16 in slot n (0..31).
-* Each current is read 10 ns before its slot ends: is1_cNN_ua (0..31) and is2_cNN_ua (0..15); DNL in LSB with
-* LSB = (full scale - code 0) / 31 or / 15; monotonic = 1 when every step of both DACs is positive.
-* The slot edge 15 -> 16 of IS1 (all five bits switch) gives settle_ns, the time to stay within 1 % of the
-* final current, and is1_step_min_ua, the lowest current in the 2 us after that edge (a dip shows here).
+* Each current is read 10 ns before its slot ends: is1_cNN_ua (0..31) and is2_cNN_ua (0..15); LSB = (full
+* scale - code 0) / 31 or / 15, the offset in LSB (is1_offset_lsb, 8 meant; is2_offset_lsb, 4), DNL in LSB;
+* monotonic = 1 when every step of both DACs is positive. The IS1 edge 15 -> 16 (all five bits switch) and
+* the IS2 edge 7 -> 8 give settle_ns and settle2_ns, the time to stay within 1 % of the final current, and
+* is1_step_min_ua, is2_step_min_ua, the lowest current in the 2 us after each (a dip shows here). Then, at
+* codes 31 and 15, the share of each current left with the outputs at 0.1 V (is1_at_100mv_pct,
+* is2_at_100mv_pct): the units stay saturated down to the lowest tail at the signal's trough.
 * Written by a generator for its PWL tables and echo lines. Unread codes stay at -1 uA, so a failed read fails
 * the monotonic figure instead of passing silently.
+.param vo=0.3
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
-Vo1 o1 0 0.4
-Vo2 o2 0 0.4
+Voa oa 0 {vo}
+Vo4 o4 0 {vo}
+Vo3 o3 0 {vo}
+Vo2 o2 0 {vo}
+Vo1 o1 0 {vo}
+Vo0 o0 0 {vo}
+Voq oq 0 {vo}
 Va4 a4 0 pwl(0u 0 2u 0 2.01u 0 4u 0 4.01u 0 6u 0 6.01u 0 8u 0 8.01u 0 10u 0 10.01u 0 12u 0 12.01u 0 14u 0 14.01u 0 16u 0 16.01u 0 18u 0 18.01u 0 20u 0 20.01u 0 22u 0 22.01u 0 24u 0 24.01u 0 26u 0 26.01u 0 28u 0 28.01u 0 30u 0 30.01u 0 32u 0 32.01u {vdd} 34u {vdd} 34.01u {vdd} 36u {vdd} 36.01u {vdd} 38u {vdd} 38.01u {vdd} 40u {vdd} 40.01u {vdd} 42u {vdd} 42.01u {vdd} 44u {vdd} 44.01u {vdd} 46u {vdd} 46.01u {vdd} 48u {vdd} 48.01u {vdd} 50u {vdd} 50.01u {vdd} 52u {vdd} 52.01u {vdd} 54u {vdd} 54.01u {vdd} 56u {vdd} 56.01u {vdd} 58u {vdd} 58.01u {vdd} 60u {vdd} 60.01u {vdd} 62u {vdd} 62.01u {vdd} 64u {vdd})
 Va3 a3 0 pwl(0u 0 2u 0 2.01u 0 4u 0 4.01u 0 6u 0 6.01u 0 8u 0 8.01u 0 10u 0 10.01u 0 12u 0 12.01u 0 14u 0 14.01u 0 16u 0 16.01u {vdd} 18u {vdd} 18.01u {vdd} 20u {vdd} 20.01u {vdd} 22u {vdd} 22.01u {vdd} 24u {vdd} 24.01u {vdd} 26u {vdd} 26.01u {vdd} 28u {vdd} 28.01u {vdd} 30u {vdd} 30.01u {vdd} 32u {vdd} 32.01u 0 34u 0 34.01u 0 36u 0 36.01u 0 38u 0 38.01u 0 40u 0 40.01u 0 42u 0 42.01u 0 44u 0 44.01u 0 46u 0 46.01u 0 48u 0 48.01u {vdd} 50u {vdd} 50.01u {vdd} 52u {vdd} 52.01u {vdd} 54u {vdd} 54.01u {vdd} 56u {vdd} 56.01u {vdd} 58u {vdd} 58.01u {vdd} 60u {vdd} 60.01u {vdd} 62u {vdd} 62.01u {vdd} 64u {vdd})
 Va2 a2 0 pwl(0u 0 2u 0 2.01u 0 4u 0 4.01u 0 6u 0 6.01u 0 8u 0 8.01u {vdd} 10u {vdd} 10.01u {vdd} 12u {vdd} 12.01u {vdd} 14u {vdd} 14.01u {vdd} 16u {vdd} 16.01u 0 18u 0 18.01u 0 20u 0 20.01u 0 22u 0 22.01u 0 24u 0 24.01u {vdd} 26u {vdd} 26.01u {vdd} 28u {vdd} 28.01u {vdd} 30u {vdd} 30.01u {vdd} 32u {vdd} 32.01u 0 34u 0 34.01u 0 36u 0 36.01u 0 38u 0 38.01u 0 40u 0 40.01u {vdd} 42u {vdd} 42.01u {vdd} 44u {vdd} 44.01u {vdd} 46u {vdd} 46.01u {vdd} 48u {vdd} 48.01u 0 50u 0 50.01u 0 52u 0 52.01u 0 54u 0 54.01u 0 56u 0 56.01u {vdd} 58u {vdd} 58.01u {vdd} 60u {vdd} 60.01u {vdd} 62u {vdd} 62.01u {vdd} 64u {vdd})
@@ -20,22 +30,28 @@ Vc3 c3 0 pwl(0u 0 2u 0 2.01u 0 4u 0 4.01u 0 6u 0 6.01u 0 8u 0 8.01u 0 10u 0 10.0
 Vc2 c2 0 pwl(0u 0 2u 0 2.01u 0 4u 0 4.01u 0 6u 0 6.01u 0 8u 0 8.01u {vdd} 10u {vdd} 10.01u {vdd} 12u {vdd} 12.01u {vdd} 14u {vdd} 14.01u {vdd} 16u {vdd} 16.01u 0 18u 0 18.01u 0 20u 0 20.01u 0 22u 0 22.01u 0 24u 0 24.01u {vdd} 26u {vdd} 26.01u {vdd} 28u {vdd} 28.01u {vdd} 30u {vdd} 30.01u {vdd} 32u {vdd} 32.01u 0 34u 0 34.01u 0 36u 0 36.01u 0 38u 0 38.01u 0 40u 0 40.01u {vdd} 42u {vdd} 42.01u {vdd} 44u {vdd} 44.01u {vdd} 46u {vdd} 46.01u {vdd} 48u {vdd} 48.01u 0 50u 0 50.01u 0 52u 0 52.01u 0 54u 0 54.01u 0 56u 0 56.01u {vdd} 58u {vdd} 58.01u {vdd} 60u {vdd} 60.01u {vdd} 62u {vdd} 62.01u {vdd} 64u {vdd})
 Vc1 c1 0 pwl(0u 0 2u 0 2.01u 0 4u 0 4.01u {vdd} 6u {vdd} 6.01u {vdd} 8u {vdd} 8.01u 0 10u 0 10.01u 0 12u 0 12.01u {vdd} 14u {vdd} 14.01u {vdd} 16u {vdd} 16.01u 0 18u 0 18.01u 0 20u 0 20.01u {vdd} 22u {vdd} 22.01u {vdd} 24u {vdd} 24.01u 0 26u 0 26.01u 0 28u 0 28.01u {vdd} 30u {vdd} 30.01u {vdd} 32u {vdd} 32.01u 0 34u 0 34.01u 0 36u 0 36.01u {vdd} 38u {vdd} 38.01u {vdd} 40u {vdd} 40.01u 0 42u 0 42.01u 0 44u 0 44.01u {vdd} 46u {vdd} 46.01u {vdd} 48u {vdd} 48.01u 0 50u 0 50.01u 0 52u 0 52.01u {vdd} 54u {vdd} 54.01u {vdd} 56u {vdd} 56.01u 0 58u 0 58.01u 0 60u 0 60.01u {vdd} 62u {vdd} 62.01u {vdd} 64u {vdd})
 Vc0 c0 0 pwl(0u 0 2u 0 2.01u {vdd} 4u {vdd} 4.01u 0 6u 0 6.01u {vdd} 8u {vdd} 8.01u 0 10u 0 10.01u {vdd} 12u {vdd} 12.01u 0 14u 0 14.01u {vdd} 16u {vdd} 16.01u 0 18u 0 18.01u {vdd} 20u {vdd} 20.01u 0 22u 0 22.01u {vdd} 24u {vdd} 24.01u 0 26u 0 26.01u {vdd} 28u {vdd} 28.01u 0 30u 0 30.01u {vdd} 32u {vdd} 32.01u 0 34u 0 34.01u {vdd} 36u {vdd} 36.01u 0 38u 0 38.01u {vdd} 40u {vdd} 40.01u 0 42u 0 42.01u {vdd} 44u {vdd} 44.01u 0 46u 0 46.01u {vdd} 48u {vdd} 48.01u 0 50u 0 50.01u {vdd} 52u {vdd} 52.01u 0 54u 0 54.01u {vdd} 56u {vdd} 56.01u 0 58u 0 58.01u {vdd} 60u {vdd} 60.01u 0 62u 0 62.01u {vdd} 64u {vdd})
-X1 iref a4 a3 a2 a1 a0 c3 c2 c1 c0 o1 o2 nb pb vdd 0 biasdac
+X1 iref a4 a3 a2 a1 a0 c3 c2 c1 c0 oa o4 o3 o2 o1 o0 oq nb pb vdd 0 biasdac
+* a second instance at codes 31 and 15, all six IS1 tails on one source, for the compliance check
+Iref2 vdd iref2 10u
+Vlo lo 0 0.3
+Vl1 lo l1 0
+Vl2 lo l2 0
+X2 iref2 vdd vdd vdd vdd vdd vdd vdd vdd vdd l1 l1 l1 l1 l1 l1 l2 nb2 pb2 vdd 0 biasdac
 .control
 set num_threads=1
 op
 let nb_v = v(nb)
 let pb_vsg_v = v(vdd) - v(pb)
 let iref_v = v(iref)
-* reference and bias legs: supply current less the two DAC outputs (they count with the otas), plus iref
-let idd_bias_ua = (-i(vdd) - (-i(vo1) - i(vo2))) * 1e6 + 10
+* reference and bias legs, iref included: the supply feeds those of both instances alone (the outputs draw from their own sources)
+let idd_bias_ua = -i(vdd) * 1e6 / 2
 echo "nb_v = $&nb_v"
 echo "pb_vsg_v = $&pb_vsg_v"
 echo "iref_v = $&iref_v"
 echo "idd_bias_ua = $&idd_bias_ua"
 tran 2n 64u 0 5n
-let i1 = -i(vo1) * 1e6
-let i2 = -i(vo2) * 1e6
+let i1 = -(i(voa) + i(vo4) + i(vo3) + i(vo2) + i(vo1) + i(vo0)) * 1e6
+let i2 = -i(voq) * 1e6
 let is1 = vector(32) * 0 - 1
 let is2 = vector(16) * 0 - 1
 let c = 0
@@ -147,6 +163,8 @@ let x = is2[15]
 echo "is2_c15_ua = $&x"
 let is1_lsb_ua = (is1[31] - is1[0]) / 31
 let is2_lsb_ua = (is2[15] - is2[0]) / 15
+let is1_offset_lsb = is1[0] / is1_lsb_ua
+let is2_offset_lsb = is2[0] / is2_lsb_ua
 let st1 = is1[1,31] - is1[0,30]
 let st2 = is2[1,15] - is2[0,14]
 let is1_dnl_lsb = vecmax(abs(st1 / is1_lsb_ua - 1))
@@ -154,15 +172,31 @@ let is2_dnl_lsb = vecmax(abs(st2 / is2_lsb_ua - 1))
 let monotonic = (vecmin(st1) gt 0) & (vecmin(st2) gt 0)
 echo "is1_lsb_ua = $&is1_lsb_ua"
 echo "is2_lsb_ua = $&is2_lsb_ua"
+echo "is1_offset_lsb = $&is1_offset_lsb"
+echo "is2_offset_lsb = $&is2_offset_lsb"
 echo "is1_dnl_lsb = $&is1_dnl_lsb"
 echo "is2_dnl_lsb = $&is2_dnl_lsb"
 echo "monotonic = $&monotonic"
-* the 15 -> 16 edge is at 32 us
+* IS1 15 -> 16 at 32 us; IS2 7 -> 8 at 16 us
 let ifin = is1[16]
 meas tran is1_step_min_ua min i1 from=32u to=33.99u
 let err = abs(i1 - ifin) - 0.01 * ifin
 meas tran tset when err = 0 cross=last from=32u to=33.99u
 let settle_ns = (tset - 32u) * 1e9
 echo "settle_ns = $&settle_ns"
+let ifin2 = is2[8]
+meas tran is2_step_min_ua min i2 from=16u to=17.99u
+let err2 = abs(i2 - ifin2) - 0.01 * ifin2
+meas tran tset2 when err2 = 0 cross=last from=16u to=17.99u
+let settle2_ns = (tset2 - 16u) * 1e9
+echo "settle2_ns = $&settle2_ns"
+* compliance at the top codes (the second instance): outputs at 0.1 V against 0.3 V
+dc Vlo 0.1 0.3 0.2
+let h1 = -i(vl1)
+let h2 = -i(vl2)
+let is1_at_100mv_pct = 100 * h1[0] / h1[1]
+let is2_at_100mv_pct = 100 * h2[0] / h2[1]
+echo "is1_at_100mv_pct = $&is1_at_100mv_pct"
+echo "is2_at_100mv_pct = $&is2_at_100mv_pct"
 .endc
 .end

@@ -1,18 +1,19 @@
 PENMIX blk_otadac: gm of each transconductor at every DAC code, tail from the real biasdac (DR8, DR2)
-* gm1 (ota_gm1) on IS1 codes 0..31 with its inputs at ref1 (~1.12 V); gm2 (ota_gm2) on IS2 codes 0..15 with
-* its inputs at vcm; outputs held at vcm (y's level) by 0 V sources that read the current. gm = |i_out| per
-* volt of AC on inn at 1 MHz, printed by the deck as gm1_cN and gm2_cN in uS. Post (benches/post.tcl otadac)
-* reads them from the deck's log and prints the power law
-* gm = a IS^n fitted over codes 3 and up (gm1_law_exp, gm2_law_exp), and gamma, each code's gm over that law
-* (gamma1_min, gamma1_max, gamma2_min, gamma2_max): the laws and tracking errors the model takes.
+* gm1 (ota_gm1, N = 10 + code slices on their six DAC tails) on IS1 codes 0..31 with its inputs at ref1
+* (~1.12 V); gm2 (ota_gm2) on IS2 = (4 + code) x 12 uA, codes 0..15, with its inputs at vcm; outputs held at
+* vcm (y's level) by 0 V sources that read the current. gm = |i_out| per volt of AC on inn at 1 MHz, printed
+* by the deck as gm1_cN and gm2_cN in uS. Post (benches/post.tcl otadac) reads them from the deck's log and
+* prints the power laws gm1 = a N^n and gm2 = a IS2^n fitted over every code (gm1_law_exp, gm2_law_exp), g_u
+* (gm1 / N at the mid code, gm1_unit_us) and gamma, each code's gm over its law (gamma1_min, gamma1_max,
+* gamma2_min, gamma2_max): the laws and tracking errors the model takes.
 .param c1=0 c2=0
 .include benches/codes.spice
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
-Xdac iref is1b4 is1b3 is1b2 is1b1 is1b0 is2b3 is2b2 is2b1 is2b0 is1 is2 nb pb vdd 0 biasdac
+Xdac iref is1b4 is1b3 is1b2 is1b1 is1b0 is2b3 is2b2 is2b1 is2b0 ta t4 t3 t2 t1 t0 is2 nb pb vdd 0 biasdac
 Vr1 ref1 0 {vcm + 0.22}
 Vi1 in1 0 dc {vcm + 0.22} ac 1
-Xg1 ref1 in1 o1 is1 vdd 0 ota_gm1
+Xg1 ref1 in1 o1 ta t4 t3 t2 t1 t0 vdd 0 ota_gm1
 Vo1 o1 0 {vcm}
 Vr2 ref2 0 {vcm}
 Vi2 in2 0 dc {vcm} ac 1

@@ -3,8 +3,8 @@
 #   tclsh benches/post.tcl qsweep   f0_shift_pct over qsweep_1..15.raw, against f0 at IS2 code 8
 #   tclsh benches/post.tcl range    f0_min_mhz (IS1 code 0), f0_max_mhz (code 31)
 #   tclsh benches/post.tcl modes    low-pass, high-pass and notch against the ideal biquad of the measured pole
-#   tclsh benches/post.tcl f0law    f0 at every IS1 code, its law exponent and largest step (DR2)
-#   tclsh benches/post.tcl otadac   each transconductor's gm law over the DAC codes and its gamma (DR8)
+#   tclsh benches/post.tcl f0law    f0 at every IS1 code, its law on N, the largest step and the largest one the trim can land on
+#   tclsh benches/post.tcl otadac   gm1 against N and gm2 against IS2 over the DAC codes, and their gammas (DR8)
 # Every figure needs every member of its set; a missing or refused one ends the post with exit code 1.
 source [file join [file dirname [info script]] .. meas measure.tcl]
 source [file join [file dirname [info script]] oppoint.tcl]
@@ -91,40 +91,49 @@ switch -- [lindex $argv 0] {
         puts [format "notch_depth_db = %.4g" [dict get $n depth_db]]
     }
     f0law {
-        set xs {}; set ys {}; set prev ""; set step 0; set tstep 0
+        # gm1 = N g_u with N = 8 + code, so f0 ~ N^(1/2); the trim lands on the two codes that bracket 12 MHz,
+        # and with IS2 moving f0 by up to ~3 %, on any code within 5 % of it: the largest step among those.
+        set xs {}; set ys {}; set f0s {}; set step 0
         for {set c 0} {$c <= 31} {incr c} {
             set f [dict get [bp f0law_$c.raw] f0_mhz]
             puts [format "f0_c%02d_mhz = %.5g" $c $f]
-            if {$c >= 3} {
-                lappend xs [expr {log($c + 1)}]; lappend ys [expr {log($f)}]
-                if {$prev ne "" && $c > 3} { set step [expr {max($step, 100.0 * abs($f / $prev - 1))}] }
-                if {$prev ne "" && $c > 6} { set tstep [expr {max($tstep, 100.0 * abs($f / $prev - 1))}] }
-            }
-            set prev $f
+            lappend xs [expr {log(8 + $c)}]; lappend ys [expr {log($f)}]; lappend f0s $f
+            if {$c > 0} { set step [expr {max($step, 100.0 * abs($f / [lindex $f0s end-1] - 1))}] }
         }
+        set land 0; set near 0
+        for {set c 1} {$c <= 31} {incr c} {
+            set a [lindex $f0s [expr {$c - 1}]]; set b [lindex $f0s $c]
+            set lo [expr {min($a, $b)}]; set hi [expr {max($a, $b)}]
+            if {($lo <= 12.0 * 1.05 && $hi >= 12.0 / 1.05)} {
+                set land [expr {max($land, 100.0 * abs($b / $a - 1))}]; incr near
+            }
+        }
+        if {!$near} { fail "no IS1 code pair comes within 5 % of 12 MHz" }
         puts [format "f0_law_exp = %.4g" [lindex [fit $xs $ys] 0]]
         puts [format "f0_step_max_pct = %.4g" $step]
-        puts [format "f0_step_tuned_pct = %.4g" $tstep]
+        puts [format "f0_step_tuned_pct = %.4g" $land]
     }
     otadac {
+        # gm1 against N = 8 + code (slices), gm2 against IS2 = (4 + code) x 12 uA, each over every code.
         set fh [open [path run.log]]; set log [read $fh]; close $fh
-        foreach g {1 2} top {31 15} {
+        foreach g {1 2} top {31 15} base {8 4} unit {1.0 12e-6} {
             set xs {}; set ys {}; set gms {}
             for {set c 0} {$c <= $top} {incr c} {
                 if {![regexp -line "^gm${g}_c$c = (\\S+)\\s*$" $log -> v] || ![string is double -strict $v] || $v <= 0} {
                     fail "gm$g at code $c is missing from the deck's log"
                 }
                 lappend gms $v
-                if {$c >= 3} { lappend xs [expr {log(($c + 1) * 10e-6)}]; lappend ys [expr {log($v)}] }
+                lappend xs [expr {log(($c + $base) * $unit)}]; lappend ys [expr {log($v)}]
             }
             lassign [fit $xs $ys] n b
             set gam {}
-            for {set c 3} {$c <= $top} {incr c} {
-                lappend gam [expr {[lindex $gms $c] / exp($b + $n * log(($c + 1) * 10e-6))}]
+            for {set c 0} {$c <= $top} {incr c} {
+                lappend gam [expr {[lindex $gms $c] / exp($b + $n * log(($c + $base) * $unit))}]
             }
             puts [format "gm%d_law_exp = %.4g" $g $n]
             puts [format "gamma%d_min = %.4g" $g [tcl::mathfunc::min {*}$gam]]
             puts [format "gamma%d_max = %.4g" $g [tcl::mathfunc::max {*}$gam]]
+            if {$g == 1} { puts [format "gm1_unit_us = %.4g" [expr {[lindex $gms 16] / 24.0}]] }
         }
     }
     default { fail "usage: tclsh benches/post.tcl ac_mid|qsweep|range|modes|f0law|otadac" }

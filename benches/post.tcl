@@ -92,7 +92,7 @@ switch -- [lindex $argv 0] {
     }
     f0law {
         # gm1 = N g_u with N = 8 + code, so f0 ~ N^(1/2); the trim lands on the two codes that bracket 12 MHz,
-        # and with IS2 moving f0 by up to ~3 %, on any code within 5 % of it: the largest step among those.
+        # and, with IS2 moving f0 by up to 3 % (the f0_vs_is2 limit), on any pair within 3 % of it: the largest step of those.
         set xs {}; set ys {}; set f0s {}; set step 0
         for {set c 0} {$c <= 31} {incr c} {
             set f [dict get [bp f0law_$c.raw] f0_mhz]
@@ -104,11 +104,11 @@ switch -- [lindex $argv 0] {
         for {set c 1} {$c <= 31} {incr c} {
             set a [lindex $f0s [expr {$c - 1}]]; set b [lindex $f0s $c]
             set lo [expr {min($a, $b)}]; set hi [expr {max($a, $b)}]
-            if {($lo <= 12.0 * 1.05 && $hi >= 12.0 / 1.05)} {
+            if {($lo <= 12.0 * 1.03 && $hi >= 12.0 / 1.03)} {
                 set land [expr {max($land, 100.0 * abs($b / $a - 1))}]; incr near
             }
         }
-        if {!$near} { fail "no IS1 code pair comes within 5 % of 12 MHz" }
+        if {!$near} { fail "no IS1 code pair comes within 3 % of 12 MHz" }
         puts [format "f0_law_exp = %.4g" [lindex [fit $xs $ys] 0]]
         puts [format "f0_step_max_pct = %.4g" $step]
         puts [format "f0_step_tuned_pct = %.4g" $land]

@@ -117,3 +117,37 @@ currents. Fix: L 2 (15/2) keeps the square law; f0 law exponent 0.22 to 0.24.
 **gm1's output current has 2.1 % HD2 inside the filter at ss, 0.15 % in a DC sweep.** Cause: the IS1 tail
 current is modulated by the tail node's 56 mV swing through the DAC's output resistance. Open: a cascoded
 IS1 output (an ideal tail gives 1.65 % THD at ss instead of 1.87 % on that state).
+
+## Second round (segmented gm1, the DACs and the trim range)
+
+Figures from `signoff sim signoff/penmix.toml BENCH --corner C --samples 0` on the working tree of branch
+wt-gm1 at the moment named.
+
+**The first cut's trim rails at ss_hot** (tuned, ss_hot, commit ea69891): IS1 code 31 gives 10.39 MHz
+(range, ss_hot) and the search ends "railed" at 31. Cause: f0 ~ IS1^0.24 for one pair on a linear DAC.
+Fix: gm1 in slices, each group of slices on its own DAC tail, so gm1 = N g_u (blk_otadac: gm1 ~ N^0.975).
+
+**N = 10 + code could not keep both ends two codes in** (tuned at ss_hot and ff_cold, N0 = 10, 8 uA units,
+slices 0.84/2): codes 30 (ss_hot) and 1 (ff_cold). Cause: f0 ~ N^0.46, not N^0.5 (range, tt: 8.52 to
+16.23 MHz over N = 10 to 41), and the corners still spread f0 1.79:1 at a fixed N (res_high_po 2338 / 1680
+ohm and the MIM 7.42 / 5.85 pF at ss_hot / ff_cold give 1.50 of it, gm at a fixed current 1.39 in gm); so
+the two ends need N in a ratio of 3.7, where 12 to 39 is 3.25. Fix: N0 = 8 and 9 uA units with slices
+0.9/2 (g_u 28.5 uS at tt): ss_hot tunes at 28, ff_cold at 2. The margin this leaves is about one code.
+
+**The always-on group's tail current fell to 0.54 of its value at the 0 -> 31 step** (codestep, tt, drain
+switches that close in ~1 ns). Cause: an off group's tail floats near ref1 - Vth and its DAC node sits at
+0 V; closing the switch drops the tail by ~0.4 V in a few ns, which kicks ref1 (75 mV) and z1 (46 mV)
+through the slices' Cgs, and every other group's tail with them. nb moved only 0.7 mV. Fix: the switch
+gates ramp over ~200 ns from starved drivers (pull-up on pb, pull-down on nb): least group current 0.95.
+
+**IS2 settled in 1.3 us at ff_cold** (blk_biasdac, ff_cold, 300 ns ramps). Cause: the starved pull-down
+(narrow long devices on nb) is slower cold, and the make-before-break overlap of the 7 -> 8 step lasts
+as long. Fix: 200 ns ramps: 122 ns.
+
+**The f0 step that ff_cold lands on is 5.03 %** (f0law, ff_cold): 12 MHz lies between N = 9 and 10,
+where the local law is ~N^0.48. Open: moving ff_cold above N = 10 takes g_u down ~5 %, which sends
+ss_hot to code 30. The corner spread has to fall (gm1's temperature coefficient) or N0 go to 7 with a
+finer step at the bottom.
+
+**blk_biasdac's bias-current figure subtracted the DAC outputs from the supply current**, though the
+outputs were fed by their own sources (first cut's bench). Fixed with the new bench.

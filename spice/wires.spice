@@ -44,8 +44,13 @@ Cw_iz3    iz3    vss  15f
 Cw_ref1   ref1   vss  30f
 * vcm: vcmbuf along inroute's three vcm switches 200 um, to the R1 and R2 bodies' row, and up to gm2's ref2, 250 um
 Cw_vcm    vcm    vss  45f
-* is1: biasdac under the ccii to the gm1 array's tails, 200 um
-Cw_is1    is1    vss  20f
+* is1a, is1g4..is1g0: biasdac under the ccii to the gm1 array's six tail lines, 200 um each
+Cw_is1a   is1a   vss  20f
+Cw_is1g4  is1g4  vss  20f
+Cw_is1g3  is1g3  vss  20f
+Cw_is1g2  is1g2  vss  20f
+Cw_is1g1  is1g1  vss  20f
+Cw_is1g0  is1g0  vss  20f
 * is2: biasdac over the ccii to gm2's tail, 250 um
 Cw_is2    is2    vss  25f
 * nb: biasdac to the ccii 30 um, vcmbuf 100 um, outbuf round the core 350 um
@@ -95,7 +100,7 @@ Cwi_y     y               vss  15f
 Cwi_z1    z1              vss  10f
 * z2: ccii's Z2 copy to gm2's inn gate, 130 um
 Cwi_z2    z2              vss  13f
-* ref1, ref2, is1, is2: core edge to the pairs' gates and tails, 60 um each
+* ref1, ref2: core edge to the pairs' gates, 60 um each
 Cwi_ref1  ref1            vss  6f
 Cwi_ref2  vcm             vss  6f
 * ccii
@@ -131,8 +136,11 @@ Cwi_z3    iz3             vss  5f
 * gm2: mirror node, 30 um; tail, 30 um
 Cwi_gm2n1 xcore.xgm2.n1   vss  5f
 Cwi_is2   is2             vss  5f
-* gm1 as the single pair of the current cell: to be redone for the segmented gm1 (slices' mirror and
-* tail nodes along the common-centroid array)
-* mirror node, 30 um; tail, 40 um
-Cwi_gm1n1 xcore.xgm1.n1   vss  5f
-Cwi_is1   is1             vss  5f
+* gm1: the mirror node along the slice array's four rows, 4 x 80 um; each tail line along its rows, 160 um
+Cwi_gm1n1 xcore.xgm1.n1   vss  32f
+Cwi_is1a  is1a            vss  16f
+Cwi_is1g4 is1g4           vss  16f
+Cwi_is1g3 is1g3           vss  16f
+Cwi_is1g2 is1g2           vss  16f
+Cwi_is1g1 is1g1           vss  16f
+Cwi_is1g0 is1g0           vss  16f

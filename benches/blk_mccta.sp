@@ -1,5 +1,5 @@
 PENMIX blk_mccta: the drawn core alone, follower and Z copies at 1 MHz
-* bias lines as biasdac makes them; tails from ideal sinks at the mid codes
+* bias lines as biasdac makes them; tails from ideal sinks at the mid codes (IS1 16: 24 slices of 9 uA; IS2 8)
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 Inb vdd nb 10u
@@ -16,9 +16,14 @@ Vr1 ref1 0 {vcm+0.22}
 Vr2 ref2 0 {vcm}
 Vo1 o1 0 {vcm}
 Vo2 o2 0 {vcm}
-Is1 is1 0 170u
-Is2 is2 0 120u
-X1 y x z1 z2 z3 o1 o2 ref1 ref2 is1 is2 nb pb vdd 0 mccta
+Isa is1a 0 72u
+Is4 is1g4 0 144u
+Is3 is1g3 0 0
+Is2a is1g2 0 0
+Is1g is1g1 0 0
+Is0 is1g0 0 0
+Is2 is2 0 144u
+X1 y x z1 z2 z3 o1 o2 ref1 ref2 is1a is1g4 is1g3 is1g2 is1g1 is1g0 is2 nb pb vdd 0 mccta
 .control
 ac lin 1 1e6 1e6
 let beta = mag(v(x))

@@ -188,7 +188,7 @@ proc pl {w l nf nets} { mos pfet_01v8_lvt $w $l $nf $nets }
 proc r  {w l nets} { list sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]] [list w $w l $l m 1 nx 1 guard 0] $nets }
 proc times {k args} { set l {}; for {set i 0} {$i < $k} {incr i} { lappend l {*}$args }; return $l }
 
-set ports {y x z1 z2 z3 o1 o2 ref1 ref2 is1 is2 nb pb vdd vss}
+set ports {y x z1 z2 z3 o1 o2 ref1 ref2 is1a is1g4 is1g3 is1g2 is1g1 is1g0 is2 nb pb vdd vss}
 set ::spine_x0 84
 
 # nfet column: ccii tail and bias sinks, follower pair, X/Z sinks, cascodes, gm1, resistors
@@ -206,9 +206,29 @@ set y [row n vss 1 $y [list $ds $kx $k1 $k2 $k3 $k3 $k2 $k1 $kx $ds]]
 set dc [n 12 0.5 1 {vss vss vss}]
 set cx [n 12 0.5 1 {x vcn ax}]; set c1 [n 12 0.5 1 {z1 vcn a1}]; set c2 [n 12 0.5 1 {z2 vcn a2}]; set c3 [n 12 0.5 1 {z3 vcn a3}]
 set y [row n vss 1 $y [list $dc $cx $c1 $c2 $c3 $c3 $c2 $c1 $cx $dc [n 1 4 1 {vcn vcn sbn}] [n 20 10 2 {vss vcn vss}]]]
-set dg [nl 7.5 2 1 {vss vss vss}]
-set ga [nl 7.5 2 1 {g1n ref1 is1}]; set gb [nl 7.5 2 1 {o1 z1 is1}]
-set y [row n vss 1 $y [list $dg $ga $gb $gb $ga $dg]]
+# gm1: the slices in four rows, each row mirror-symmetric about its middle and padded with dummies to one
+# length; a slice is a pair, drawn P N left of the middle and N P right of it
+set gw 0.9; set gl 2
+proc slice {tail side} {
+    global gw gl
+    set pu [nl $gw $gl 1 [list g1n ref1 $tail]]
+    set nu [nl $gw $gl 1 [list o1 z1 $tail]]
+    if {$side eq "l"} { return [list $pu $nu] } else { return [list $nu $pu] }
+}
+set dg [nl $gw $gl 1 {vss vss vss}]
+foreach {half mid} {
+    {is1g4 is1a is1g3 is1g4 is1g1} is1g0
+    {is1g4 is1g2 is1g3 is1a is1g4} {}
+    {is1g4 is1a is1g3 is1g2 is1g4} {}
+    {is1g4 is1a is1g3 is1g4} {}
+} {
+    set units {}
+    foreach t $half { lappend units {*}[slice $t l] }
+    if {$mid ne ""} { lappend units [nl $gw $gl 1 [list g1n ref1 $mid]] [nl $gw $gl 1 [list o1 z1 $mid]] }
+    foreach t [lreverse $half] { lappend units {*}[slice $t r] }
+    set pad [expr {(22 - [llength $units]) / 2 + 1}]
+    set y [row n vss 1 $y [list {*}[times $pad $dg] {*}$units {*}[times $pad $dg]]]
+}
 set rn {2.85 9.28}; set rp {2.85 16.3}
 set y [row n vss 1 $y [list [r {*}$rn {vss snx}] [r {*}$rn {vss sn1}] [r {*}$rn {vss sn2}] [r {*}$rn {vss sn3}] \
     [r {*}$rp {spx vdd}] [r {*}$rp {sp1 vdd}] [r {*}$rp {sp2 vdd}] [r {*}$rp {sp3 vdd}] \
@@ -228,7 +248,7 @@ set qx [pl 20 0.5 2 {x vcp2 bx}]; set q2 [pl 20 0.5 2 {z2 vcp2 b2}]; set q3 [pl 
 set la [pl 8 1 1 {d1 d1 vdd}]; set lb [pl 8 1 1 {g d1 vdd}]
 set y [row p vdd $x0 $y [list $dq $qx $q2 $q3 $q3 $q2 $qx $la $lb $lb $la [pl 4 0.5 1 {pbl vcp2 br}] [pl 4 2 1 {vcp2 vcp2 sq}] $dq]]
 set dl [pl 6 1 1 {vdd vdd vdd}]
-set ha [pl 10 1 1 {g1n g1n vdd}]; set hb [pl 10 1 1 {o1 g1n vdd}]
+set ha [pl 7 0.5 1 {g1n g1n vdd}]; set hb [pl 7 0.5 1 {o1 g1n vdd}]
 set ja [pl 6 1 1 {g2n g2n vdd}]; set jb [pl 6 1 1 {o2 g2n vdd}]
 set y [row p vdd $x0 $y [list $dl $ha $hb $hb $ha $ja $jb $jb $ja $dl]]
 set di [nl 9.5 2 1 {is2 is2 is2}]

@@ -82,7 +82,7 @@ proc spine {net} {
     if {![dict exists $::spines $net]} {
         set w [expr {$net in {vdd vss} ? 2.0 : 0.4}]
         set x [expr {$::spine_x0 + $::spine_next + $w / 2}]
-        set ::spine_next [expr {$::spine_next + $w + 0.4}]
+        set ::spine_next [expr {$::spine_next + $w + 0.3}]
         dict set ::spines $net [list $x $w 1e9 -1e9]
     }
     return [lindex [dict get $::spines $net] 0]
@@ -92,52 +92,79 @@ proc spine_touch {net y} {
     dict set ::spines $net [list $x $w [expr {min($lo,$y)}] [expr {max($hi,$y)}]]
 }
 
-# a row of units {model params {d g s} | {a b}} from x0, its lowest track at y, in a ring of its well: n
-# (p-tap ring), p (n-well, n-tap ring) or iso (p-tap ring in a deep n-well whose n-ring goes to vdd); returns
-# the height its channel above reaches
-proc row {well body x0 y units} {
-    set low [list $body]
-    if {$well eq "iso"} { lappend low vdd }
-    foreach un $units {
-        set nets [lindex $un 2]
-        foreach net [expr {[llength $nets] == 3 ? [list [lindex $nets 0] [lindex $nets 2]] : [lrange $nets 0 0]}] {
-            if {$net ni $low} { lappend low $net }
+# a band: parts side by side, each {well body x0 units} with units {model params {d g s} | {a b}}, in a ring
+# of its well: n (p-tap ring), p (n-well, n-tap ring) or iso (p-tap ring in a deep n-well whose n-ring goes to
+# vdd); one track a net across the band, its lowest at y; returns the height its upper channel reaches
+proc band {y parts} {
+    set low {}
+    set deep 0.9
+    foreach part $parts {
+        lassign $part well body x0 units
+        if {$body ni $low} { lappend low $body }
+        if {$well eq "iso"} { set deep 2.6; if {"vdd" ni $low} { lappend low vdd } }
+        foreach un $units {
+            set nets [lindex $un 2]
+            foreach net [expr {[llength $nets] == 3 ? [list [lindex $nets 0] [lindex $nets 2]] : [lrange $nets 0 0]}] {
+                if {$net ni $low} { lappend low $net }
+            }
         }
     }
     set ty [dict create]
     set k 0
     foreach net [lreverse $low] { dict set ty bot,$net [expr {$y + 0.6 * $k}]; incr k }
-    set ry0 [expr {$y + 0.6 * ($k - 1) + ($well eq "iso" ? 2.6 : 0.9)}]
+    set ry0 [expr {$y + 0.6 * ($k - 1) + $deep}]
     set yd [expr {$ry0 + 0.8}]
     set ::pins {}
-    set x $x0
     set top $yd
-    foreach un $units {
-        lassign $un model params nets
-        lassign [device $model $params $nets $x $yd] w h
-        set x [expr {$x + $w + 0.6}]
-        set top [expr {max($top, $yd + $h)}]
+    set spans {}
+    foreach part $parts {
+        lassign $part well body x0 units
+        # a part given as {end X} ends at X: drawn from 0, then moved there
+        set at [expr {[llength $x0] == 2 ? 0 : $x0}]
+        set x $at
+        set first [expr {$::n + 1}]
+        set p0 [llength $::pins]
+        foreach un $units {
+            lassign $un model params nets
+            lassign [device $model $params $nets $x $yd] w h
+            set x [expr {$x + $w + 0.6}]
+            set top [expr {max($top, $yd + $h)}]
+        }
+        set x1 [expr {$x - 0.6}]
+        if {[llength $x0] == 2} {
+            set dx [expr {[lindex $x0 1] - $x1}]
+            for {set i $first} {$i <= $::n} {incr i} { select cell d$i; move e [u $dx]i }
+            select clear
+            for {set i $p0} {$i < [llength $::pins]} {incr i} {
+                lset ::pins $i 2 [expr {[lindex $::pins $i 2] + $dx}]
+            }
+            set at [expr {$at + $dx}]; set x1 [expr {$x1 + $dx}]
+        }
+        lappend spans [list $at $x1]
     }
-    set x1 [expr {$x - 0.6}]
-    set ::row_right [expr {$x1 + 2.5}]
-    set rx0 [expr {$x0 - 0.8}]; set rx1 [expr {$x1 + 0.8}]; set ry1 [expr {$top + 0.8}]
-    bx $rx0 $ry0 $rx1 $ry1
-    switch $well {
-        n { sky130::subconn_guard_draw }
-        p { sky130::nwell_draw }
-        iso {
-            sky130::subconn_guard_draw
-            bx [expr {$rx0 - 1.6}] [expr {$ry0 - 1.6}] [expr {$rx1 + 1.6}] [expr {$ry1 + 1.6}]
-            sky130::deep_nwell_draw
-            foreach cx [list [expr {$rx0 - 1.2}] [expr {$rx1 + 1.2}]] {
-                mcon $cx [expr {$ry0 - 1.63}]
-                lappend ::pins [list vdd bot $cx [expr {$ry0 - 1.63}]]
+    set ry1 [expr {$top + 0.8}]
+    foreach part $parts span $spans {
+        lassign $part well body
+        lassign $span x0 x1
+        set rx0 [expr {$x0 - 0.8}]; set rx1 [expr {$x1 + 0.8}]
+        bx $rx0 $ry0 $rx1 $ry1
+        switch $well {
+            n { sky130::subconn_guard_draw }
+            p { sky130::nwell_draw }
+            iso {
+                sky130::subconn_guard_draw
+                bx [expr {$rx0 - 1.6}] [expr {$ry0 - 1.6}] [expr {$rx1 + 1.6}] [expr {$ry1 + 1.6}]
+                sky130::deep_nwell_draw
+                foreach cx [list [expr {$rx0 - 1.2}] [expr {$rx1 + 1.2}]] {
+                    mcon $cx [expr {$ry0 - 1.63}]
+                    lappend ::pins [list vdd bot $cx [expr {$ry0 - 1.63}]]
+                }
             }
         }
-    }
-    foreach cx [list [expr {$rx0 + 0.3}] [expr {$rx1 - 0.3}]] {
-        mcon $cx $ry0
-        lappend ::pins [list $body bot $cx $ry0]
+        foreach cx [list [expr {$rx0 + 0.3}] [expr {$rx1 - 0.3}]] {
+            mcon $cx $ry0
+            lappend ::pins [list $body bot $cx $ry0]
+        }
     }
     set k 0
     foreach p $::pins {
@@ -189,25 +216,38 @@ proc r  {w l nets} { list sky130_fd_pr__res_high_po_[string map {. p} [format %.
 proc times {k args} { set l {}; for {set i 0} {$i < $k} {incr i} { lappend l {*}$args }; return $l }
 
 set ports {y x z1 z2 z3 o1 o2 ref1 ref2 is1a is1g4 is1g3 is1g2 is1g1 is1g0 is2 nb pb vdd vss}
-set ::spine_x0 84
+set ::spine_x0 82
+set left [list end [expr {$::spine_x0 - 3}]]
+set right [expr {$::spine_x0 + 44}]
 
-# nfet column: ccii tail and bias sinks, follower pair, X/Z sinks, cascodes, gm1, resistors
 set dn [n 10 1 1 {vss vss vss}]
 set t  [n 40 1 4 {tl nb vss}]
-set y 0
-set y [row n vss 1 $y [list $dn {*}[times 5 $t] [n 40 1 4 {vcp2 nb vss}] [n 40 1 4 {pbl nb vss}] {*}[times 5 $t] $dn]]
+set dp [p 10 1 1 {vdd vdd vdd}]
+set sx [p 20 1 2 {bx pbl spx}]; set s1 [p 20 1 2 {z1 pbl sp1}]; set s2 [p 20 1 2 {b2 pbl sp2}]; set s3 [p 20 1 2 {b3 pbl sp3}]
 set da [nl 10 1 1 {vss vss vss}]
-set ma [nl 20 1 2 {d1 x tl}]
-set mb [nl 20 1 2 {g y tl}]
-set y [row n vss 1 $y [list $da $ma $mb $mb $ma $da]]
+set ma [nl 20 1 2 {d1 x tl}]; set mb [nl 20 1 2 {g y tl}]
+set dq [pl 10 0.5 1 {vdd vdd vdd}]
+set qx [pl 20 0.5 2 {x vcp2 bx}]; set q2 [pl 20 0.5 2 {z2 vcp2 b2}]; set q3 [pl 20 0.5 2 {z3 vcp2 b3}]
+set la [pl 8 1 1 {d1 d1 vdd}]; set lb [pl 8 1 1 {g d1 vdd}]
 set ds [n 12.5 1 1 {vss vss vss}]
 set kx [n 25 1 2 {ax g snx}]; set k1 [n 25 1 2 {a1 g sn1}]; set k2 [n 25 1 2 {a2 g sn2}]; set k3 [n 25 1 2 {a3 g sn3}]
-set y [row n vss 1 $y [list $ds $kx $k1 $k2 $k3 $k3 $k2 $k1 $kx $ds]]
 set dc [n 12 0.5 1 {vss vss vss}]
 set cx [n 12 0.5 1 {x vcn ax}]; set c1 [n 12 0.5 1 {z1 vcn a1}]; set c2 [n 12 0.5 1 {z2 vcn a2}]; set c3 [n 12 0.5 1 {z3 vcn a3}]
-set y [row n vss 1 $y [list $dc $cx $c1 $c2 $c3 $c3 $c2 $c1 $cx $dc [n 1 4 1 {vcn vcn sbn}] [n 20 10 2 {vss vcn vss}]]]
-# gm1: the slices in four rows, each row mirror-symmetric about its middle and padded with dummies to one
-# length; a slice is a pair, drawn P N left of the middle and N P right of it
+
+# ccii: tail and bias sinks beside the Z and X sources; the follower pair beside its load and the cascodes;
+# the X sink interdigitated with the Z sinks, and their cascodes
+set y 0
+set y [band $y [list [list n vss $left [list $dn {*}[times 5 $t] [n 40 1 4 {vcp2 nb vss}] [n 40 1 4 {pbl nb vss}] {*}[times 5 $t] $dn]] \
+    [list p vdd $right [list $dp {*}[times 5 $sx $s1 $s2 $s3] $dp]]]]
+set y [band $y [list [list n vss $left [list $da $ma $mb $mb $ma $da]] \
+    [list p vdd $right [list $dq $qx $q2 $q3 $q3 $q2 $qx $la $lb $lb $la [pl 4 0.5 1 {pbl vcp2 br}] [pl 4 2 1 {vcp2 vcp2 sq}] $dq]]]]
+set y [band $y [list [list n vss $left [list $ds $kx $k1 $k2 $k3 $k3 $k2 $k1 $kx $ds]] \
+    [list p vdd $right [list $dp {*}[times 5 $s3 $s2 $s1 $sx] $dp]]]]
+set y [band $y [list [list n vss $left [list $dc $cx $c1 $c2 $c3 $c3 $c2 $c1 $cx $dc [n 1 4 1 {vcn vcn sbn}] [n 20 10 2 {vss vcn vss}]]] \
+    [list p vdd $right [list $dp [p 20 1 2 {br pbl sr}] [p 20 1 2 {vcn pb vdd}] [p 20 10 2 {vdd vcp2 vdd}] $dp]]]]
+
+# gm1: the slices in four rows, two each side of the spines, each row mirror-symmetric about its middle and
+# padded with dummies to one length; a slice is a pair, drawn P N left of the middle and N P right of it
 set gw 0.9; set gl 2
 proc slice {tail side} {
     global gw gl
@@ -216,6 +256,7 @@ proc slice {tail side} {
     if {$side eq "l"} { return [list $pu $nu] } else { return [list $nu $pu] }
 }
 set dg [nl $gw $gl 1 {vss vss vss}]
+set rows {}
 foreach {half mid} {
     {is1g4 is1a is1g3 is1g4 is1g1} is1g0
     {is1g4 is1g2 is1g3 is1a is1g4} {}
@@ -227,34 +268,26 @@ foreach {half mid} {
     if {$mid ne ""} { lappend units [nl $gw $gl 1 [list g1n ref1 $mid]] [nl $gw $gl 1 [list o1 z1 $mid]] }
     foreach t [lreverse $half] { lappend units {*}[slice $t r] }
     set pad [expr {(22 - [llength $units]) / 2 + 1}]
-    set y [row n vss 1 $y [list {*}[times $pad $dg] {*}$units {*}[times $pad $dg]]]
+    lappend rows [list {*}[times $pad $dg] {*}$units {*}[times $pad $dg]]
 }
-set rn {2.85 9.28}; set rp {2.85 16.3}
-set y [row n vss 1 $y [list [r {*}$rn {vss snx}] [r {*}$rn {vss sn1}] [r {*}$rn {vss sn2}] [r {*}$rn {vss sn3}] \
-    [r {*}$rp {spx vdd}] [r {*}$rp {sp1 vdd}] [r {*}$rp {sp2 vdd}] [r {*}$rp {sp3 vdd}] \
-    [r 0.69 14.94 {vss sbnm}] [r 0.69 14.94 {sbnm sbn}] [r 0.69 20.675 {sq sqm}] [r 0.69 20.675 {sqm vdd}] \
-    [r 0.69 20.675 {sr srm}] [r 0.69 20.675 {srm vdd}]]]
+set y [band $y [list [list n vss $left [lindex $rows 1]] [list n vss $right [lindex $rows 0]]]]
+set y [band $y [list [list n vss $left [lindex $rows 3]] [list n vss $right [lindex $rows 2]]]]
 
-# pfet column: Z and X sources, bias sources, lvt cascodes and the follower's load, the otas' loads; gm2 in
-# its deep n-well
-set x0 1
-set dp [p 10 1 1 {vdd vdd vdd}]
-set sx [p 20 1 2 {bx pbl spx}]; set s1 [p 20 1 2 {z1 pbl sp1}]; set s2 [p 20 1 2 {b2 pbl sp2}]; set s3 [p 20 1 2 {b3 pbl sp3}]
-set y [row p vdd $x0 $y [list $dp {*}[times 5 $sx $s1 $s2 $s3] $dp]]
-set y [row p vdd $x0 $y [list $dp {*}[times 5 $s3 $s2 $s1 $sx] $dp]]
-set y [row p vdd $x0 $y [list $dp [p 20 1 2 {br pbl sr}] [p 20 1 2 {vcn pb vdd}] [p 20 10 2 {vdd vcp2 vdd}] $dp]]
-set dq [pl 10 0.5 1 {vdd vdd vdd}]
-set qx [pl 20 0.5 2 {x vcp2 bx}]; set q2 [pl 20 0.5 2 {z2 vcp2 b2}]; set q3 [pl 20 0.5 2 {z3 vcp2 b3}]
-set la [pl 8 1 1 {d1 d1 vdd}]; set lb [pl 8 1 1 {g d1 vdd}]
-set y [row p vdd $x0 $y [list $dq $qx $q2 $q3 $q3 $q2 $qx $la $lb $lb $la [pl 4 0.5 1 {pbl vcp2 br}] [pl 4 2 1 {vcp2 vcp2 sq}] $dq]]
+# the ccii's resistors beside the otas' loads; gm2 in its deep n-well
+set rn {2.85 9.28}; set rp {2.85 16.3}
 set dl [pl 6 1 1 {vdd vdd vdd}]
 set ha [pl 7 0.5 1 {g1n g1n vdd}]; set hb [pl 7 0.5 1 {o1 g1n vdd}]
 set ja [pl 6 1 1 {g2n g2n vdd}]; set jb [pl 6 1 1 {o2 g2n vdd}]
-set y [row p vdd $x0 $y [list $dl $ha $hb $hb $ha $ja $jb $jb $ja $dl]]
+set y [band $y [list [list n vss $left [list [r {*}$rn {vss snx}] [r {*}$rn {vss sn1}] [r {*}$rn {vss sn2}] [r {*}$rn {vss sn3}] \
+    [r {*}$rp {spx vdd}] [r {*}$rp {sp1 vdd}] [r {*}$rp {sp2 vdd}] [r {*}$rp {sp3 vdd}] \
+    [r 0.69 14.94 {vss sbnm}] [r 0.69 14.94 {sbnm sbn}] [r 0.69 20.675 {sq sqm}] [r 0.69 20.675 {sqm vdd}] \
+    [r 0.69 20.675 {sr srm}] [r 0.69 20.675 {srm vdd}]]] \
+    [list p vdd $right [list $dl $ha $hb $hb $ha $ja $jb $jb $ja $dl]]]]
 set di [nl 9.5 2 1 {is2 is2 is2}]
 set ia [nl 9.5 2 1 {g2n ref2 is2}]; set ib [nl 9.5 2 1 {o2 z2 is2}]
-set y [row iso is2 [expr {$x0 + 2}] [expr {$y + 1}] [list $di $ia $ib $ib $ia $di]]
+set y [band [expr {$y + 1}] [list [list iso is2 [expr {$right + 2}] [list $di $ia $ib $ib $ia $di]]]]
 
+if {$::spine_next > 42} { error "the spines need [format %.1f $::spine_next] um, more than the 42 um left for them" }
 spines_draw $ports
 save mccta
 quit -noprompt

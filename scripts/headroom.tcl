@@ -54,13 +54,26 @@ proc headroom::devices {subs sub path block} {
 }
 
 penmix::setup
-set subs [headroom::subckts "[headroom::readfile $::env(SIGNOFF_NETLIST)]\n[headroom::readfile [file join $penmix::root spice mccta.spice]]"]
+set subs [headroom::subckts "[headroom::readfile [file join $penmix::root spice mccta.spice]]\n[headroom::readfile $::env(SIGNOFF_NETLIST)]"]
 foreach need {mccta biasdac} {
     if {![dict exists $subs $need]} { penmix::fail "the netlist has no subcircuit $need" }
 }
 set devs {}
+# the drawn core's extraction is flat: its devices are told apart by the nets they touch
+proc headroom::block_of {nodes} {
+    foreach n $nodes {
+        if {[regexp {^xgm1_|^is1[ag]|^o1$} $n]} { return gm1 }
+        if {[regexp {^xgm2_|^is2$|^o2$} $n]} { return gm2 }
+    }
+    return ccii
+}
 foreach i [dict get $subs mccta inst] {
     lassign $i name nodes s
+    if {[string match sky130_fd_pr__?fet_* $s]} {
+        lassign $nodes d g src
+        if {$d ne $src} { lappend devs [list "m.xdut.xcore.$name.m$s" [headroom::block_of $nodes] $d $src] }
+        continue
+    }
     set block [dict get {ccii ccii ota_gm1 gm1 ota_gm2 gm2} $s]
     lappend devs {*}[headroom::devices $subs $s xdut.xcore.$name $block]
 }

@@ -131,7 +131,7 @@ proc penmix::noise_shares {c1 c2 mode} {
         }
     }
     if {![dict size $entries]} { penmix::fail "the noise run has no device summary" }
-    set blocks {xcore.xcc ccii xcore.xgm1 gm1 xcore.xgm2 gm2 xr1 r1 xr2 r2 xvcm vcmbuf xbuf outbuf
+    set blocks {xcore.xcc ccii xcore.xgm1 gm1 xcore.xgm2 gm2 xcore mccta xr1 r1 xr2 r2 xvcm vcmbuf xbuf outbuf
         xroute inroute xsel outsel xdac biasdac xdec modedec}
     set shares [dict create]
     dict for {dev v} $entries {

@@ -29,7 +29,6 @@
 *   -120  | modedec|
 *   -180  +--------+
 
-* ---- nets between blocks (kept when the core is drawn) ----
 * y: core's right edge to C1's top plate, 40 um
 Cw_y      y      vss  5f
 * x: core's lower edge to R2's head, 20 um
@@ -91,56 +90,3 @@ Cw_is2b3  is2b3  vss  5f
 Cw_is2b2  is2b2  vss  5f
 Cw_is2b1  is2b1  vss  5f
 Cw_is2b0  is2b0  vss  5f
-
-* ---- mccta inner nets: dropped when the core is drawn (extraction replaces them) ----
-* between the cells of the core
-* y: ccii's Y gate in the core's middle to the gm1 and gm2 output drains, 150 um
-Cwi_y     y               vss  15f
-* z1: ccii's Z1 copy to gm1's inn gates across the array, 100 um
-Cwi_z1    z1              vss  10f
-* z2: ccii's Z2 copy to gm2's inn gate, 130 um
-Cwi_z2    z2              vss  13f
-* ref1, ref2: core edge to the pairs' gates, 60 um each
-Cwi_ref1  ref1            vss  6f
-Cwi_ref2  vcm             vss  6f
-* ccii
-* g, the shared X/Z gate node: M2/M4 drains along the four NMOS sinks, 100 um
-Cwi_g     xcore.xcc.g     vss  10f
-* x inside the ccii: M1's gate to the X cascodes' drains, 60 um
-Cwi_x     x               vss  6f
-* follower: mirror node d1 and tail tl, 30 um each
-Cwi_d1    xcore.xcc.d1    vss  5f
-Cwi_tl    xcore.xcc.tl    vss  5f
-* bias lines along the five branches: vcn, vcp2 (cascode gates), pbl (PMOS sources' gates), 120 um each
-Cwi_vcn   xcore.xcc.vcn   vss  12f
-Cwi_vcp2  xcore.xcc.vcp2  vss  12f
-Cwi_pbl   xcore.xcc.pbl   vss  12f
-* cascode and degeneration nodes of each branch, 20 um each
-Cwi_ax    xcore.xcc.ax    vss  5f
-Cwi_a1    xcore.xcc.a1    vss  5f
-Cwi_a2    xcore.xcc.a2    vss  5f
-Cwi_a3    xcore.xcc.a3    vss  5f
-Cwi_bx    xcore.xcc.bx    vss  5f
-Cwi_b2    xcore.xcc.b2    vss  5f
-Cwi_b3    xcore.xcc.b3    vss  5f
-Cwi_snx   xcore.xcc.snx   vss  5f
-Cwi_sn1   xcore.xcc.sn1   vss  5f
-Cwi_sn2   xcore.xcc.sn2   vss  5f
-Cwi_sn3   xcore.xcc.sn3   vss  5f
-Cwi_spx   xcore.xcc.spx   vss  5f
-Cwi_sp1   xcore.xcc.sp1   vss  5f
-Cwi_sp2   xcore.xcc.sp2   vss  5f
-Cwi_sp3   xcore.xcc.sp3   vss  5f
-* z3 inside the ccii, Z3 copy to the core's edge, 40 um
-Cwi_z3    iz3             vss  5f
-* gm2: mirror node, 30 um; tail, 30 um
-Cwi_gm2n1 xcore.xgm2.n1   vss  5f
-Cwi_is2   is2             vss  5f
-* gm1: the mirror node along the slice array's four rows, 4 x 80 um; each tail line along its rows, 160 um
-Cwi_gm1n1 xcore.xgm1.n1   vss  32f
-Cwi_is1a  is1a            vss  16f
-Cwi_is1g4 is1g4           vss  16f
-Cwi_is1g3 is1g3           vss  16f
-Cwi_is1g2 is1g2           vss  16f
-Cwi_is1g1 is1g1           vss  16f
-Cwi_is1g0 is1g0           vss  16f

@@ -178,3 +178,44 @@ bench: a fine sweep of 0.025 % steps over +-15 % of f0 joined to the decade swee
 **Headroom 2.3 mV at ss_hot** (headroom bench at codes 31/11, untrimmed: the trim rails there). Cause: the
 ccii's PMOS cascodes of Z2 and X (XMpc2 2.3 mV, XMpcx 2.7 mV) and its NMOS cascodes (27 mV) as y, x and z2
 swing 0.78 to 1.01 V when hot and slow. Open: the ccii's cascode bias (not this block's cell).
+
+## CCII follower: margin, excess phase and headroom over the five corners
+
+Runs here: `signoff sim signoff/penmix.toml BENCH --corner C --samples 0` on the working tree of branch wt-ccii,
+and scratch decks where marked: a block deck with y ideal, x into the kit's res_high_po R2 (2 kohm, so it
+follows the corner) and the loop gain by double injection at M1's gate (PM), alpha*beta at 12 MHz (lag).
+The first cut's ccii in that deck: PM 31.8 (ss) to 46.0 deg (ff), lag -2.17 (ss) to -3.70 deg (ff).
+
+**Margin and lag trade along one line.** A capacitor on g, narrower follower pair, wider sinks or a longer
+mirror each move the follower along the same curve: about 11 deg of margin at ss for each degree of lag at
+ff (scratch). Cause: the loop is a dominant pole at g (the four sinks' gate C) with its crossover set by
+gm_pair/C_g, and non-dominant poles at x (2 kohm against M1's gate C), at the mirror node d1 and at the
+cascode sources; margin is worst cold with R high (more gm, more R2), lag worst hot with R low. Fix, kept:
+move the curve. Sinks 30/1 (less C on g, more speed), mirror 6/1 (d1's pole up, 16/1 was 3x its C), pair
+20/1 (half of M1's C on x), a 0.3 pF MIM across each sink's degeneration (a zero near 600 MHz, +6 deg), NMOS
+cascodes at L 0.35; then 40 fF on g to bring ss back to 50 deg. Found by removing 30 to 100 fF from one node
+at a time (scratch): x and d1 cost ~0.1 deg of margin a fF, the cascode source ax 0.05, the tail 0.02.
+
+**Sinks 25/0.5 (same W/L, quarter area): the loop oscillated** (scratch, PM -9 deg at ss, lag ~0). The
+crossover doubled with the non-dominant poles where they were. Not kept; L = 1 stays for flicker.
+
+**Mirror at L 0.5 lost beta** (scratch, M3/M4 8/0.5: +8 deg but loop gain 57 -> 37, beta 0.974). Cause:
+M4's output resistance sets half of g's. Fix: 6/1, same L, a third of the gate C.
+
+**Pair 20/1: tail at 0.118 V with y at 0.77 V (ss, blk_ccii case 2)** against the architecture's 0.15 V;
+Mt keeps ~55 mV beyond its vdsat there, and the headroom bench at ss (codes 27/9) finds its least margin,
+53 mV, at Mt. The pair's body on its tail (deep n-well) gave only 20 mV more and
+0.2 deg more lag (scratch): not kept. Open: the lead decides between the 0.15 V rule and the margin.
+
+**Beta 0.978 at ss_hot with the faster loop** (blk_ccii, Rn 1.2 kohm, sinks 30/1). Cause: narrower sinks
+and pair cut the loop gain (47 at ff in the scratch deck). Fix: Rn 0.9 kohm (gm Rn ~1.0): loop gain +18 %,
+beta 0.982 at ss_hot; ccii noise share 170 -> 178 uV (tuned, tt).
+
+**Phase lead from larger bypass capacitors on the Z copies only** (scratch: 0.5 pF on Z, 0.3 pF on X) cut the
+lag by 0.5 to 0.75 deg at every corner, but the lead of Rn Cb is largest with R high (ss), where the notch
+already has too much lead (+2.0 deg), and smallest at ff: it shifts, not narrows, the spread. Not kept.
+
+**Headroom: PMOS cascodes of X and Z2 at -12 mV at ss_hot (blk_ccii case 1, z2 1.03 V).** Cause: the lvt
+cascode 40/0.5 had vdsat 0.22 V, and 0.2 V of degeneration over a 200/1 source (vdsat 0.14 V) left ~76 mV
+for both. Fix: sources 400/1 (20 units, reference 40/1), cascodes 80/0.35 (vdsat ~0.15 V), the cascode
+bias diode 8/1 to split the room: ~95 mV each at ss_hot (scratch op), headroom bench 77 mV at codes 31/11.

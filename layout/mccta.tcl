@@ -78,9 +78,9 @@ proc device {model params nets x y} {
 set ::spine_x0 0
 set ::spine_next 0
 set ::spines [dict create]
-proc spine {net} {
+proc spine {net {w 0.4}} {
     if {![dict exists $::spines $net]} {
-        set w [expr {$net in {vdd vss} ? 2.0 : 0.4}]
+        if {$net in {vdd vss}} { set w 2.0 }
         set x [expr {$::spine_x0 + $::spine_next + $w / 2}]
         set ::spine_next [expr {$::spine_next + $w + 0.3}]
         dict set ::spines $net [list $x $w 1e9 -1e9]
@@ -192,6 +192,35 @@ proc band {y parts} {
     return [expr {$ry1 + 0.9 + 0.6 * ($k - 1) + 1.5}]
 }
 
+# a MIM capacitor over the devices, its top plate and its bottom plate's metal4 strip each strapped on metal4
+# to its net's spine
+proc mim {w l top bot x y} {
+    incr ::n
+    bx $x $y $x $y
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 d$::n w $w l $l m 1
+    set rs [shapes [instance list celldef d$::n]]
+    set x0 1e9; set y0 1e9; set y1 -1e9
+    dict for {lay qs} $rs {
+        if {$lay eq "checkpaint"} continue
+        foreach q $qs { set x0 [expr {min($x0,[lindex $q 0])}]; set y0 [expr {min($y0,[lindex $q 1])}]; set y1 [expr {max($y1,[lindex $q 3])}] }
+    }
+    set dx [expr {$x - $x0}]; set dy [expr {$y - $y0}]
+    lassign [lindex [dict get $rs mimcapcontact] 0] a b c d
+    set ym [expr {($b + $d) / 2 + $dy}]
+    set sx [spine $top]
+    rect metal4 [expr {$sx - 0.2}] [expr {$ym - 0.2}] [expr {$a + $dx + 0.3}] [expr {$ym + 0.2}]
+    bx [expr {$sx - 0.16}] [expr {$ym - 0.16}] [expr {$sx + 0.16}] [expr {$ym + 0.16}]; sky130::via3_draw
+    spine_touch $top $ym
+    lassign [lindex [dict get $rs via3] 0] a b c d
+    set xb [expr {($a + $c) / 2 + $dx}]
+    set yt [expr {$y1 + $dy + 1.2}]
+    set sx [spine $bot]
+    rect metal4 [expr {$xb - 0.2}] [expr {$b + $dy}] [expr {$xb + 0.2}] [expr {$yt + 0.2}]
+    rect metal4 [expr {$sx - 0.2}] [expr {$yt - 0.2}] [expr {$xb + 0.2}] [expr {$yt + 0.2}]
+    bx [expr {$sx - 0.16}] [expr {$yt - 0.16}] [expr {$sx + 0.16}] [expr {$yt + 0.16}]; sky130::via3_draw
+    spine_touch $bot $yt
+}
+
 proc spines_draw {ports} {
     dict for {net s} $::spines {
         lassign $s x w lo hi
@@ -222,29 +251,32 @@ set right [expr {$::spine_x0 + 44}]
 
 set dn [n 10 1 1 {vss vss vss}]
 set t  [n 40 1 4 {tl nb vss}]
-set dp [p 10 1 1 {vdd vdd vdd}]
-set sx [p 20 1 2 {bx pbl spx}]; set s1 [p 20 1 2 {z1 pbl sp1}]; set s2 [p 20 1 2 {b2 pbl sp2}]; set s3 [p 20 1 2 {b3 pbl sp3}]
+set dp [p 20 1 1 {vdd vdd vdd}]
+set sx [p 40 1 2 {bx pbl spx}]; set s1 [p 40 1 2 {z1 pbl sp1}]; set s2 [p 40 1 2 {b2 pbl sp2}]; set s3 [p 40 1 2 {b3 pbl sp3}]
 set da [nl 10 1 1 {vss vss vss}]
-set ma [nl 20 1 2 {d1 x tl}]; set mb [nl 20 1 2 {g y tl}]
-set dq [pl 10 0.5 1 {vdd vdd vdd}]
-set qx [pl 20 0.5 2 {x vcp2 bx}]; set q2 [pl 20 0.5 2 {z2 vcp2 b2}]; set q3 [pl 20 0.5 2 {z3 vcp2 b3}]
-set la [pl 8 1 1 {d1 d1 vdd}]; set lb [pl 8 1 1 {g d1 vdd}]
-set ds [n 12.5 1 1 {vss vss vss}]
-set kx [n 25 1 2 {ax g snx}]; set k1 [n 25 1 2 {a1 g sn1}]; set k2 [n 25 1 2 {a2 g sn2}]; set k3 [n 25 1 2 {a3 g sn3}]
-set dc [n 12 0.5 1 {vss vss vss}]
-set cx [n 12 0.5 1 {x vcn ax}]; set c1 [n 12 0.5 1 {z1 vcn a1}]; set c2 [n 12 0.5 1 {z2 vcn a2}]; set c3 [n 12 0.5 1 {z3 vcn a3}]
+set ma [nl 10 1 1 {d1 x tl}]; set mb [nl 10 1 1 {g y tl}]
+set dq [pl 20 0.35 1 {vdd vdd vdd}]
+set qx [pl 40 0.35 2 {x vcp2 bx}]; set q2 [pl 40 0.35 2 {z2 vcp2 b2}]; set q3 [pl 40 0.35 2 {z3 vcp2 b3}]
+set la [pl 3 1 1 {d1 d1 vdd}]; set lb [pl 3 1 1 {g d1 vdd}]
+set ds [n 15 1 1 {vss vss vss}]
+set kx [n 15 1 1 {ax g snx}]; set k1 [n 15 1 1 {a1 g sn1}]; set k2 [n 15 1 1 {a2 g sn2}]; set k3 [n 15 1 1 {a3 g sn3}]
+set dc [n 12 0.35 1 {vss vss vss}]
+set cx [n 12 0.35 1 {x vcn ax}]; set c1 [n 12 0.35 1 {z1 vcn a1}]; set c2 [n 12 0.35 1 {z2 vcn a2}]; set c3 [n 12 0.35 1 {z3 vcn a3}]
 
 # ccii: tail and bias sinks beside the Z and X sources; the follower pair beside its load and the cascodes;
 # the X sink interdigitated with the Z sinks, and their cascodes
+# nets that a MIM capacitor reaches on metal4 get spines wide enough for a via3
+foreach net {vss g snx sn1 sn2 sn3} { spine $net 0.5 }
+
 set y 0
 set y [band $y [list [list n vss $left [list $dn {*}[times 5 $t] [n 40 1 4 {vcp2 nb vss}] [n 40 1 4 {pbl nb vss}] {*}[times 5 $t] $dn]] \
     [list p vdd $right [list $dp {*}[times 5 $sx $s1 $s2 $s3] $dp]]]]
 set y [band $y [list [list n vss $left [list $da $ma $mb $mb $ma $da]] \
-    [list p vdd $right [list $dq $qx $q2 $q3 $q3 $q2 $qx $la $lb $lb $la [pl 4 0.5 1 {pbl vcp2 br}] [pl 4 2 1 {vcp2 vcp2 sq}] $dq]]]]
+    [list p vdd $right [list $dq $qx $q2 $q3 $q3 $q2 $qx $la $lb $lb $la [pl 8 0.35 1 {pbl vcp2 br}] [pl 8 1 1 {vcp2 vcp2 sq}] $dq]]]]
 set y [band $y [list [list n vss $left [list $ds $kx $k1 $k2 $k3 $k3 $k2 $k1 $kx $ds]] \
     [list p vdd $right [list $dp {*}[times 5 $s3 $s2 $s1 $sx] $dp]]]]
 set y [band $y [list [list n vss $left [list $dc $cx $c1 $c2 $c3 $c3 $c2 $c1 $cx $dc [n 1 4 1 {vcn vcn sbn}] [n 20 10 2 {vss vcn vss}]]] \
-    [list p vdd $right [list $dp [p 20 1 2 {br pbl sr}] [p 20 1 2 {vcn pb vdd}] [p 20 10 2 {vdd vcp2 vdd}] $dp]]]]
+    [list p vdd $right [list $dp [p 40 1 4 {br pbl sr}] [p 20 1 2 {vcn pb vdd}] [p 20 10 2 {vdd vcp2 vdd}] $dp]]]]
 
 # gm1: the slices in four rows, two each side of the spines, each row mirror-symmetric about its middle and
 # padded with dummies to one length; a slice is a pair, drawn P N left of the middle and N P right of it
@@ -274,18 +306,25 @@ set y [band $y [list [list n vss $left [lindex $rows 1]] [list n vss $right [lin
 set y [band $y [list [list n vss $left [lindex $rows 3]] [list n vss $right [lindex $rows 2]]]]
 
 # the ccii's resistors beside the otas' loads; gm2 in its deep n-well
-set rn {2.85 9.28}; set rp {2.85 16.3}
+set rn {2.85 6.96}; set rp {2.85 16.3}
 set dl [pl 6 1 1 {vdd vdd vdd}]
 set ha [pl 7 0.5 1 {g1n g1n vdd}]; set hb [pl 7 0.5 1 {o1 g1n vdd}]
 set ja [pl 6 1 1 {g2n g2n vdd}]; set jb [pl 6 1 1 {o2 g2n vdd}]
 set y [band $y [list [list n vss $left [list [r {*}$rn {vss snx}] [r {*}$rn {vss sn1}] [r {*}$rn {vss sn2}] [r {*}$rn {vss sn3}] \
     [r {*}$rp {spx vdd}] [r {*}$rp {sp1 vdd}] [r {*}$rp {sp2 vdd}] [r {*}$rp {sp3 vdd}] \
-    [r 0.69 14.94 {vss sbnm}] [r 0.69 14.94 {sbnm sbn}] [r 0.69 20.675 {sq sqm}] [r 0.69 20.675 {sqm vdd}] \
+    [r 0.69 11.205 {vss sbnm}] [r 0.69 11.205 {sbnm sbn}] [r 0.69 20.675 {sq sqm}] [r 0.69 20.675 {sqm vdd}] \
     [r 0.69 20.675 {sr srm}] [r 0.69 20.675 {srm vdd}]]] \
     [list p vdd $right [list $dl $ha $hb $hb $ha $ja $jb $jb $ja $dl]]]]
 set di [nl 9.5 2 1 {is2 is2 is2}]
 set ia [nl 9.5 2 1 {g2n ref2 is2}]; set ib [nl 9.5 2 1 {o2 z2 is2}]
 set y [band [expr {$y + 1}] [list [list iso is2 [expr {$right + 2}] [list $di $ia $ib $ib $ia $di]]]]
+
+# the sinks' degeneration bypasses and g's capacitor, over the Z and X sources
+set yc 4
+foreach {net w} {snx 12 sn1 12 sn2 12 sn3 12 g 4.2} {
+    mim $w $w $net vss [expr {$right + 50}] $yc
+    set yc [expr {$yc + $w + 5}]
+}
 
 if {$::spine_next > 42} { error "the spines need [format %.1f $::spine_next] um, more than the 42 um left for them" }
 spines_draw $ports

@@ -1,6 +1,4 @@
 PENMIX ac_mid: band-pass AC response at the mid codes (IS1 16, IS2 8), before any tuning
-* Figures (post benches/post.tcl ac_mid): f0_mhz, q, gain_db of v(out)/v(in). Rows f0_sigma (50 mismatch
-* samples at tt) and q_untrimmed.
 .param c1=16 c2=8 mode=1 vin_pk=0 fin=0
 .include spice/mccta.spice
 .include spice/penmix.spice

@@ -1,16 +1,4 @@
 blk_biasdac: trim DAC currents at every code, DNL, monotonicity and settling after a code step
-* One DAC instance, 10 uA into iref from vdd, every output held at 0.3 V (the ota tails sit at 0.26 to 0.36 V).
-* IS1 = (8 + code) x 9 uA is the sum of its six tails (is1a, is1g4..is1g0); IS2 = (4 + code) x 12 uA.
-* The codes walk up in one transient, 2 us a code: IS1 code = n, IS2 code = n mod 16 in slot n (0..31).
-* Each current is read 10 ns before its slot ends: is1_cNN_ua (0..31) and is2_cNN_ua (0..15); LSB = (full
-* scale - code 0) / 31 or / 15, the offset in LSB (is1_offset_lsb, 8 meant; is2_offset_lsb, 4), DNL in LSB;
-* monotonic = 1 when every step of both DACs is positive. The IS1 edge 15 -> 16 (all five bits switch) and
-* the IS2 edge 7 -> 8 give settle_ns and settle2_ns, the time to stay within 1 % of the final current, and
-* is1_step_min_ua, is2_step_min_ua, the lowest current in the 2 us after each (a dip shows here). Then, at
-* codes 31 and 15, the share of each current left with the outputs at 0.1 V (is1_at_100mv_pct,
-* is2_at_100mv_pct): the units stay saturated down to the lowest tail at the signal's trough.
-* Written by a generator for its PWL tables and echo lines. Unread codes stay at -1 uA, so a failed read fails
-* the monotonic figure instead of passing silently.
 .param vo=0.3
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u

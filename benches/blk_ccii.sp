@@ -1,6 +1,4 @@
 * blk_ccii: CCII block bench (beta, Rx, alpha of Z1..Z3, excess phase of alpha*beta, Rz, Z current noise, idle current, headroom)
-* Models, temperature, {vdd} and {vcm} come from signoff. The bias lines are made as the biasdac makes them:
-* nb is the gate-drain of one nfet_01v8 W=40 L=1 (nf=4) carrying 10 uA, pb that of one pfet_01v8 W=20 L=1 (nf=2) carrying 10 uA.
 .param vyo=0 vz1dc=1.1 vz2dc={vcm}
 Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}

@@ -1,12 +1,4 @@
 blk_inroute: switch resistance over the input swing and off isolation of the input router
-* Foot v1 on (s1 = 1) carries 10 uA out of the foot while `in` sweeps vcm +- 0.15 V: Ron = (v(in) - v(v1)) / 10 uA.
-* Foot v2 on, v3 off (s3 = 0, foot to vcm): iso_db = -20 log |v(v3) / v(in)| at 12 MHz, with vcm behind 12 ohm
-* (the vcmbuf's Zo limit) so the on switch to vcm is not shorted by an ideal source.
-* vcm side, a second router X2 in band-pass (v1 on in, v2 and v3 on vcm): ron_vcm_ohm with 10 uA out of
-* foot w2 (a vcm-side foot does not swing), and c_vcm_pf, the capacitance that router hangs on its vcm pin,
-* from an AC source in series with that pin at 12 MHz.
-* C2's foot to vcm, a third router X3 in notch routing (v2 on in, v1 and v3 on vcm): r_foot1_vcm_ohm with 10 uA
-* out of foot u1, its switch and the 50 ohm lead resistor in series.
 Vdd vdd 0 {vdd}
 Vmid mid 0 {vcm}
 Vsw in mid 0 ac 1

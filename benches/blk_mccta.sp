@@ -1,5 +1,4 @@
 PENMIX blk_mccta: the drawn core alone, follower and Z copies at 1 MHz
-* bias lines as biasdac makes them; tails from ideal sinks at the mid codes (IS1 16: 24 slices of 9 uA; IS2 8)
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 Inb vdd nb 10u

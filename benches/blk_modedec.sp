@@ -1,7 +1,4 @@
 blk_modedec: mode decoder levels in the four modes (00 low-pass, 01 band-pass, 10 high-pass, 11 notch)
-* One decoder per mode, static inputs at 0 / vdd. Prints each output's level in volts as <output>_m<m1><m0>,
-* and truth_ok = 1 when every output is within 5 % of the rail that the truth table asks for:
-* s1 = !m1 & m0, s2 = m1 xnor m0, s3 = m1 & !m0, sz1 = !m1 & !m0, each x_b its complement.
 Vdd vdd 0 {vdd}
 Vhi hi 0 {vdd}
 X00 0  0  s1_00 s1b_00 s2_00 s2b_00 s3_00 s3b_00 sz1_00 sz1b_00 vdd 0 modedec

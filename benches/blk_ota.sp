@@ -1,9 +1,4 @@
 * blk_ota: gm1 and gm2 transconductors with ideal tail sinks (gm1 at the mid code, gm2 table and law, ro, tail
-* voltage, HD3 of gm2 and gm1 at their worst-case swings, tail minimum over the sine)
-* Models, temperature, {vdd} and {vcm} come from signoff. gm1: one ota_gm1 at N = 24 slices (IS1 code 16: the
-* always-on group's 8 units and group 4's 16, 9 uA a slice), gm = |i_out| per volt of AC on inn. gm2: two
-* copies, inputs split by +-0.5 mV, share one tail current (F copies the swept source), so gm = (i_a - i_b) /
-* 1 mV from one DC sweep over IS2 = 48 ... 228 uA ((4 + code) x 12 uA); outputs held at 0.9 V.
 .param ref1=1.12 vd=1m
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
@@ -132,7 +127,7 @@ let i1pk = 2*sqrt(c1*c1 + s1*s1)/fwin*1e6
 echo "gm2_i1_pk_ua = $&i1pk"
 echo "gm2_hd3_pct = $&hd3"
 echo "gm2_hd2_pct = $&hd2"
-* the tail's lowest voltage over the sine (DR1: the DAC's output stays saturated at the signal peaks)
+* the tail's lowest voltage over the sine (the DAC output stays saturated at the peaks)
 let t3w = v(t3) + (1 - win)*10
 let t3min = vecmin(t3w)
 echo "gm2_tail_min_v = $&t3min"

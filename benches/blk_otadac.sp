@@ -1,11 +1,4 @@
-PENMIX blk_otadac: gm of each transconductor at every DAC code, tail from the real biasdac (DR8, DR2)
-* gm1 (ota_gm1, N = 10 + code slices on their six DAC tails) on IS1 codes 0..31 with its inputs at ref1
-* (~1.12 V); gm2 (ota_gm2) on IS2 = (4 + code) x 12 uA, codes 0..15, with its inputs at vcm; outputs held at
-* vcm (y's level) by 0 V sources that read the current. gm = |i_out| per volt of AC on inn at 1 MHz, printed
-* by the deck as gm1_cN and gm2_cN in uS. Post (benches/post.tcl otadac) reads them from the deck's log and
-* prints the power laws gm1 = a N^n and gm2 = a IS2^n fitted over every code (gm1_law_exp, gm2_law_exp), g_u
-* (gm1 / N at the mid code, gm1_unit_us) and gamma, each code's gm over its law (gamma1_min, gamma1_max,
-* gamma2_min, gamma2_max): the laws and tracking errors the model takes.
+PENMIX blk_otadac: gm of each transconductor at every DAC code, tail from the real biasdac
 .param c1=0 c2=0
 .include benches/codes.spice
 Vdd vdd 0 {vdd}

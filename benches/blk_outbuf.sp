@@ -1,8 +1,4 @@
 blk_outbuf: output buffer gain, bandwidth, third harmonic and sink headroom into 2 pF
-* nb comes from a 10 uA reference into the kit's nb unit (nfet_01v8 W 40 L 1 nf 4), as in biasdac.
-* Input at vcm (the z2 DC). gain_12m and f3db_mhz from AC; hd3_pct from a 124 mV pk 12 MHz sine, DFT over
-* the last 8 of 16 periods; sink_margin_mv = lowest v(out) in that transient minus the sink's vdsat.
-* out_z1_v: the output DC with the input at vcm + 0.2 V (the low-pass case, z1 at ref1).
 Vdd vdd 0 {vdd}
 Iref vdd nb 10u
 XMref nb nb 0 0 sky130_fd_pr__nfet_01v8 L=1 W=40 nf=4 ad=11.6 as=14.5 pd=49.16 ps=61.45 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1

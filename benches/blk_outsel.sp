@@ -1,11 +1,4 @@
 blk_outsel: load on z1 and z2, on-resistance and thermal noise of the output select into the output buffer
-* Two selects, each driving an outbuf (its gate is the select's real load; nb from 10 uA into the nb unit):
-* X1 with sz1 = 0 (z2 selected: band-pass, high-pass, notch), X2 with sz1 = 1 (z1 selected: low-pass).
-* z1 and z2 at their DC levels (z1 at ref1 ~ vcm + 0.22 V, z2 at vcm) from ideal sources in series with AC
-* probes: c_z2_on_ff / c_z1_on_ff are the capacitances on the selected node, c_z1_off_ff / c_z2_off_ff on the
-* other one (limit 100 fF on z1 and z2). ron_z2_ohm / ron_z1_ohm: the selected path's resistance from a 1 uA
-* DC current through it. vn_y_nv: the noise density at the buffer gate y of the z2 path at 12 MHz with z2 held
-* (.noise, sparse solver): the switch's thermal noise, sqrt(4 k T Ron).
 .options sparse
 Vdd vdd 0 {vdd}
 Vdb vdb 0 {vdd}

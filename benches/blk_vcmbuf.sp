@@ -1,11 +1,4 @@
 blk_vcmbuf: vcm buffer DC levels, output impedance, noise, load range and supply current
-* vref is the system's 0.9 V behind 10 kohm; nb comes from 10 uA into the nb unit (nfet_01v8 W 40 L 1 nf 4) on
-* its own supply, so idd_ua is the cell's own current. Zo = v(vcm) for a 1 A AC current into vcm.
-* vn_vcm_nv: output noise density at vcm at 12 MHz (.noise, sparse solver); vn_r10k_nv is the 10 kohm's share,
-* printed to show the resistors' thermal noise is there. vcm_dv_mv: largest vcm move for -150..+150 uA DC into vcm.
-* Stability: a 100 uA step into vcm at 100 ns (1 ns edges): step_peak_mv = largest move, step_ring_mv = peak-to-peak
-* of vcm from 250 to 300 ns (a settled loop gives ~0). zo_max40_ohm: the largest |Zo| to 40 MHz; zo_peak_ohm and
-* zo_peak_mhz: its peak to 2 GHz (the filter's own load is judged in the modes and stability benches).
 .options sparse
 Vdd vdd 0 {vdd}
 Vdb vdb 0 {vdd}

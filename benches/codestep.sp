@@ -1,11 +1,4 @@
 PENMIX codestep: band-pass, no signal, code steps at the carries and through the states that would oscillate or latch
-* IS1 (IS2 at 7): 0 -> 15 at 2 us, 15 -> 16 at 4, 16 -> 31 at 6, 31 -> 0 at 8, 0 -> 31 at 10, 31 -> 16 at 12;
-* IS2 (IS1 at 16): 7 -> 8 at 14 us, 8 -> 15 at 16, 15 -> 0 at 18, 0 -> 15 at 20; 10 ns edges.
-* Figures, for each step n (1..10): the least current of each gm1 slice group and of gm2's tail in the
-* first microsecond after the step, over the lesser of its settled values before and after (i<group>_n, only
-* for a group on at both; DR19), and nb's dip below its settled level in mV (nb_dip_mv_n). Their worst:
-* igroup_min (gm1 groups), igm2_min, nb_dip_max_mv. And, as before (DR3), the peak-to-peak of out over the
-* last 0.5 us before each next step (ring_mv_n, the largest as ring_max_mv) and the output level at the end.
 .param vin_pk=0 fin=0 mode=1
 .include spice/mccta.spice
 .include spice/penmix.spice

@@ -1,8 +1,6 @@
-* PENMIX bench fixture, included by the filter benches: the system around one penmix instance.
-* Parameters the including deck sets first: mode (0 lp, 1 bp, 2 hp, 3 notch), and for a transient vin_pk and
-* fin (0 for none). signoff supplies vdd and vcm.
+* the system round one penmix: mode (0 lp, 1 bp, 2 hp, 3 notch), vin_pk and fin come from the including deck
 Vdd vdd 0 {vdd}
-* The system's 0.9 V reference behind 10 kohm (architecture: vref pin).
+* the system's 0.9 V reference behind 10 kohm
 Vrefsys vrefsys 0 {vcm}
 Rrefsys vrefsys vref 10k
 * 10 uA bias reference from the bench, drawn from the same supply so that it counts in the power.

@@ -1,6 +1,4 @@
 PENMIX power: supply power at the mid codes (IS1 16, IS2 8), band-pass, no signal
-* Idle current from a transient, not from an operating point (a failed operating point becomes a transient
-* one silently); averaged over the last microsecond of 3 us. Includes the bench's 10 uA reference.
 .param c1=16 c2=8 mode=1 vin_pk=0 fin=0
 .include spice/mccta.spice
 .include spice/penmix.spice

@@ -1,6 +1,4 @@
 PENMIX qsweep: band-pass AC at IS1 code 16 while IS2 steps over codes 1 to 15
-* Figure (post benches/post.tcl qsweep): f0_shift_pct = (max - min) of f0 over codes 1..15, over f0 at code 8.
-* Row f0_vs_is2. Every code must give an f0; the post refuses the set otherwise.
 .param c1=16 c2=8 mode=1 vin_pk=0 fin=0
 .include spice/mccta.spice
 .include spice/penmix.spice

@@ -1,5 +1,4 @@
 PENMIX range: band-pass f0 at the IS1 code extremes (0 and 31), IS2 at code 8
-* Figures (post benches/post.tcl range): f0_min_mhz (code 0), f0_max_mhz (code 31). Rows tune_low, tune_high.
 .param c1=0 c2=8 mode=1 vin_pk=0 fin=0
 .include spice/mccta.spice
 .include spice/penmix.spice

@@ -1,16 +1,6 @@
 PENMIX stability: phase margin of the CCII follower loop and of vcmbuf's two loops, in the filter at the mid codes
-* Every loop with its real load: the whole filter (IS1 16, IS2 8), each of the four modes, input quiet.
-* ccii_pm_deg: the Y-to-X follower loop is inside the MCCTA core, which is drawn and then run as its
-* extraction, so it is not cut. Its margin comes from the closed-loop response: an AC current into y, and
-* H = v(x)/v(y) with x loaded as in the filter (R2 to its foot, the wire loads). H is normalised to its value
-* at 10 kHz and read as a second-order loop: zeta from |H| where its phase has fallen 90 deg
-* (|H(w_n)| = 1/(2 zeta)) and from its peak (Mp = 1/(2 zeta sqrt(1 - zeta^2))), the smaller kept; then
-* PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)).
-* vcm_pm_deg: vcmbuf is a schematic leaf with a 0 V probe in each loop (VPF at M2's gate: the follower loop;
-* VPS at M1's gate: the servo loop). Loop gain by Middlebrook's double injection at the probe: a voltage run
-* (Tv = -v(driver side) / v(load side)) and a current run into the driver side (Ti = i(driver) / i(load)),
-* T = (Tv Ti - 1) / (Tv + Ti + 2); PM = 180 deg + phase of T at its last unity crossing.
-* Printed for each mode m: ccii_pm_m, fvf_pm_m, servo_pm_m (and unity frequencies); the rows take the least.
+* the follower loop is inside the drawn core and is not cut: its margin is read from the closed-loop x/y
+* response as that of a second-order loop; vcmbuf's two loops by double injection at its probes
 .param c1=16 c2=8 mode=1 vin_pk=0 fin=0
 .include spice/mccta.spice
 .include spice/penmix.spice

@@ -1,10 +1,5 @@
 PENMIX startup: from a 1 us supply ramp at the mid codes (IS1 16, IS2 8, band-pass), the time until vcm, y, x and out stay settled
-* The supply, the system's 0.9 V reference and the 10 uA bench reference ramp together from 0 in 1 us; the
-* code and mode pins follow the supply. Transient only (no operating point: .tran uic starts from 0 V).
-* Final values: means over 190 to 200 us. settle_us: the last time any of vcm, y, x, out lies more than
-* 10 mV from its final value. No latched state: every final level must lie in the window the filter relies
-* on (benches/oppoint.tcl's, and out at 0.2 to 0.4 V); if one does not, settle_us is printed as 1000
-* (a failed row) and latched = 1 names it. Printed: each final level, latched, settle_us.
+* latched: a final level outside the window the filter relies on prints settle_us = 1000
 .param c1=16 c2=8 mode=1
 .include spice/mccta.spice
 .include spice/penmix.spice

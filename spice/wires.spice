@@ -1,7 +1,4 @@
-* wires: estimated wire capacitance of the PENMIX floorplan, included inside the penmix subcircuit
-* (architecture, "Wire loads"; design review DR16). Each value is its route length at 0.1 fF/um to
-* substrate, 5 fF at least. Once the mccta core is drawn its inner part below is dropped and extraction
-* stands in for it.
+* route length at 0.1 fF/um to substrate, 5 fF at least; the drawn core's own wiring comes with its extraction
 *
 * floorplan (um, origin at the core's lower-left corner, x to the right, y up)
 *   mccta core    0..200 x 0..200    ccii in x 0..100 (Y in the middle, X and the Z copies along its

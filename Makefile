@@ -31,7 +31,7 @@ CORNER ?= tt
 MODE ?= bp
 IS1 ?= 16
 IS2 ?= 8
-.PHONY: sim test test-meas signoff check-args tune layout lvs pex model sweep-tuning
+.PHONY: sim test test-meas signoff check-args tune layout lvs pex layout-png model sweep-tuning
 
 check-args:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "CORNER=$(CORNER) is not a corner; choose one of: $(CORNERS)" >&2; exit 2;; esac
@@ -77,6 +77,12 @@ lvs: layout
 pex: layout check-args
 	signoff extract signoff/mccta.toml mccta
 	signoff sim signoff/penmix.toml ac_mid --corner $(CORNER) --samples 0
+
+## layout-png         doc/plots/mccta_layout.png from the extracted core's GDS (KLayout)
+layout-png: layout
+	signoff extract signoff/mccta.toml mccta
+	@mkdir -p doc/plots
+	klayout -zz -r scripts/layout_png.py -rd gds=build/extracted/mccta.gds -rd png=doc/plots/mccta_layout.png
 
 # Targets of the specification not built yet (each stands in signoff/pending).
 tune model sweep-tuning:

@@ -74,6 +74,7 @@ foreach i [dict get $subs mccta inst] {
         if {$d ne $src} { lappend devs [list "m.xdut.xcore.$name.m$s" [headroom::block_of $nodes] $d $src] }
         continue
     }
+    if {![dict exists {ccii 1 ota_gm1 1 ota_gm2 1} $s]} { continue }
     set block [dict get {ccii ccii ota_gm1 gm1 ota_gm2 gm2} $s]
     lappend devs {*}[headroom::devices $subs $s xdut.xcore.$name $block]
 }

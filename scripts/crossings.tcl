@@ -43,7 +43,7 @@ foreach b $benches {
 set md "# PENMIX at the crossings\n\n"
 append md "Each block's shortest bench and the filter's ac_mid and modes (mid codes 16/8), once at each crossing of\n"
 append md "`signoff/crossings.toml`: `tclsh scripts/crossings.tcl`, which runs `signoff sim signoff/crossings.toml BENCH\n"
-append md "--corner C --samples 0` for each, on the schematic netlists with the wire loads. Run: commit $commit, $stamp UTC.\n"
+append md "--corner C --samples 0` for each: the drawn core's extraction, the other cells' schematics and the wire loads\nbetween them. Run: commit $commit, $stamp UTC.\n"
 append md "Not part of the sign-off; the rows are copies of the project's own rows on these benches. Figures are those of\n"
 append md "signoff's summary line, which cuts long lists (biasdac's codes, modedec's levels) short.\n\n"
 append md "Crossings: slow_cold (ss, -20 C, 1.71 V), slow_hot (ss, 85 C, 1.71 V), fast_cold (ff, -20 C, 1.71 V), fast_hot\n"

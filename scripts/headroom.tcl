@@ -45,7 +45,7 @@ proc headroom::devices {subs sub path block} {
         if {[string match sky130_fd_pr__?fet_* $s]} {
             lassign $nodes d g src
             if {$d eq $src} { continue }
-            lappend out [list "m.$path.$name.m$s" $block $d $src]
+            lappend out [list "m.$path.$name.m$s" $block $d $src $g]
         } elseif {[dict exists $subs $s]} {
             lappend out {*}[headroom::devices $subs $s $path.$name $block]
         }
@@ -78,9 +78,10 @@ foreach i [dict get $subs mccta inst] {
     set block [dict get {ccii ccii ota_gm1 gm1 ota_gm2 gm2} $s]
     lappend devs {*}[headroom::devices $subs $s xdut.xcore.$name $block]
 }
-# the DAC's output devices: drains on its current outputs (is1, is1a, is1g0.., is2)
+# the DAC's current sources: units on nb whose drains reach an output, directly or through a drain switch
+# (the switches themselves run in triode)
 foreach d [headroom::devices $subs biasdac xdut.xdac dac] {
-    if {[regexp {^is[12]([ag][0-9]*)?$} [lindex $d 2]]} { lappend devs $d }
+    if {[lindex $d 4] eq "nb" && [regexp {^(is[12]([ag][0-9]*)?|d[12]_[0-9]+)$} [lindex $d 2]]} { lappend devs $d }
 }
 
 # HEADROOM_IS1 and HEADROOM_IS2 (both) run the transient at those codes without a trim, for a corner whose
@@ -101,7 +102,7 @@ set k 0
 foreach d $devs {
     set dev [lindex $d 0]
     append saves ".save @$dev\[vds\] @$dev\[vdsat\] @$dev\[id\]\n"
-    append ctl "let hm = @$dev\[vds\] - @$dev\[vdsat\]\nlet hmin_$k = vecmin(hm)\nlet iavg_$k = mean(abs(@$dev\[id\]))\n"
+    append ctl "let hm = abs(@$dev\[vds\]) - abs(@$dev\[vdsat\])\nlet hmin_$k = vecmin(hm)\nlet iavg_$k = mean(abs(@$dev\[id\]))\n"
     append ctl "echo hr $k \$&hmin_$k \$&iavg_$k\n"
     incr k
 }

@@ -40,7 +40,7 @@ proc penmix::deck {title c1 c2 mode control {vin_pk 0} {fin 0} {extra ""}} {
     variable root
     set d "PENMIX $title\n"
     append d ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
-    append d ".include [file join $root spice mccta.spice]\n.include [file join $root spice penmix.spice]\n"
+    append d ".include [file join $root spice penmix.spice]\n"
     append d ".param c1=$c1 c2=$c2 mode=$mode vin_pk=$vin_pk fin=$fin\n$extra"
     append d ".include [file join $root benches fixture.spice]\n.include [file join $root benches codes.spice]\n"
     append d ".control\nset filetype=binary\n$control\n.endc\n.end\n"

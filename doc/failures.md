@@ -5,7 +5,7 @@ from `signoff sim signoff/penmix.toml BENCH --corner C` runs of the bench named 
 tree of that moment (cells still changing, not a commit), or from scratch decks where marked; a hand
 calculation is called one. The committed design's figures are in doc/review.md (run R1).
 
-## First cut (issue: the whole filter in transistors at tt)
+## First cut (the whole filter in transistors at tt)
 
 **ccii follower close to oscillation.** The first sizing of the Y-to-X follower peaked up to 32x near
 250 MHz (blk_ccii). Cause: with narrow X/Z sinks (W 20 um) the pole at the shared gate node g sat next to the
@@ -66,7 +66,7 @@ fails the monotonic figure.
 **Raw reader: the word "banana" read as a NaN.** The NaN/Inf test matched "nan" anywhere in a token. Fix:
 anchored to `^[+-]?(nan|inf)`; a tcltest keeps it.
 
-## Second cut (same issue: noise and THD on the whole filter)
+## Second cut (noise and THD on the whole filter)
 
 **Output noise 335 uV rms at tt against 300** (tuned bench, tt, first cut). Cause: the CCII's current
 sources: 292 uV of it, mostly the X and Z2 NMOS sinks (167 and 145 uV) and the PMOS sources (93, 80); the X
@@ -118,7 +118,7 @@ currents. Fix: L 2 (15/2) keeps the square law; f0 law exponent 0.22 to 0.24.
 current is modulated by the tail node's 56 mV swing through the DAC's output resistance. Open: a cascoded
 IS1 output (an ideal tail gives 1.65 % THD at ss instead of 1.87 % on that state).
 
-## vcm network, stability and start-up (design review DR13, DR14)
+## vcm network, stability and start-up
 
 **vcmbuf resonated with its load at 320 to 500 MHz.** `modes` swept to 2 GHz on the first cut's cell: the
 low-pass output came within 2.2 dB of its 1 MHz gain at 399 MHz (tt) and rose 4.1 dB above it at 502 MHz
@@ -252,3 +252,34 @@ already has too much lead (+2.0 deg), and smallest at ff: it shifts, not narrows
 cascode 40/0.5 had vdsat 0.22 V, and 0.2 V of degeneration over a 200/1 source (vdsat 0.14 V) left ~76 mV
 for both. Fix: sources 400/1 (20 units, reference 40/1), cascodes 80/0.35 (vdsat ~0.15 V), the cascode
 bias diode 8/1 to split the room: ~95 mV each at ss_hot (scratch op), headroom bench 77 mV at codes 31/11.
+
+## Drawing the MCCTA core
+
+Figures from `signoff extract signoff/mccta.toml mccta` and `signoff sim signoff/penmix.toml BENCH --corner C`
+on the working tree of the commit named, or the run named.
+
+**LVS: every device drawn at several times its width.** The kit's generator takes `w` as the width of one
+finger, not of the device: nf 4 at w 40 drew 160 um. Fix: the layout script passes w / nf.
+
+**Ports o1 and is1 shorted, DRC clean.** With two columns of rows and the spines between them, a left row's
+metal2 track ran right to its spine while a right row's track at the same height ran left to its own: where
+the spines' order crossed them, they overlapped. Fix: one track a net across a whole band, each band's parts
+either side of the spines sharing its tracks.
+
+**The extracted core 4 % slow and the follower's margin 36 deg at tt (first drawing, one column, spines on the
+right).** Cause: tracks 80 um long to the spines gave x 117 fF, g 116 fF, d1 105 fF, z1 229 fF, o1 156 fF.
+Fix: the bands either side of a middle spine bundle (x 61 fF, g 72 fF, d1 41 fF), and the CCII's rework;
+the extracted follower then holds 45.7 deg at ss and 51 to 57 elsewhere (run R2 in doc/design_review.rst).
+
+**The f0 trim railed at ss_hot on the extraction (IS1 code 31).** Cause: the core's wiring adds ~0.2 pF to y
+(o1, o2) and ~0.27 pF to z1, 3 to 4 % of C1 and C2, and the trim range has about one code to spare. Fix: C1
+and C2 6.4 pF (28.15 um squares, from 6.6 pF): ss_hot tunes at code 29, ff_cold at 3 (the `tuned` bench at
+commit 2c151fb).
+
+**Command benches could have run the schematic core.** Their decks included spice/mccta.spice after the
+netlist under test, which holds the extracted mccta; ngspice kept the first definition, so the extraction was
+simulated, but only by that rule. Fix: the decks take mccta from the netlist under test alone.
+
+**headroom -929 mV on the extraction.** Cause: Magic names a device's drain and source either way, so vds read
+negative on half the devices; and the drain-switched DAC's switches, in triode by design, were taken for its
+outputs. Fix: |Vds| - |Vdsat|, and the DAC's unit sources behind their switches.

@@ -283,3 +283,11 @@ simulated, but only by that rule. Fix: the decks take mccta from the netlist und
 **headroom -929 mV on the extraction.** Cause: Magic names a device's drain and source either way, so vds read
 negative on half the devices; and the drain-switched DAC's switches, in triode by design, were taken for its
 outputs. Fix: |Vds| - |Vdsat|, and the DAC's unit sources behind their switches.
+
+**The f0 step that ff_cold lands on, on the extraction: 5.20 %** (f0law, ff_cold, R2: code 1 -> 2, 11.24 to
+11.83 MHz, against at most 5). The three recorded attempts at it: N0 = 10 with 8 uA units (the Second round
+note above: ff_cold on code 1, 5.67 % between codes 0 and 1); N0 = 8 with 9 uA units (5.03 % on the
+schematic with estimated wiring); and C1, C2 taken to 6.4 pF for the core's wiring (5.20 %, extracted).
+Cause: the five corners need N from about 10 to 37 out of 8 to 39, so ff_cold lands where one unit is a
+tenth of N. Listed in signoff/pending with its best figure; the cure is a smaller corner spread of f0 at a
+fixed N (gm1's temperature coefficient) or a finer step at the bottom of the IS1 range.

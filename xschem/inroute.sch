@@ -21,14 +21,14 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MNI1 W=33.0 L=0.15 nf=6 mult=
 C {lab_pin.sym} 220 -30 0 0 {name=l_MNI1_D lab=v1}
 C {lab_pin.sym} 180 0 0 1 {name=l_MNI1_G lab=s1}
 C {lab_pin.sym} 220 30 0 0 {name=l_MNI1_S lab=in}
-C {lab_pin.sym} 220 0 0 0 {name=l_MNI1_B lab=in}
-T {in side, foot v1: lvt W=33 L=0.15 (Ron <= 50 ohm at ss over 0.9 +- 0.15 V)} 270 -45 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 0 0 0 {name=l_MNI1_B lab=pw1}
+T {in side, foot v1: lvt W=33 L=0.15 (Ron <= 50 ohm at ss over 0.9 +- 0.15 V); p-well pw1 in deep n-well on vdd} 270 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 0 0 0 {name=MPI1 W=250.0 L=0.35 nf=50 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 30 0 0 {name=l_MPI1_D lab=v1}
 C {lab_pin.sym} 700 0 0 1 {name=l_MPI1_G lab=s1b}
 C {lab_pin.sym} 740 -30 0 0 {name=l_MPI1_S lab=in}
-C {lab_pin.sym} 740 0 0 0 {name=l_MPI1_B lab=in}
-T {pfet 250 um: its Ron falls as in rises, flattening the nfet's rise} 790 -45 0 0 0.2 0.2 {}
+C {lab_pin.sym} 740 0 0 0 {name=l_MPI1_B lab=nw1}
+T {pfet 250 um: its Ron falls as in rises, flattening the nfet's rise; own n-well nw1} 790 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 0 0 0 {name=MNC1 W=100.0 L=0.15 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 0 {name=l_MNC1_D lab=v1}
 C {lab_pin.sym} 1220 0 0 1 {name=l_MNC1_G lab=s1b}
@@ -36,11 +36,35 @@ C {lab_pin.sym} 1260 30 0 0 {name=l_MNC1_S lab=vl1}
 C {lab_pin.sym} 1260 0 0 0 {name=l_MNC1_B lab=vl1}
 T {vcm side: the foot sits at vcm and does not swing, so an nfet lvt 100/0.15 alone gives Ron 23 ohm at tt, 43 at ss; ~0.7 pF on vcm (the 250 um pfets put 2.2 pF there and raised the vcmbuf Zo)} 1310 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 0 0 0 {name=MPC1 W=5.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {vcm side pfet lvt 5/0.35: a token complement; it adds little conductance at 0.9 V} 1830 -45 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1780 30 0 0 {name=l_MPC1_D lab=v1}
 C {lab_pin.sym} 1740 0 0 1 {name=l_MPC1_G lab=s1}
 C {lab_pin.sym} 1780 -30 0 0 {name=l_MPC1_S lab=vl1}
 C {lab_pin.sym} 1780 0 0 0 {name=l_MPC1_B lab=vl1}
+T {vcm side pfet lvt 5/0.35: a token complement; it adds little conductance at 0.9 V} 1830 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 0 0 0 {name=MBN1 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 0 {name=l_MBN1_D lab=pw1}
+C {lab_pin.sym} 2780 0 0 1 {name=l_MBN1_G lab=s1}
+C {lab_pin.sym} 2820 30 0 0 {name=l_MBN1_S lab=in}
+C {lab_pin.sym} 2820 0 0 0 {name=l_MBN1_B lab=pw1}
+T {well to in while on: lvt 2/0.15 in the same p-well; it carries only junction charge} 2870 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=MBG1 W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 -30 0 0 {name=l_MBG1_D lab=pw1}
+C {lab_pin.sym} 3180 0 0 1 {name=l_MBG1_G lab=s1b}
+C {lab_pin.sym} 3220 30 0 0 {name=l_MBG1_S lab=vss}
+C {lab_pin.sym} 3220 0 0 0 {name=l_MBG1_B lab=vss}
+T {well to vss while off: 4/0.15 at full gate drive, far under the junctions' impedance at 400 MHz} 3270 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 0 0 0 {name=MBP1 W=5.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3620 30 0 0 {name=l_MBP1_D lab=nw1}
+C {lab_pin.sym} 3580 0 0 1 {name=l_MBP1_G lab=s1b}
+C {lab_pin.sym} 3620 -30 0 0 {name=l_MBP1_S lab=in}
+C {lab_pin.sym} 3620 0 0 0 {name=l_MBP1_B lab=nw1}
+T {well to in while on: lvt 5/0.35 (shortest lvt pfet) in the same n-well} 3670 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=MBV1 W=10.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 30 0 0 {name=l_MBV1_D lab=nw1}
+C {lab_pin.sym} 3980 0 0 1 {name=l_MBV1_G lab=s1}
+C {lab_pin.sym} 4020 -30 0 0 {name=l_MBV1_S lab=vdd}
+C {lab_pin.sym} 4020 0 0 0 {name=l_MBV1_B lab=vdd}
+T {well to vdd while off: 10/0.15 at full gate drive against the 250 um pfet's source junction} 4070 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2200 0 0 0 {name=RL1a
 L=0.5
 mult=1
@@ -66,12 +90,12 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 260 0 0 {name=MNI2 W=33.0 L=0.15 nf=6 mul
 C {lab_pin.sym} 220 230 0 0 {name=l_MNI2_D lab=v2}
 C {lab_pin.sym} 180 260 0 1 {name=l_MNI2_G lab=s2}
 C {lab_pin.sym} 220 290 0 0 {name=l_MNI2_S lab=in}
-C {lab_pin.sym} 220 260 0 0 {name=l_MNI2_B lab=in}
+C {lab_pin.sym} 220 260 0 0 {name=l_MNI2_B lab=pw2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 260 0 0 {name=MPI2 W=250.0 L=0.35 nf=50 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 290 0 0 {name=l_MPI2_D lab=v2}
 C {lab_pin.sym} 700 260 0 1 {name=l_MPI2_G lab=s2b}
 C {lab_pin.sym} 740 230 0 0 {name=l_MPI2_S lab=in}
-C {lab_pin.sym} 740 260 0 0 {name=l_MPI2_B lab=in}
+C {lab_pin.sym} 740 260 0 0 {name=l_MPI2_B lab=nw2}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 260 0 0 {name=MNC2 W=100.0 L=0.15 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 230 0 0 {name=l_MNC2_D lab=v2}
 C {lab_pin.sym} 1220 260 0 1 {name=l_MNC2_G lab=s2b}
@@ -82,16 +106,36 @@ C {lab_pin.sym} 1780 290 0 0 {name=l_MPC2_D lab=v2}
 C {lab_pin.sym} 1740 260 0 1 {name=l_MPC2_G lab=s2}
 C {lab_pin.sym} 1780 230 0 0 {name=l_MPC2_S lab=vcm}
 C {lab_pin.sym} 1780 260 0 0 {name=l_MPC2_B lab=vcm}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 260 0 0 {name=MBN2 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2220 230 0 0 {name=l_MBN2_D lab=pw2}
+C {lab_pin.sym} 2180 260 0 1 {name=l_MBN2_G lab=s2}
+C {lab_pin.sym} 2220 290 0 0 {name=l_MBN2_S lab=in}
+C {lab_pin.sym} 2220 260 0 0 {name=l_MBN2_B lab=pw2}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 260 0 0 {name=MBG2 W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 230 0 0 {name=l_MBG2_D lab=pw2}
+C {lab_pin.sym} 2580 260 0 1 {name=l_MBG2_G lab=s2b}
+C {lab_pin.sym} 2620 290 0 0 {name=l_MBG2_S lab=vss}
+C {lab_pin.sym} 2620 260 0 0 {name=l_MBG2_B lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 260 0 0 {name=MBP2 W=5.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 290 0 0 {name=l_MBP2_D lab=nw2}
+C {lab_pin.sym} 2980 260 0 1 {name=l_MBP2_G lab=s2b}
+C {lab_pin.sym} 3020 230 0 0 {name=l_MBP2_S lab=in}
+C {lab_pin.sym} 3020 260 0 0 {name=l_MBP2_B lab=nw2}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 260 0 0 {name=MBV2 W=10.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 290 0 0 {name=l_MBV2_D lab=nw2}
+C {lab_pin.sym} 3380 260 0 1 {name=l_MBV2_G lab=s2}
+C {lab_pin.sym} 3420 230 0 0 {name=l_MBV2_S lab=vdd}
+C {lab_pin.sym} 3420 260 0 0 {name=l_MBV2_B lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 520 0 0 {name=MNI3 W=33.0 L=0.15 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 490 0 0 {name=l_MNI3_D lab=v3}
 C {lab_pin.sym} 180 520 0 1 {name=l_MNI3_G lab=s3}
 C {lab_pin.sym} 220 550 0 0 {name=l_MNI3_S lab=in}
-C {lab_pin.sym} 220 520 0 0 {name=l_MNI3_B lab=in}
+C {lab_pin.sym} 220 520 0 0 {name=l_MNI3_B lab=pw3}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 520 0 0 {name=MPI3 W=250.0 L=0.35 nf=50 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 550 0 0 {name=l_MPI3_D lab=v3}
 C {lab_pin.sym} 700 520 0 1 {name=l_MPI3_G lab=s3b}
 C {lab_pin.sym} 740 490 0 0 {name=l_MPI3_S lab=in}
-C {lab_pin.sym} 740 520 0 0 {name=l_MPI3_B lab=in}
+C {lab_pin.sym} 740 520 0 0 {name=l_MPI3_B lab=nw3}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 520 0 0 {name=MNC3 W=100.0 L=0.15 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 490 0 0 {name=l_MNC3_D lab=v3}
 C {lab_pin.sym} 1220 520 0 1 {name=l_MNC3_G lab=s3b}
@@ -102,6 +146,27 @@ C {lab_pin.sym} 1780 550 0 0 {name=l_MPC3_D lab=v3}
 C {lab_pin.sym} 1740 520 0 1 {name=l_MPC3_G lab=s3}
 C {lab_pin.sym} 1780 490 0 0 {name=l_MPC3_S lab=vcm}
 C {lab_pin.sym} 1780 520 0 0 {name=l_MPC3_B lab=vcm}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 520 0 0 {name=MBN3 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2220 490 0 0 {name=l_MBN3_D lab=pw3}
+C {lab_pin.sym} 2180 520 0 1 {name=l_MBN3_G lab=s3}
+C {lab_pin.sym} 2220 550 0 0 {name=l_MBN3_S lab=in}
+C {lab_pin.sym} 2220 520 0 0 {name=l_MBN3_B lab=pw3}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 520 0 0 {name=MBG3 W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 490 0 0 {name=l_MBG3_D lab=pw3}
+C {lab_pin.sym} 2580 520 0 1 {name=l_MBG3_G lab=s3b}
+C {lab_pin.sym} 2620 550 0 0 {name=l_MBG3_S lab=vss}
+C {lab_pin.sym} 2620 520 0 0 {name=l_MBG3_B lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 520 0 0 {name=MBP3 W=5.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 550 0 0 {name=l_MBP3_D lab=nw3}
+C {lab_pin.sym} 2980 520 0 1 {name=l_MBP3_G lab=s3b}
+C {lab_pin.sym} 3020 490 0 0 {name=l_MBP3_S lab=in}
+C {lab_pin.sym} 3020 520 0 0 {name=l_MBP3_B lab=nw3}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 520 0 0 {name=MBV3 W=10.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 550 0 0 {name=l_MBV3_D lab=nw3}
+C {lab_pin.sym} 3380 520 0 1 {name=l_MBV3_G lab=s3}
+C {lab_pin.sym} 3420 490 0 0 {name=l_MBV3_S lab=vdd}
+C {lab_pin.sym} 3420 520 0 0 {name=l_MBV3_B lab=vdd}
 T {Input router: three SPDT lvt transmission gates; foot vk = in when sk = 1, else vcm.} -400 820 0 0 0.25 0.25 {}
-T {Each device has its body tied to its own side (in or vcm): nfet in deep n-well, pfet in its own n-well, so no body effect.} -400 850 0 0 0.25 0.25 {}
-T {Fingers of 5 um. pfet lvt has no model under L 0.35 um; on the in side W 33 / 250 flatten Ron over the swing at ss.} -400 880 0 0 0.25 0.25 {}
+T {An in-side switch's wells follow in while it is on (no body effect) and sit on vss and vdd while it is off, so an off switch's junctions} -400 850 0 0 0.25 0.25 {}
+T {go to AC ground and do not couple in into its foot (C2's foot in low-pass). The vcm-side devices keep their bodies on vcm.} -400 880 0 0 0.25 0.25 {}
+T {Fingers of 5 um. pfet lvt has no model under L 0.35 um; on the in side W 33 / 250 flatten Ron over the swing at ss.} -400 910 0 0 0.25 0.25 {}

@@ -33,6 +33,9 @@ echo "r_foot1_vcm_ohm = $&r_foot1_vcm_ohm"
 ac lin 1 12e6 12e6
 let iso_db = -db(v(v3) / v(in))
 echo "iso_db = $&iso_db"
+ac lin 1 380e6 380e6
+let iso_380m_db = -db(v(v3) / v(in))
+echo "iso_380m_db = $&iso_380m_db"
 alter vsw ac = 0
 alter vca ac = 1
 ac lin 1 12e6 12e6

@@ -252,3 +252,23 @@ already has too much lead (+2.0 deg), and smallest at ff: it shifts, not narrows
 cascode 40/0.5 had vdsat 0.22 V, and 0.2 V of degeneration over a 200/1 source (vdsat 0.14 V) left ~76 mV
 for both. Fix: sources 400/1 (20 units, reference 40/1), cascodes 80/0.35 (vdsat ~0.15 V), the cascode
 bias diode 8/1 to split the room: ~95 mV each at ss_hot (scratch op), headroom bench 77 mV at codes 31/11.
+## Input router: the low-pass stop band against the notch
+
+Runs here: `signoff sim signoff/penmix.toml BENCH --corner C --samples 0` on branch wt-inroute with the extracted
+core, at commit d958b1d (before) and on the working tree of commit bcf6f6c (after).
+
+**Low-pass stop band 2.3 dB under its mask at 381 MHz** (modes, tt, d958b1d: lp_stop_margin_db -2.33). Cause:
+in low-pass C2's foot v1 sits at vcm, but the off in-switch of v1 kept its wells on `in` (MNI1's p-well,
+MPI1's n-well), so their v1-side junctions coupled the input into v1, and z1 follows v1 through C2 above the
+pole; the 50 ohm to vcm of XRL1a/b made v1 softer still. A well fixed on a rail removes the coupling but adds
+body effect to the on switch: MPI1's n-well on vdd gave 56.9 ohm at ss, and a wider MNI1 to win it back
+made Ron change 66 % over the swing (earlier scratch runs, ss). Fix: each in-switch's wells switched with
+the mode: on `in` through small switches in the same wells while on, on vss and vdd at full gate drive while
+off. The off switch's junctions go to AC ground: off isolation at 380 MHz 35.5 -> 51.4 dB, at 12 MHz 65.5 ->
+82.2 dB (blk_inroute, ss); Ron and its change are as before (43.7 ohm, 7.8 % at ss). The margin is now set at
+49 MHz by the mask's ideal-less-3-dB part, not by the router: +2.75 / +2.73 / +2.61 / +3.58 / +2.24 dB at
+tt / ss / ff / ss_hot / ff_cold.
+- With XRL1a/b removed as well (scratch netlist): +2.92 dB at ss, +2.28 at ff_cold, but the tuned notch at tt
+  fell from 42.7 to 36.7 dB (mid codes 37.8 -> 40.0). Not kept.
+- With XRL1a/b kept (committed): notch at tt 42.98 dB tuned, 37.97 mid (before: 42.72, 37.81); at ff 25.95
+  and 25.54, still under 30: that miss lies in the loop's excess phase (above), not in the router.

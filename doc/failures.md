@@ -272,3 +272,4 @@ tt / ss / ff / ss_hot / ff_cold.
   fell from 42.7 to 36.7 dB (mid codes 37.8 -> 40.0). Not kept.
 - With XRL1a/b kept (committed): notch at tt 42.98 dB tuned, 37.97 mid (before: 42.72, 37.81); at ff 25.95
   and 25.54, still under 30: that miss lies in the loop's excess phase (above), not in the router.
+- THD is as before: 1.88 % at ss (codes 18/4; 1.87 % on d958b1d's router), 1.41 % at ff_cold (tuned).

@@ -143,11 +143,11 @@ C {lab_pin.sym} 180 1300 0 1 {name=l_MR1_G lab=pbf}
 C {lab_pin.sym} 220 1270 0 0 {name=l_MR1_S lab=vdd}
 C {lab_pin.sym} 220 1300 0 0 {name=l_MR1_B lab=vdd}
 T {ref1: one pfet unit (10 uA) through RR} 270 1255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 1300 0 0 {name=RR W=1 L=68 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 720 1300 0 0 {name=RR W=1 L=60 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 720 1270 0 0 {name=l_RR_P lab=ref1}
 C {lab_pin.sym} 720 1330 0 0 {name=l_RR_M lab=vcm}
 C {lab_pin.sym} 700 1300 0 1 {name=l_RR_B lab=vss}
-T {RR 68 squares ~22.1 kohm: ref1 = vcm + 10 uA x RR} 790 1255 0 0 0.2 0.2 {}
+T {RR 60 squares ~19.5 kohm: ref1 = vcm + 10 uA x RR, ~0.2 V; 68 squares left gm1 35 mV short of saturation at the THD peak, ss_hot} 790 1255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1300 0 0 {name=CR W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1240 1270 0 0 {name=l_CR_c0 lab=ref1}
 C {lab_pin.sym} 1240 1330 0 0 {name=l_CR_c1 lab=vcm}

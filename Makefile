@@ -41,7 +41,7 @@ check-args:
 
 ## sim                the whole filter at transistor level: AC, .noise and transient, printing f0, Q,
 ##                    gain at f0, noise and THD (CORNER=tt|ss|ff|ss_hot|ff_cold MODE=lp|bp|hp|notch IS1=0..31 IS2=0..15)
-sim: check-args
+sim: check-args layout
 	PENMIX_MODE=$(MODE) PENMIX_IS1=$(IS1) PENMIX_IS2=$(IS2) signoff sim signoff/penmix.toml sim --corner $(CORNER)
 
 ## test               the measurement tcltests, the netlists rebuilt, the core drawn, then both sign-offs

@@ -4,8 +4,9 @@ PENMIX is a tunable continuous-time biquad IP for SKY130 (sky130A, 1.8 V devices
 filter of a battery-powered receiver, with low-pass, band-pass, high-pass and notch responses at a 12 MHz
 pole with Q = 1. It is a single-MCCTA mixed-mode biquad (one modified current-conveyor transconductance
 amplifier, two grounded MIM capacitors, two poly resistors) on one supply of 1.71 to 1.89 V, -20 to 85 C.
-f0 is trimmed by a 5-bit current DAC (IS1, the gm1 tail) and then Q by a 4-bit one (IS2, the gm2 tail),
-IS = (code + 1) x 10 uA from a 10 uA reference.
+f0 is trimmed by a 5-bit code that switches slices of a segmented gm1 (N = 8 + code slices, each on its own
+9 uA DAC unit, so f0 ~ N^(1/2)), then Q by a 4-bit current DAC into gm2 (IS2 = (4 + code) x 12 uA), from a
+10 uA reference. The MCCTA core is drawn (Magic Tcl) and the filter is signed off on its extraction.
 
 ```
  in ──[inroute]── v1 ─ C2 ─ z1 ──────────┐                vref (0.9 V behind 10 kohm)
@@ -14,7 +15,7 @@ IS = (code + 1) x 10 uA from a 10 uA reference.
    m1,m0 ─[modedec]  (s1..s3, sz1)       │  z2 otherwise                   │       gm2's reference
                                          │                                 └────── ref1 (vcm + 0.2 V): gm1's
    mccta: [ccii] y → x, CCII+ copies to z1 z2 z3 ── [gm1] z1 → y, [gm2] z2 → y ── y ── C1 ── vss
-   iref 10 uA ─[biasdac]─ is1b[4:0] → IS1 (gm1 tail), is2b[3:0] → IS2 (gm2 tail), nb, pb      z3 → iz3
+   iref 10 uA ─[biasdac]─ is1b[4:0] → six gm1 slice-group tails, is2b[3:0] → IS2 (gm2 tail), nb, pb  z3 → iz3
 ```
 
 | m1 m0 | response | input on | read at |
@@ -29,59 +30,75 @@ the band-pass bandwidth w0/Q does not depend on gm1, so IS1 trims f0 and then IS
 
 ## Results
 
-From `signoff run signoff/penmix.toml` at commit b080e13 (24 Dec 2026): every leaf cell as its schematic
-netlist, no layout yet, so none of these is an extracted figure; the tuned rows trim their own codes (IS1/IS2:
-tt 15/11, ss 26/10, ff 9/12). The verdict of that run is SIGNOFF OPEN: all but model_f0 pass, and model_f0
-stands on the pending list.
+From run R3 (`make test` at commit 9ad3a32, 24 Dec 2026; `doc/design_review.rst` names every run): five
+corners, the filter on the drawn MCCTA core's extraction (C only) with the other cells' schematics and the
+estimated wiring between them. `signoff run signoff/mccta.toml` ends SIGNOFF PASS (DRC clean in Magic and
+KLayout, LVS match, the layout fault caught); `signoff run signoff/penmix.toml` fails the rows listed in
+`signoff/pending` and passes the rest. Tuned codes IS1/IS2: tt 11/5, ss 19/5, ff 6/6, ss_hot 29/10,
+ff_cold 2/2.
 
-| row | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| f0_tuned (MHz) | 11.64 to 12.36 | 11.93 | 12.00 | 12.13 | met on the schematic |
-| q_tuned | 0.9 to 1.1 | 0.992 | 0.990 | 1.015 | met on the schematic |
-| q_untrimmed (mid codes 16/8) | reported | 1.196 | 1.033 | 1.424 | reported |
-| f0_vs_is2 (%) | at most 3 (tt) | 1.74 | (1.29) | (2.54) | met; ss and ff by the own row f0_vs_is2_corners |
-| thd (%) | at most 2 | 1.03 | 1.59 | 1.47 | met on the schematic |
-| noise (uV rms) | at most 300 (tt) | 226.6 | | | met on the schematic |
-| f0_sigma (sigma/mean, 50 samples) | at most 0.03 (tt) | 0.0044 | | | met on the schematic |
-| power (mW) | at most 3 (tt) | 2.58 | | | met |
-| model_f0 (%) | at most 3 | | | | pending: no model yet |
-| tune_low (MHz, stretch) | at most 8 (tt) | 5.00 | | | met |
-| tune_high (MHz, stretch) | at least 15 (tt) | 13.92 | | | missed (stretch; expected by the review) |
-| thd_stretch (%) | at most 1 | 1.03 | 1.59 | 1.47 | missed (stretch) |
+| row | limit | tt | ss | ff | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|---|---|
+| f0_tuned (MHz) | 11.64 to 12.36 | 11.90 | 12.08 | 11.92 | 12.06 | 11.85 | met |
+| q_tuned | 0.9 to 1.1 | 1.007 | 0.969 | 1.009 | 0.990 | 1.010 | met |
+| q_untrimmed (mid codes 16/8) | reported | 0.943 | 0.785 | 1.176 | 0.915 | 0.985 | reported |
+| f0_vs_is2 (%) | at most 3 (tt) | 0.41 | | | | | met |
+| thd (%) | at most 2 | 1.09 | 1.67 | 1.37 | 1.37 | 1.39 | met |
+| noise (uV rms) | at most 300 (tt) | 235.2 | | | | | met |
+| f0_sigma (sigma/mean, 50 samples) | at most 0.03 (tt) | 0.0060 | | | | | met |
+| power (mW) | at most 3 (tt) | 2.76 | | | | | met |
+| stability_ccii (deg) | at least 45 | 51.2 | 45.7 | 56.5 | 49.8 | 52.7 | met |
+| stability_vcm (deg) | at least 45 | 52.1 | 52.7 | 63.0 | 52.2 | 53.0 | met |
+| startup (us) | at most 100 | 22.2 | 25.0 | 18.7 | 20.9 | 22.2 | met |
+| model_f0 (%) | at most 3 | | | | | | pending: no model yet |
+| logic_bench, logic_setup, logic_hold, logic_routed | | | | | | | pending: the decoder's logic and flow are not built |
+| tune_low (MHz, stretch) | at most 8 (tt) | 7.90 | | | | | met |
+| tune_high (MHz, stretch) | at least 15 (tt) | 16.36 | | | | | met |
+| thd_stretch (%) | at most 1 | 1.09 | 1.67 | 1.37 | 1.37 | 1.39 | missed (stretch) |
 
-The project's own rows (the design review's and the second review's cases, `doc/review.md`) all pass in the
-same run: low-pass stop band 34.3 dB or more at 120 MHz, code steps settle (ripple 0.15 mV at most), inroute
-Ron 43.7 ohm at most, output buffer gain 0.923 or more, gm2 tail 0.242 V or more, vcm Zo 10.9 ohm or less at
-12 MHz and 3.4 nV/rtHz or less, f0 step 3.7 % or less over the tuned codes, CCII beta 0.982 or more and lag
-3.16 degrees or less, DAC DNL 0.012 LSB, monotonic, settling 432 ns or less, and the mode decoder.
+Of the project's own rows (the reviews' cases, `doc/design_review.rst`) the same run misses four, each on
+the pending list: the f0 step the ff_cold trim lands on (5.16 %, at most 5), the headroom at ss_hot
+(48.1 mV, at least 50) and the notch depth at ss, ff and ss_hot (24.4 to 28.3 dB, at least 30). The rest hold
+at every corner: low-pass stop band to 2 GHz (2.2 dB or more inside its mask), vcm at least 30.9 dB under the
+input above 100 MHz, code steps (least group current 0.94 of its value, nb dip 3.4 mV at most), tuned codes at
+least two from an end, the CCII's beta, lag and static headroom, the DACs, the router, the buffers.
 
 ## Set-up
 
-On a fresh machine of this project's kind (ngspice 45, xschem, the sky130A kit under `$PDK_ROOT` and
-`signoff` come with it), two commands do all the set-up and work:
+On a fresh machine of this project's kind (ngspice 45, xschem, Magic, netgen, KLayout, the sky130A kit under
+`$PDK_ROOT` and `signoff` come with it), two commands do all the set-up and work:
 
-    make sim CORNER=tt MODE=bp        # the main job: the whole filter at transistor level
+    make sim CORNER=tt MODE=bp        # the main job: the core drawn, then the whole filter on its extraction
     bash .ci/run                      # the tests: installs what they use, then `make test`
 
 ## Make targets
 
 | target | what it does |
 |---|---|
-| `make sim CORNER=tt\|ss\|ff\|ss_hot\|ff_cold MODE=lp\|bp\|hp\|notch [IS1=0..31 IS2=0..15]` | the whole filter at transistor level at one corner: AC (f0, Q, gain at f0), `.noise` (100 kHz to 100 MHz) and a transient (THD of 200 mV peak-to-peak from 50 ohm); mid codes 16/8 unless given |
+| `make sim CORNER=tt\|ss\|ff\|ss_hot\|ff_cold MODE=lp\|bp\|hp\|notch [IS1=0..31 IS2=0..15]` | the whole filter at one corner, on the drawn core's extraction: AC (f0, Q, gain at f0), `.noise` (100 kHz to 100 MHz) and a transient (THD of 200 mV peak-to-peak from 50 ohm); mid codes 16/8 unless given |
+| `make layout` | draws the MCCTA core: `layout/mccta.tcl` in Magic, into `build/layout/mccta.mag` |
+| `make lvs` | DRC (Magic and KLayout) and netgen LVS of the drawn core (`signoff run signoff/mccta.toml --only drc,lvs`) |
+| `make pex CORNER=` | extracts the core (C only, `signoff extract`) and runs the band-pass at the mid codes on it |
+| `make layout-png` | `doc/plots/mccta_layout.png` from the extracted core's GDS (`scripts/layout_png.py`, KLayout) |
 | `make netlist` | writes `netlist/CELL.spice` from each xschem schematic `xschem/CELL.sch` |
-| `make test` | the measurement tcltests, the netlists rebuilt for comparison, then `signoff run signoff/penmix.toml` |
-| `make signoff` | `signoff run signoff/penmix.toml` alone |
-| `make tune`, `make layout lvs pex`, `make model`, `make sweep-tuning` | not built yet: each says so and stops; see `signoff/pending` |
+| `make test` | the measurement tcltests, the netlists rebuilt for comparison, the core drawn, then both sign-offs |
+| `make signoff` | both sign-offs alone |
+| `make tune`, `make model`, `make sweep-tuning` | not built yet: each says so and stops; see `signoff/pending` |
 
-A wrong CORNER, MODE or code stops `make sim` with the list of choices.
+A wrong CORNER, MODE or code stops `make sim` with the list of choices. `tclsh scripts/crossings.tcl` runs each
+block's shortest bench at eight crossings of process, temperature, supply and passives (not part of CI) and
+writes `doc/crossings.md`.
 
 ## Sign-off
 
 `signoff` is a tool this project needs: it judges what the project built against the locked limits
-(`signoff/penmix.limits.toml`, a copy of the specification's) and the project's own rows
-(`signoff/penmix.toml`). Its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
-means that everything that failed stands on the pending list, `signoff/pending`, which CI prints: figures
-not met yet, and every part of the specification not built yet.
+(`signoff/penmix.limits.toml`, a copy of the specification's) and the project's own rows. Two configurations:
+`signoff/mccta.toml` (the drawn core: DRC in Magic and KLayout, LVS, extraction, one row on the core alone
+and the layout fault) and `signoff/penmix.toml` (the filter at five corners, with the core as its extraction).
+Its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
+that failed stands on the pending list, `signoff/pending`, which CI prints: figures not met yet, and every part
+of the specification not built yet. A row on the filter reads "on the schematic" in signoff's table even
+where the core is extracted, because the cells around it (DAC, router, buffers) have no layout.
 
 `signoff sim signoff/penmix.toml BENCH --corner tt` runs one bench at one corner while designing.
 
@@ -89,12 +106,13 @@ not met yet, and every part of the specification not built yet.
 
 | folder | what |
 |---|---|
-| `xschem/` | leaf cells: ccii, ota_gm1, ota_gm2, biasdac, inroute, outsel, modedec, outbuf, vcmbuf |
+| `xschem/` | leaf cells: ccii, ota_gm1 (39 slices), ota_gm2, biasdac, inroute, outsel, modedec, outbuf, vcmbuf |
 | `netlist/` | their netlists, generated by `make netlist` (committed; signoff compares them with fresh ones) |
-| `spice/` | the levels above, by hand: `mccta.spice` (ccii and the two transconductors), `penmix.spice` (the filter) |
+| `spice/` | the levels above, by hand: `mccta.spice` (the core), `penmix.spice` (the filter), `wires.spice` (estimated wiring between the blocks) |
+| `layout/` | `mccta.tcl`, the Magic script that draws the core with the kit's device generators |
 | `benches/` | ngspice decks of the filter and of each block, and `post.tcl`, which turns their raw files into figures |
-| `scripts/` | the trim search and measurement runs behind the `tuned` and `sim` benches (Tcl) |
+| `scripts/` | the trim search and the runs behind the `tuned`, `sim`, `headroom` and `notch` benches; the crossings run; the layout PNG (Tcl, one Python script for KLayout) |
 | `meas/` | the measurements as product code (Tcl): raw-file reader, band-pass f0 and Q, notch, THD, noise |
-| `tests/` | tcltests of `meas/` on RLC netlists run through ngspice and on files that must be refused |
-| `doc/` | `review.md` (the design review's rows and their runs), `design_review.rst` (the second review's cases), `failures.md` (design failures met) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | tcltests of `meas/` on RLC netlists run through ngspice and on files that must be refused; the planted faults |
+| `doc/` | `design_review.rst` (every review finding with its run, figure and status), `failures.md` (design failures met), `crossings.md`, `plots/` |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |

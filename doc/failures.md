@@ -269,7 +269,7 @@ either side of the spines sharing its tracks.
 **The extracted core 4 % slow and the follower's margin 36 deg at tt (first drawing, one column, spines on the
 right).** Cause: tracks 80 um long to the spines gave x 117 fF, g 116 fF, d1 105 fF, z1 229 fF, o1 156 fF.
 Fix: the bands either side of a middle spine bundle (x 61 fF, g 72 fF, d1 41 fF), and the CCII's rework;
-the extracted follower then holds 45.7 deg at ss and 51 to 57 elsewhere (run R2 in doc/design_review.rst).
+the extracted follower then holds 45.7 deg at ss and 50 to 56 elsewhere (run R3 in doc/design_review.rst).
 
 **The f0 trim railed at ss_hot on the extraction (IS1 code 31).** Cause: the core's wiring adds ~0.2 pF to y
 (o1, o2) and ~0.27 pF to z1, 3 to 4 % of C1 and C2, and the trim range has about one code to spare. Fix: C1
@@ -284,10 +284,10 @@ simulated, but only by that rule. Fix: the decks take mccta from the netlist und
 negative on half the devices; and the drain-switched DAC's switches, in triode by design, were taken for its
 outputs. Fix: |Vds| - |Vdsat|, and the DAC's unit sources behind their switches.
 
-**The f0 step that ff_cold lands on, on the extraction: 5.20 %** (f0law, ff_cold, R2: code 1 -> 2, 11.24 to
-11.83 MHz, against at most 5). The three recorded attempts at it: N0 = 10 with 8 uA units (the Second round
+**The f0 step that ff_cold lands on, on the extraction: 5.16 %** (f0law, ff_cold, run R3 of
+doc/design_review.rst: code 1 -> 2, against at most 5). The three recorded attempts at it: N0 = 10 with 8 uA units (the Second round
 note above: ff_cold on code 1, 5.67 % between codes 0 and 1); N0 = 8 with 9 uA units (5.03 % on the
-schematic with estimated wiring); and C1, C2 taken to 6.4 pF for the core's wiring (5.20 %, extracted).
+schematic with estimated wiring); and C1, C2 taken to 6.4 pF for the core's wiring (5.20 % extracted, 5.16 % in R3).
 Cause: the five corners need N from about 10 to 37 out of 8 to 39, so ff_cold lands where one unit is a
 tenth of N. Listed in signoff/pending with its best figure; the cure is a smaller corner spread of f0 at a
 fixed N (gm1's temperature coefficient) or a finer step at the bottom of the IS1 range.
@@ -312,3 +312,14 @@ tt / ss / ff / ss_hot / ff_cold.
 - With XRL1a/b kept (committed): notch at tt 42.98 dB tuned, 37.97 mid (before: 42.72, 37.81); at ff 25.95
   and 25.54, still under 30: that miss lies in the loop's excess phase (above), not in the router.
 - THD is as before: 1.88 % at ss (codes 18/4; 1.87 % on d958b1d's router), 1.41 % at ff_cold (tuned).
+
+**headroom at ss_hot, 35.5 mV at gm1's device on z1 and y** (headroom, ss_hot, commit 8ef6e6a's tree, trimmed
+codes 29/9): ref1 at vcm + 0.26 V there (RR 68 squares). Fix: RR 60 squares (ref1 ~vcm + 0.18 V at tt): gm1's
+device 58.9 mV at codes 29/9 (a scratch vcmbuf), 64.6 mV in R3.
+
+**headroom at ss_hot, then 48.1 mV at an IS2 DAC unit** (R3, codes 29/10): gm2's tail sits at 0.9 V less gm2's
+Vgs at the full IS2 when z2 is at its trough. Attempts: the DAC's units on a reference of their own at 4x
+W/L (scratch biasdac, codes 29/9: the DAC's margin 56.9 -> 60.4 mV; the units are near weak inversion, not
+kept); gm2's pair at 38/4 instead of 19/2 (scratch, codes 29/10: the DAC's margin 85.7 mV, but the trim moved
+about five IS1 codes down, ff_cold to code 1, and THD rose to 1.78 % at ss_hot and 1.64 % at ff_cold: not
+kept). Listed in signoff/pending with 48.1 mV; the next attempt is a wider gm2 with the IS2 offset re-centred.

@@ -84,6 +84,6 @@ layout-png: layout
 	@mkdir -p doc/plots
 	klayout -zz -r scripts/layout_png.py -rd gds=build/extracted/mccta.gds -rd png=doc/plots/mccta_layout.png
 
-# Targets of the specification not built yet (each stands in signoff/pending).
+# not built yet (each stands in signoff/pending)
 tune model sweep-tuning:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 2

@@ -1,8 +1,4 @@
-# oppoint.tcl: the operating point that the filter's AC figures rely on (design review DR7). A failed
-# operating point becomes a transient one silently in ngspice; it shows here as vcm off its reference or the
-# loop's nodes far from their levels, and is refused.
-#   oppoint::read PATH  -> dict node -> volts, from an op raw file holding v(xdut.NODE) for each node below;
-#                          an error (code {OPPOINT}) names a node outside its window.
+# a failed operating point becomes a transient one silently in ngspice: refused here by its windows
 namespace eval oppoint {
     variable windows {vcm {0.88 0.92} ref1 {1.0 1.3} y {0.7 1.1} x {0.7 1.1} z1 {0.8 1.4} z2 {0.7 1.1}}
 }

@@ -1,11 +1,3 @@
-# post.tcl: figures of the filter decks from the raw files they wrote in $SIGNOFF_DIR.
-#   tclsh benches/post.tcl ac_mid   f0_mhz, q, gain_db of ac_mid.raw, and the operating point it relies on
-#   tclsh benches/post.tcl qsweep   f0_shift_pct over qsweep_1..15.raw, against f0 at IS2 code 8
-#   tclsh benches/post.tcl range    f0_min_mhz (IS1 code 0), f0_max_mhz (code 31)
-#   tclsh benches/post.tcl modes    low-pass, high-pass and notch against the ideal biquad of the measured pole
-#   tclsh benches/post.tcl f0law    f0 at every IS1 code, its law on N, the largest step and the largest one the trim can land on
-#   tclsh benches/post.tcl otadac   gm1 against N and gm2 against IS2 over the DAC codes, and their gammas (DR8)
-# Every figure needs every member of its set; a missing or refused one ends the post with exit code 1.
 source [file join [file dirname [info script]] .. meas measure.tcl]
 source [file join [file dirname [info script]] oppoint.tcl]
 
@@ -77,7 +69,7 @@ switch -- [lindex $argv 0] {
             puts [format "lp_att_%s_db = %.4g" $tag $att]
             puts [format "lp_att_%s_ideal_db = %.4g" $tag [expr {[ideal_db lp 1e6 $f0 $q] - [ideal_db lp $f $f0 $q]}]]
         }
-        # Stop band to 2 GHz (DR13). A second-order low-pass at 12 MHz attenuates only ~24 dB at 48 MHz, so
+        # stop band to 2 GHz. A second-order low-pass at 12 MHz attenuates only ~24 dB at 48 MHz, so
         # the mask is 30 dB where the ideal biquad gives more than 33 dB, and the ideal less 3 dB below that.
         lassign [meas::Response $lp v(out) v(in)] fs hs
         set amin 1e9; set fmin 0; set margin 1e9; set fmar 0

@@ -1,7 +1,4 @@
-# crossings.tcl: runs each block's shortest bench and the filter's ac_mid and modes once at each crossing of
-# signoff/crossings.toml through `signoff sim`, one run at a time, and writes doc/crossings.md: every figure
-# and every row's verdict, with the run that made them. Not part of the sign-off, not run by CI.
-#   tclsh scripts/crossings.tcl [BENCH ...]     (all benches of the configuration when none is named)
+# not part of the sign-off; writes doc/crossings.md
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set config signoff/crossings.toml

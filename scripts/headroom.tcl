@@ -1,12 +1,4 @@
-# headroom.tcl: the `headroom` bench (design review DR6, DR20). Trims the band-pass as `tuned` does (IS1 for
-# f0 = 12 MHz, then IS2 for Q = 1), runs the band-pass transient of the THD condition (200 mV peak-to-peak
-# from 50 ohm at 12 MHz) and takes, over the 12 settled periods, the least Vds - Vdsat of every conducting
-# transistor of the ccii, both transconductors and the DAC output devices, and the swings of y, x, z1, z2.
-# Prints headroom_mv (least margin), headroom_ccii_mv, headroom_gm1_mv, headroom_gm2_mv, headroom_dac_mv,
-# is1_code, is2_code, trimmed, and y_swing_mv, x_swing_mv, z1_swing_mv, z2_swing_mv (half of peak-to-peak), with the
-# levels y_min_v ... z2_max_v; the device of the least margin is named on its own line.
-# The devices are found by walking the subcircuits of the netlist under test from mccta and biasdac, so the
-# bench follows the cells as they change; it reads them as schematics (device names of the netlist).
+# devices found by walking the netlist under test; HEADROOM_IS1 and HEADROOM_IS2 run given codes untrimmed
 source [file join [file dirname [info script]] penmix.tcl]
 
 namespace eval headroom {}

@@ -1,8 +1,4 @@
-# notch.tcl: the `notch` bench (design review DR15). The notch's depth below its pass bands (1 and 60 MHz)
-# at the tuned codes (the band-pass trimmed as `tuned` does: IS1 for f0 = 12 MHz, then IS2 for Q = 1) and at
-# the mid codes 16/8. Each response joins a decade sweep with a fine one (0.025 % steps) over +-15 % of that
-# band-pass f0, so the depth is that of the circuit, not of the frequency grid.
-# Prints notch_depth_db, notch_f_mhz, is1_code, is2_code (tuned), notch_depth_mid_db, notch_f_mid_mhz.
+# each response joins a decade sweep with a fine one (0.025 % steps) over +-15 % of the band-pass f0
 source [file join [file dirname [info script]] penmix.tcl]
 
 proc notch_at {c1 c2} {

@@ -1,8 +1,3 @@
-# penmix.tcl: runs the PENMIX filter in ngspice from a signoff command bench (tuned, sim) and measures it.
-# Decks include signoff's $SIGNOFF_HEADER (models, corner, temperature, vdd, vcm) and $SIGNOFF_NETLIST (the
-# leaf cells as signoff simulates them: schematic or extracted), then the levels above and the bench fixture.
-# Every simulation that fails or can't be measured stops the bench with a non-zero exit.
-
 namespace eval penmix {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable workdir
@@ -117,9 +112,8 @@ proc penmix::noise {c1 c2 mode} {
     return [dict get [meas::noise_file [file join $workdir $name.raw]] vn_uvrms]
 }
 
-# Each block's share (uV rms) of the integrated output noise of the last penmix::noise run at these codes
-# (design review DR9): the device totals of ngspice's noise summary, summed in power by the instance they
-# sit in. A device total is an entry whose name, less its last part, is no entry of its own (that last part
+# Each block's share (uV rms) of the integrated output noise of the last penmix::noise run at these codes:
+# the device totals of ngspice's noise summary, summed in power by the instance they sit in. A device total is an entry whose name, less its last part, is no entry of its own (that last part
 # names a component of the device's noise: .id, .1overf, _thermal ...).
 proc penmix::noise_shares {c1 c2 mode} {
     variable workdir

@@ -1,8 +1,4 @@
-# sim.tcl: the `sim` bench behind `make sim`: the whole filter at one corner, in one mode, at given codes.
-# PENMIX_MODE (lp, bp, hp, notch; default bp), PENMIX_IS1 (0..31; 16) and PENMIX_IS2 (0..15; 8) choose.
-# Prints: f0_mhz and q (the pole, from the band-pass response at these codes), gain_f0_db (this mode's
-# gain at that f0), vn_uvrms (this mode's output noise, 100 kHz to 100 MHz) and thd_pct (200 mV
-# peak-to-peak from 50 ohm at thd_fin_mhz: 12 MHz, or 1.2 MHz in notch mode, whose f0 is notched out).
+# PENMIX_MODE (lp bp hp notch), PENMIX_IS1 (0..31), PENMIX_IS2 (0..15); thd at 1.2 MHz in notch mode, whose f0 is notched out
 source [file join [file dirname [info script]] penmix.tcl]
 
 proc setting {name default pattern} {

@@ -85,7 +85,7 @@ C {lab_pin.sym} 2400 30 0 0 {name=l_RL1b_M lab=vcm}
 C {lab_pin.sym} 2380 0 0 1 {name=l_RL1b_B lab=vss}
 T {C2's foot to vcm through 2 x 101 ohm of res_high_po (5.73 x 0.5 um each, apart for matching): 50 ohm, as the
 band-pass input's 50 ohm source is there, so every mode has the same lead in the z1 integrator; it offsets part
-of the loop's excess phase at the notch (DR15)} 2250 -75 0 0 0.2 0.2 {}
+of the loop's excess phase at the notch} 2250 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 260 0 0 {name=MNI2 W=33.0 L=0.15 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l_MNI2_D lab=v2}
 C {lab_pin.sym} 180 260 0 1 {name=l_MNI2_G lab=s2}

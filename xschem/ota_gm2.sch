@@ -34,7 +34,7 @@ no body effect) and L = 2 (lower lvt Vt) raise the tail
 ~50 mV over 10/1 with body on vss; spent on W/L 9.5: gm
 500 uS at IS2 ~117 uA (tt, code ~11), HD3 at 124 mV pk,
 80 uA 1.8/2.4/1.4 % (tt/ss/ff) where 10/1 gave 2.0/2.5/1.6;
-tail >= 0.16 V at ss's signal peaks in the filter (DR1)
+tail >= 0.16 V at ss's signal peaks in the filter
 (inp side, diode side of the load)} 70 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M2
 L=2

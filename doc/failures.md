@@ -269,7 +269,7 @@ either side of the spines sharing its tracks.
 **The extracted core 4 % slow and the follower's margin 36 deg at tt (first drawing, one column, spines on the
 right).** Cause: tracks 80 um long to the spines gave x 117 fF, g 116 fF, d1 105 fF, z1 229 fF, o1 156 fF.
 Fix: the bands either side of a middle spine bundle (x 61 fF, g 72 fF, d1 41 fF), and the CCII's rework;
-the extracted follower then holds 45.7 deg at ss and 50 to 56 elsewhere (run R3 in doc/design_review.rst).
+the extracted follower then holds 45.7 deg at ss and 49.8 to 56.5 elsewhere (run R3 in doc/design_review.rst).
 
 **The f0 trim railed at ss_hot on the extraction (IS1 code 31).** Cause: the core's wiring adds ~0.2 pF to y
 (o1, o2) and ~0.27 pF to z1, 3 to 4 % of C1 and C2, and the trim range has about one code to spare. Fix: C1

@@ -1,0 +1,320 @@
+# The MCCTA's model: its parameters fitted to the block measurements (scripts/blocks.tcl), the non-ideal pole
+# and Q equations, and the filter around the Verilog-A model (model/mccta.va) on the kit's passives.
+source [file join [file dirname [info script]] penmix.tcl]
+source [file join [file dirname [info script]] blocks.tcl]
+namespace eval model {
+    variable pi 3.14159265358979
+    variable mid {16 8}
+}
+
+# complex numbers as {re im}
+proc model::cmul {a b} {
+    lassign $a ar ai; lassign $b br bi
+    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
+}
+proc model::cdiv {a b} {
+    lassign $a ar ai; lassign $b br bi
+    set d [expr {$br*$br + $bi*$bi}]
+    if {$d == 0} { penmix::fail "model: division by a zero measurement" }
+    list [expr {($ar*$br + $ai*$bi)/$d}] [expr {($ai*$br - $ar*$bi)/$d}]
+}
+proc model::cneg {a} { lmap x $a {expr {-$x}} }
+proc model::cabs {a} { lassign $a r i; expr {hypot($r, $i)} }
+proc model::carg {a} { lassign $a r i; expr {atan2($i, $r)} }
+
+# Excess phase at the high frequency as a pole (lag) or a zero (lead): {tp tz} in seconds.
+proc model::delay {h} {
+    variable pi
+    set ph [carg $h]
+    set t [expr {tan(abs($ph)) / (2 * $pi * $blocks::f_hi)}]
+    if {$ph < 0} { return [list $t 0] }
+    return [list 0 $t]
+}
+
+# Indices of the low and high frequency in a measurement's vectors (ac lin 12 from f_lo to f_hi).
+proc model::at {m exc vec which} {
+    set v [dict get $m $exc $vec]
+    lindex $v [expr {$which eq "lo" ? 0 : [llength $v] - 1}]
+}
+
+# The parameters at the mid codes' full measurement (excitations y x z1 z2 rt out) and the tables: at each IS1
+# code (IS2 at 8) and each IS2 code (IS1 at 16), the transconductor's gm at the low frequency, its tracking
+# gamma and excess phase at the high one, and the y node's conductance (the otas' outputs).
+proc model::fit {m tab1 tab2 ops} {
+    variable pi
+    set w [expr {2 * $pi * $blocks::f_hi}]
+    set p [dict create]
+    foreach f {lo hi} {
+        # copies: the Z current against X's with X held (y driven), the copy ratio itself
+        foreach k {1 2} { set alpha${k}($f) [cdiv [at $m y i(vpz$k) $f] [at $m y i(vpx) $f]] }
+        # the follower's device current with y held and x driven, seen through the Z1 copy; X's own node
+        # admittance (what the copies don't carry) is the rest of X's current
+        set idev [cdiv [at $m x i(vpz1) $f] $alpha1($f)]
+        set zx($f) [cneg [cdiv {1 0} $idev]]
+        set yd($f) [list [expr {[lindex $idev 0] - [lindex [at $m x i(vpx) $f] 0]}] \
+                         [expr {[lindex $idev 1] - [lindex [at $m x i(vpx) $f] 1]}]]
+        set beta($f) [cmul [at $m y i(vpx) $f] $zx($f)]
+    }
+    dict set p rx [lindex $zx(hi) 0]
+    dict set p lx [expr {max(0.0, [lindex $zx(hi) 1] / $w)}]
+    dict set p gx [expr {max(0.0, [lindex $yd(lo) 0])}]
+    dict set p cx [expr {max(0.0, [lindex $yd(hi) 1] / $w)}]
+    dict set p beta [cabs $beta(lo)]
+    lassign [delay [cdiv $beta(hi) $beta(lo)]] tp tz
+    dict set p tp_b $tp; dict set p tz_b $tz
+    dict set p alpha1 [cabs $alpha1(lo)]
+    dict set p alpha2 [cabs $alpha2(lo)]
+    dict set p alpha3 [cabs $alpha2(lo)]
+    lassign [delay [cdiv $alpha1(hi) $alpha1(lo)]] tp tz
+    dict set p tp_a $tp; dict set p tz_a $tz
+    # port parasitics: Y's capacitance with X following it; its conductance from the tables; Z1 and Z2
+    set yy [cneg [at $m y i(vpy) hi]]
+    set yyx [cmul [cneg [at $m x i(vpy) hi]] $beta(hi)]
+    dict set p cy [expr {max(0.0, ([lindex $yy 1] + [lindex $yyx 1]) / $w)}]
+    dict set p gyx [expr {[lindex [cmul [cneg [at $m x i(vpy) lo]] $beta(lo)] 0]}]
+    foreach k {1 2} {
+        set lo [cneg [at $m z$k i(vpz$k) lo]]
+        set hi [cneg [at $m z$k i(vpz$k) hi]]
+        dict set p gz$k [expr {max(0.0, [lindex $lo 0])}]
+        dict set p cz$k [expr {max(0.0, [lindex $hi 1] / $w)}]
+    }
+    # around the core: the router's feet and vcm's source impedance (band-pass), ref1's level
+    dict set p ron1 [lindex [at $m rt v(u1) hi] 0]
+    dict set p ron2 [lindex [at $m rt v(u2) hi] 0]
+    dict set p ron3 [lindex [at $m rt v(u3) hi] 0]
+    dict set p zo [lindex [at $m rt v(vcm) hi] 0]
+    # the output path (outsel, outbuf into 2 pF): its gain and the one pole its droop at f_hi gives
+    set hlo [at $m out v(out) lo]
+    set r [expr {[cabs [at $m out v(out) hi]] / [cabs $hlo]}]
+    dict set p out_gain [cabs $hlo]
+    dict set p out_tau [expr {$r < 1 ? sqrt(1.0 / ($r * $r) - 1) / $w : 0.0}]
+    # excess phase added to each transconductor's path by the calibration (model::calibrate)
+    dict set p d1 0.0
+    dict set p d2 0.0
+    dict set p ops $ops
+    foreach {k v} $p {
+        if {$k eq "ops"} continue
+        if {![string is double -strict $v] || $v != $v} { penmix::fail "model fit: $k is '$v'" }
+    }
+    foreach k {beta alpha1 alpha2} {
+        set v [dict get $p $k]
+        if {$v < 0.5 || $v > 1.5} { penmix::fail "model fit failed: $k = $v lies outside 0.5..1.5" }
+    }
+    # the tables
+    foreach {k tab exc vec} [list 1 $tab1 z1 i(vso1) 2 $tab2 z2 i(vso2)] {
+        set t [dict create]
+        dict for {c mc} $tab {
+            set glo [at $mc $exc $vec lo]
+            set ga [cdiv [at $mc $exc $vec hi] $glo]
+            lassign [delay $ga] tp tz
+            set gy [lindex [cneg [at $mc y i(vpy) lo]] 0]
+            set row [dict create gm [cabs $glo] gamma [cabs $ga] tp $tp tz $tz gy $gy]
+            dict for {q v} $row {
+                if {![string is double -strict $v] || $v != $v} { penmix::fail "model fit: gm$k table at code $c: $q is '$v'" }
+            }
+            if {[dict get $row gm] <= 0 || [dict get $row gamma] < 0.5 || [dict get $row gamma] > 1.5} {
+                penmix::fail "model fit failed: gm$k at code $c is [dict get $row gm] S, gamma [dict get $row gamma]"
+            }
+            dict set t $c $row
+        }
+        dict set p tab$k $t
+    }
+    return $p
+}
+
+# The code-dependent parameters at codes c1, c2: gm, gamma and the excess phase of each transconductor from its
+# table, and y's conductance (each ota's output conductance moves with its own code, added to the mid codes').
+proc model::at_codes {p c1 c2} {
+    variable mid
+    lassign $mid m1 m2
+    set r1 [dict get $p tab1 $c1]
+    set r2 [dict get $p tab2 $c2]
+    set gy [expr {[dict get $r1 gy] + [dict get $r2 gy] - [dict get $p tab1 $m1 gy] + [dict get $p gyx]}]
+    set t1 [expr {[dict get $r1 tp] - [dict get $r1 tz] + [dict get $p d1]}]
+    set t2 [expr {[dict get $r2 tp] - [dict get $r2 tz] + [dict get $p d2]}]
+    dict create gm1 [dict get $r1 gm] gamma1 [dict get $r1 gamma] tp_g1 [expr {max($t1, 0.0)}] tz_g1 [expr {max(-$t1, 0.0)}] \
+        gm2 [dict get $r2 gm] gamma2 [dict get $r2 gamma] tp_g2 [expr {max($t2, 0.0)}] tz_g2 [expr {max(-$t2, 0.0)}] \
+        gy [expr {max(0.0, $gy)}]
+}
+
+# The block measurements at this corner and the fit: filter operating points at every code, the tables at
+# each IS1 code (IS2 at 8) and each IS2 code (IS1 at 16), the whole core at the mid codes.
+proc model::measure_and_fit {} {
+    variable mid
+    set pairs [list $mid]
+    for {set c 0} {$c < 32} {incr c} { if {$c != 16} { lappend pairs [list $c 8] } }
+    for {set c 0} {$c < 16} {incr c} { if {$c != 8} { lappend pairs [list 16 $c] } }
+    set ops [blocks::ops $pairs]
+    set entries {}
+    foreach pr $pairs {
+        lassign $pr c1 c2
+        if {$pr eq $mid} { set excs {y x z1 z2 rt out} } elseif {$c2 == 8} { set excs {y z1} } else { set excs {y z2} }
+        lappend entries [list $c1 $c2 [dict get $ops [join $pr ,]] $excs]
+    }
+    set m [blocks::measure $entries]
+    set tab1 [dict create]
+    set tab2 [dict create]
+    for {set c 0} {$c < 32} {incr c} { dict set tab1 $c [dict get $m $c,8] }
+    for {set c 0} {$c < 16} {incr c} { dict set tab2 $c [dict get $m 16,$c] }
+    return [fit [dict get $m [join $mid ,]] $tab1 $tab2 [dict get $ops [join $mid ,]]]
+}
+
+# The parameters for the Verilog-A model card (all but the tables and the surroundings).
+proc model::card {p} {
+    set out {}
+    foreach k {beta tp_b tz_b rx lx gx cx alpha1 alpha2 alpha3 tp_a tz_a cy gz1 cz1 gz2 cz2} {
+        lappend out "$k=[format %.6g [dict get $p $k]]"
+    }
+    return [join $out " "]
+}
+
+# The kit's passives and the wire estimates on the filter's nets, as penmix.spice and wires.spice have them.
+proc model::passives {} {
+    set out ""
+    foreach {file re} [list spice/penmix.spice {^X(C1|C2|R1|R2) } spice/wires.spice {^Cw_(y|x|z1|z2|v1|v2|v3|vcm|ref1|in) }] {
+        set fh [open [file join $penmix::root $file]]
+        set n 0
+        foreach line [split [read $fh] \n] {
+            if {[regexp $re $line]} { append out [regsub -all {\mvss\M} $line 0] \n; incr n }
+        }
+        close $fh
+        if {$n == 0} { penmix::fail "model: no passives found in $file" }
+    }
+    return $out
+}
+
+# The compiled model (OpenVAF), once a bench.
+proc model::osdi {} {
+    set out [file join $penmix::workdir mccta.osdi]
+    if {![file exists $out]} {
+        if {[catch {exec openvaf [file join $penmix::root model mccta.va] -o $out 2>@1} err]} {
+            penmix::fail "openvaf failed: $err"
+        }
+        if {![file exists $out]} { penmix::fail "openvaf wrote no $out" }
+    }
+    return $out
+}
+
+# Band-pass f0 (Hz) and Q of the model at each code pair of the list: one ngspice run. A pair whose response
+# has no f0 or no Q gets "none" for it, with the reason in the dict's why.
+proc model::bp {p pairs {tag model}} {
+    set d "PENMIX model: the MCCTA in Verilog-A on the kit's passives\n"
+    append d ".include $::env(SIGNOFF_HEADER)\n"
+    set vary {gm1 gamma1 tp_g1 tz_g1 gm2 gamma2 tp_g2 tz_g2 gy}
+    set first [at_codes $p {*}[lindex $pairs 0]]
+    append d ".param [join [lmap k $vary {format %s=%.6g $k [dict get $first $k]}]]\n"
+    append d ".model mc mccta_va [card $p] [join [lmap k $vary {string cat $k = \{ $k \}}]]\n"
+    append d "Vcm vcm0 0 {vcm}\nRzo vcm0 vcm [dict get $p zo]\n"
+    append d "Vr1 ref1 0 [dict get $p ops ref1]\n"
+    append d "Vsrc src 0 dc {vcm} ac 1\nRsrc src in 50\n"
+    append d "Rin in v1 [dict get $p ron1]\nRv2 v2 vcm [dict get $p ron2]\nRv3 v3 vcm [dict get $p ron3]\n"
+    append d "Vz3 z3 0 {vcm}\nN1 y x z1 z2 z3 ref1 vcm mc\n"
+    set tau [dict get $p out_tau]
+    append d "Eout eo 0 z2 vcm [dict get $p out_gain]\nRout eo out 1k\nCout out 0 [format %.6g [expr {$tau / 1e3}]]\n"
+    append d [passives]
+    append d ".control\npre_osdi [osdi]\nset filetype=binary\n"
+    set i 0
+    foreach pr $pairs {
+        lassign $pr c1 c2
+        dict for {k v} [at_codes $p $c1 $c2] { append d "alterparam $k = [format %.6g $v]\n" }
+        append d "reset\n"
+        append d "ac dec 200 1e6 200e6\nwrite ${tag}_$i.raw v(out) v(in)\n"
+        incr i
+    }
+    append d ".endc\n.end\n"
+    penmix::run $tag $d
+    set out {}
+    set i 0
+    foreach pr $pairs {
+        set f [file join $penmix::workdir ${tag}_$i.raw]
+        if {[catch {meas::bp_file $f v(out) v(in)} r]} {
+            # a pair with no f0 or Q: marked, with the reason
+            if {[catch {meas::Response $f v(out) v(in)} resp]} { penmix::fail $resp }
+            lappend out [dict create f0 none q none why [lindex [split $r \n] 0]]
+        } else {
+            lappend out [dict create f0 [expr {[dict get $r f0_mhz] * 1e6}] q [dict get $r q] why ""]
+        }
+        incr i
+    }
+    return $out
+}
+
+# The non-ideal pole and Q equations at codes c1, c2, with the tracking errors and the port parasitics:
+#   D(s) = s^2 C1' C2' R2' + s C2' (gy R2' + alpha2 beta gamma2 gm2 R1') + alpha1 beta gamma1 gm1
+#   w0 = sqrt(alpha1 beta gamma1 gm1 / (C1' C2' R2')),  Q0 = w0 C1' R2' / (gy R2' + alpha2 beta gamma2 gm2 R1')
+# and the excess phases at w0: phi1 on the gm1 path raises Q, phi2 on the gm2 path raises the pole,
+#   Q = Q0 / (1 - Q0 phi1),  w = w0 sqrt(1 + phi2 / Q0)
+# C1, C2, R1, R2 are the kit's values at this corner (model::passive_values).
+proc model::equations {p pv c1 c2} {
+    variable pi
+    set v [at_codes $p $c1 $c2]
+    set gm1 [expr {[dict get $v gm1] * [dict get $v gamma1]}]
+    set gm2 [expr {[dict get $v gm2] * [dict get $v gamma2]}]
+    set ab1 [expr {[dict get $p alpha1] * [dict get $p beta]}]
+    set ab2 [expr {[dict get $p alpha2] * [dict get $p beta]}]
+    set c1p [expr {[dict get $pv c1] + [dict get $p cy] + [dict get $pv cw_y]}]
+    set c2p [expr {[dict get $pv c2] + [dict get $p cz1] + [dict get $pv cw_z1]}]
+    set r2p [expr {[dict get $pv r2] + [dict get $p rx] + [dict get $p ron3] + [dict get $p zo]}]
+    set r1p [expr {[dict get $pv r1] + [dict get $p ron2] + [dict get $p zo]}]
+    set w0 [expr {sqrt($ab1 * $gm1 / ($c1p * $c2p * $r2p))}]
+    set q0 [expr {$w0 * $c1p * $r2p / ([dict get $v gy] * $r2p + $ab2 * $gm2 * $r1p)}]
+    set common [expr {[dict get $p tp_b] - [dict get $p tz_b] + [dict get $p tp_a] - [dict get $p tz_a]}]
+    set lag [expr {atan($w0 * [dict get $p lx] / $r2p) - atan($w0 * [dict get $p cx] * $r2p)}]
+    set phi1 [expr {$w0 * ($common + [dict get $v tp_g1] - [dict get $v tz_g1]) + $lag}]
+    set phi2 [expr {$w0 * ($common + [dict get $v tp_g2] - [dict get $v tz_g2]) + $lag \
+        + atan($w0 * $r1p * ([dict get $p cz2] + [dict get $pv cw_z2]))}]
+    set q [expr {$q0 / (1 - $q0 * $phi1)}]
+    return [dict create f0 [expr {$w0 * sqrt(1 + $phi2 / $q0) / (2 * $pi)}] q $q]
+}
+
+# C1, C2 (F) and R1, R2 (ohm) at this corner, from the kit's models: one AC run on the passives alone; the
+# wire estimates on y and z1 from wires.spice.
+proc model::passive_values {} {
+    variable pi
+    set d "PENMIX model: the filter's passives at this corner\n.include $::env(SIGNOFF_HEADER)\n"
+    append d "Vy y 0 dc {vcm} ac 1\nVz1 z1 0 dc {vcm} ac 1\nVv1 v1 0 {vcm}\nVz2 z2 0 dc {vcm} ac 1\nVv2 v2 0 {vcm}\nVx x 0 dc {vcm} ac 1\nVv3 v3 0 {vcm}\n"
+    append d [regsub -all {\mCw_\S+\s+\S+\s+0\s+\S+\n} [passives] ""]
+    append d ".control\nset filetype=binary\nac lin 1 $blocks::f_hi $blocks::f_hi\nwrite passives.raw i(vy) i(vz1) i(vz2) i(vx)\n.endc\n.end\n"
+    penmix::run passives $d
+    set pl [lindex [raw::read [file join $penmix::workdir passives.raw]] 0]
+    set w [expr {2 * $pi * $blocks::f_hi}]
+    set pv [dict create]
+    dict set pv c1 [expr {-[lindex [raw::complex $pl i(vy)] 0 1] / $w}]
+    dict set pv c2 [expr {-[lindex [raw::complex $pl i(vz1)] 0 1] / $w}]
+    dict set pv r1 [expr {-1.0 / [lindex [raw::complex $pl i(vz2)] 0 0]}]
+    dict set pv r2 [expr {-1.0 / [lindex [raw::complex $pl i(vx)] 0 0]}]
+    foreach {k n} {cw_y y cw_z1 z1 cw_z2 z2} {
+        set fh [open [file join $penmix::root spice wires.spice]]; set t [read $fh]; close $fh
+        if {![regexp -line "^Cw_$n\\s+$n\\s+vss\\s+(\\S+)" $t -> v]} { penmix::fail "model: no wire estimate on $n" }
+        dict set pv $k [expr {[string map {f e-15 p e-12} $v]}]
+    }
+    return $pv
+}
+
+# The calibration: the two excess phases the block benches can't see in place (d1 on gm1's path, d2 on gm2's),
+# fitted so that the model's f0 and Q at the mid codes equal the transistors'; Newton's method on finite
+# differences, at most six steps. A fit that does not converge to 0.1 % ends the bench.
+proc model::calibrate {p f0t qt} {
+    variable mid
+    set h 50e-12
+    for {set it 0} {$it < 6} {incr it} {
+        set runs [list $p [dict replace $p d1 [expr {[dict get $p d1] + $h}]] [dict replace $p d2 [expr {[dict get $p d2] + $h}]]]
+        set r {}
+        foreach q $runs k {0 1 2} {
+            set m [lindex [bp $q [list $mid] cal${it}_$k] 0]
+            if {[dict get $m f0] eq "none"} { penmix::fail "model calibration: no f0 or Q at the mid codes: [dict get $m why]" }
+            lappend r [list [expr {log([dict get $m f0] / $f0t)}] [expr {log([dict get $m q] / $qt)}]]
+        }
+        lassign [lindex $r 0] e0 e1
+        puts stderr [format "model: calibration step %d: d1 %.3g s, d2 %.3g s, f0 off by %.3f %%, Q by %.3f %%" \
+            $it [dict get $p d1] [dict get $p d2] [expr {$e0 * 100}] [expr {$e1 * 100}]]
+        if {abs($e0) < 1e-3 && abs($e1) < 1e-3} { return $p }
+        set a [expr {([lindex $r 1 0] - $e0) / $h}]; set b [expr {([lindex $r 2 0] - $e0) / $h}]
+        set c [expr {([lindex $r 1 1] - $e1) / $h}]; set d [expr {([lindex $r 2 1] - $e1) / $h}]
+        set det [expr {$a * $d - $b * $c}]
+        if {$det == 0} { penmix::fail "model calibration failed: f0 and Q do not move with the excess phases" }
+        dict set p d1 [expr {[dict get $p d1] - ($d * $e0 - $b * $e1) / $det}]
+        dict set p d2 [expr {[dict get $p d2] - (-$c * $e0 + $a * $e1) / $det}]
+    }
+    penmix::fail "model calibration failed: f0 and Q at the mid codes not within 0.1 % after six steps"
+}

@@ -29,6 +29,7 @@ set kit [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
 set setup {}; set hold {}; set antenna {}
 foreach {corner lib} [list slow sky130_fd_sc_hd__ss_n40C_1v60.lib fast sky130_fd_sc_hd__ff_100C_1v95.lib] {
     set env(FLOW_RESULTS) $res
+    set env(FLOW_SDC) [file join $root flow modedec.sdc]
     set env(FLOW_LIB) [file join $kit $lib]
     if {$corner eq "slow"} { set env(FLOW_GATES) [file join $work modedec_gates.v] } else { unset -nocomplain env(FLOW_GATES) }
     set out [file join $work sta_$corner.log]

@@ -1,9 +1,10 @@
-# OpenROAD on the flow's final database with one Liberty (env FLOW_LIB): slacks with a 5 % derate on the
-# flow's extracted parasitics, antenna check; with env FLOW_GATES, the gate netlist less its fill cells too.
+# OpenROAD on the flow's final database with one Liberty (env FLOW_LIB) and the source SDC (env FLOW_SDC):
+# slacks with a 5 % derate on the flow's extracted parasitics, antenna check; with env FLOW_GATES, the gate
+# netlist less its fill cells too.
 set res $::env(FLOW_RESULTS)
 read_db $res/6_final.odb
 read_liberty $::env(FLOW_LIB)
-read_sdc $res/6_final.sdc
+read_sdc $::env(FLOW_SDC)
 read_spef $res/6_final.spef
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -13,6 +13,7 @@ proc slurp {path} {
     set fh [open $path]; set t [read $fh]; close $fh; return $t
 }
 
+foreach v {FLOW_HOME PDK_ROOT} { if {![info exists env($v)]} { fail "$v is not set" } }
 file delete -force $work
 file mkdir $work
 set env(TMPDIR) /tmp

@@ -1,8 +1,23 @@
 namespace eval meas {}
 
-# coherent DFT over the last nper whole periods, resampled -spp points a period; harmonics 2 to 9
+# amplitude of bin k (k cycles over the window) of a coherent DFT of xs
+proc meas::Dft {xs k} {
+    set w [expr {2.0 * acos(-1) * $k / [llength $xs]}]
+    set re 0.0
+    set im 0.0
+    set i 0
+    foreach x $xs {
+        set re [expr {$re + $x * cos($w * $i)}]
+        set im [expr {$im - $x * sin($w * $i)}]
+        incr i
+    }
+    return [expr {2.0 * hypot($re, $im) / [llength $xs]}]
+}
+
+# coherent DFT over the last nper whole periods, resampled -spp points a period; harmonics 2 to 9;
+# -bins K adds the amplitudes of bins 1..K (bin k at k f0 / nper) as spectrum
 proc meas::thd {t v f0 settle nper args} {
-    set o [Opts {spp 256 minstep 10} $args]
+    set o [Opts {spp 256 minstep 10 bins 0} $args]
     set n [llength $t]
     if {[llength $v] != $n} {
         refuse "thd: [llength $v] values for $n time points"
@@ -72,26 +87,26 @@ proc meas::thd {t v f0 settle nper args} {
         }
     }
     # coherent DFT at harmonics 1..9
-    set pi2 [expr {2.0 * acos(-1)}]
     set amps {}
     for {set h 1} {$h <= 9} {incr h} {
-        set re 0.0
-        set im 0.0
-        set w [expr {$pi2 * $h / $spp}]
-        set k 0
-        foreach x $xs {
-            set re [expr {$re + $x * cos($w * $k)}]
-            set im [expr {$im - $x * sin($w * $k)}]
-            incr k
-        }
-        lappend amps [expr {2.0 * hypot($re, $im) / $N}]
+        lappend amps [Dft $xs [expr {$h * $nper}]]
     }
     set h1 [lindex $amps 0]
     if {$h1 <= 0} { refuse "thd: no fundamental at $f0 Hz" }
     set s 0.0
     foreach a [lrange $amps 1 end] { set s [expr {$s + $a * $a}] }
-    return [dict create thd_pct [expr {100.0 * sqrt($s) / $h1}] h1 $h1 harmonics $amps \
+    set r [dict create thd_pct [expr {100.0 * sqrt($s) / $h1}] h1 $h1 harmonics $amps \
         tstart $tstart tend $tend]
+    set bins [dict get $o bins]
+    if {![string is integer -strict $bins] || $bins < 0 || $bins >= $N / 2} {
+        refuse "thd: -bins $bins is not a whole number from 0 to [expr {$N / 2 - 1}]"
+    }
+    if {$bins > 0} {
+        set spec {}
+        for {set k 1} {$k <= $bins} {incr k} { lappend spec [Dft $xs $k] }
+        dict set r spectrum $spec
+    }
+    return $r
 }
 
 # onoise_total (V rms) from the integrated plot of a .noise run.

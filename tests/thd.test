@@ -49,6 +49,18 @@ test thd-1.4 {a pure sine gives THD near zero} -body {
     expr {[dict get [meas::thd $t $v 1e6 5e-6 10] thd_pct] < 0.01}
 } -result 1
 
+test thd-1.5 {-bins gives the window's spectrum: the harmonics at bins 10, 20, 30, little between} -body {
+    set r [meas::thd {*}[tv $tr v(c)] 1e6 5e-6 10 -bins 35]
+    set s [dict get $r spectrum]
+    list [llength $s] [expr {[lindex $s 9] == [lindex [dict get $r harmonics] 0]}] \
+        [expr {[rel [lindex $s 19] 5e-3] < 0.02}] [expr {[rel [lindex $s 29] 10e-3] < 0.02}] \
+        [expr {[lindex $s 14] < 1e-4}]
+} -result {35 1 1 1 1}
+
+test thd-1.6 {-bins at or beyond half the samples is refused} -body {
+    refusal {meas::thd {*}[tv $tr v(c)] 1e6 5e-6 10 -spp 64 -bins 320}
+} -match glob -result {{MEAS REFUSED} {*-bins 320 is not a whole number from 0 to 319*}}
+
 # --- refusals ---------------------------------------------------------------------------
 
 test thd-2.1 {a transient that stopped early (ngspice run shorter than asked) is refused} -body {

@@ -104,10 +104,12 @@ proc penmix::thd {c1 c2 mode vin_pk fin} {
 }
 
 # Integrated output noise (uV rms) from 100 kHz to 100 MHz at `out`. SPARSE, not KLU, which breaks .noise.
+# The raw file holds the integrated plot, then the output density for the datasheet's plot.
 proc penmix::noise {c1 c2 mode} {
     variable workdir
     set name "noise_${mode}_${c1}_${c2}"
     set control "noise v(out) vsrc dec 50 1e5 1e8 1\nsetplot noise2\nwrite $name.raw all"
+    append control "\nset appendwrite\nsetplot noise1\nwrite $name.raw onoise_spectrum"
     penmix::run $name [penmix::deck "noise, mode $mode, IS1 $c1, IS2 $c2" $c1 $c2 $mode $control 0 0 ".options sparse\n"]
     return [dict get [meas::noise_file [file join $workdir $name.raw]] vn_uvrms]
 }

@@ -31,7 +31,7 @@ CORNER ?= tt
 MODE ?= bp
 IS1 ?= 16
 IS2 ?= 8
-.PHONY: sim test test-meas signoff check-args tune layout lvs pex layout-png model sweep-tuning
+.PHONY: sim test test-meas signoff check-args tune layout lvs pex layout-png model sweep-tuning plots
 
 check-args:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "CORNER=$(CORNER) is not a corner; choose one of: $(CORNERS)" >&2; exit 2;; esac
@@ -83,6 +83,29 @@ layout-png: layout
 	signoff extract signoff/mccta.toml mccta
 	@mkdir -p doc/plots
 	klayout -zz -r scripts/layout_png.py -rd gds=build/extracted/mccta.gds -rd png=doc/plots/mccta_layout.png
+
+# ---- The datasheet's plots ----
+SRC ?= build/signoff/penmix/spec
+RUN ?= the sign-off run in $(SRC) at commit $(shell git rev-parse --short HEAD)
+TUNING ?= doc/tuning/sweep_$(CORNER).txt
+PLOTS := responses tuning_map thd_spectrum noise_density layout
+PLOTDIR ?= doc/plots
+
+build/extracted/mccta.gds: build/layout/mccta.mag
+	signoff extract signoff/mccta.toml mccta
+
+## plots              doc/plots/{responses,tuning_map,thd_spectrum,noise_density,layout}.png from a sign-off run's
+##                    raw files at CORNER (tt), the tuning map and the extracted core
+##                    (SRC=build/signoff/penmix/spec RUN="name" TUNING=doc/tuning/sweep_CORNER.txt)
+plots: export PLOTS_RUN = $(RUN)
+plots: check-args build/extracted/mccta.gds
+	@command -v gnuplot >/dev/null || { echo "make plots: gnuplot is not installed (apt-get install gnuplot-nox)" >&2; exit 1; }
+	@rm -rf build/plots && mkdir -p build/plots $(PLOTDIR)
+	tclsh scripts/plotdata.tcl $(SRC) $(CORNER) $(TUNING) build/plots
+	klayout -zz -r scripts/layout_shapes.py -rd gds=build/extracted/mccta.gds -rd out=build/plots/layout.dat
+	@test -s build/plots/layout.dat || { echo "make plots: KLayout wrote no build/plots/layout.dat" >&2; exit 1; }
+	gnuplot -c scripts/plots.gp "$$PLOTS_RUN" build/plots build/plots
+	cp $(PLOTS:%=build/plots/%.png) $(PLOTDIR)/
 
 # not built yet (each stands in signoff/pending)
 tune model sweep-tuning:

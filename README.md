@@ -80,6 +80,7 @@ On a fresh machine of this project's kind (ngspice 45, xschem, Magic, netgen, KL
 | `make lvs` | DRC (Magic and KLayout) and netgen LVS of the drawn core (`signoff run signoff/mccta.toml --only drc,lvs`) |
 | `make pex CORNER=` | extracts the core (C only, `signoff extract`) and runs the band-pass at the mid codes on it |
 | `make layout-png` | `doc/plots/mccta_layout.png` from the extracted core's GDS (`scripts/layout_png.py`, KLayout) |
+| `make plots [SRC=build/signoff/penmix/spec] [RUN="name"] [TUNING=doc/tuning/sweep_tt.txt]` | the datasheet's plots, `doc/plots/{responses,tuning_map,thd_spectrum,noise_density,layout}.png`, from a sign-off run's raw files at CORNER (tt), the tuning map of `make sweep-tuning` and the extracted core (`scripts/plotdata.tcl`, `scripts/layout_shapes.py`, `scripts/plots.gp`); each title names RUN, and a missing or short input stops it |
 | `make netlist` | writes `netlist/CELL.spice` from each xschem schematic `xschem/CELL.sch` |
 | `make test` | the measurement tcltests, the netlists rebuilt for comparison, the core drawn, then both sign-offs |
 | `make signoff` | both sign-offs alone |
@@ -111,7 +112,7 @@ where the core is extracted, because the cells around it (DAC, router, buffers) 
 | `spice/` | the levels above, by hand: `mccta.spice` (the core), `penmix.spice` (the filter), `wires.spice` (estimated wiring between the blocks) |
 | `layout/` | `mccta.tcl`, the Magic script that draws the core with the kit's device generators |
 | `benches/` | ngspice decks of the filter and of each block, and `post.tcl`, which turns their raw files into figures |
-| `scripts/` | the trim search and the runs behind the `tuned`, `sim`, `headroom` and `notch` benches; the crossings run; the layout PNG (Tcl, one Python script for KLayout) |
+| `scripts/` | the trim search and the runs behind the `tuned`, `sim`, `headroom` and `notch` benches; the crossings run; the layout PNG and the datasheet's plots (Tcl, gnuplot, two Python scripts for KLayout) |
 | `meas/` | the measurements as product code (Tcl): raw-file reader, band-pass f0 and Q, notch, THD, noise |
 | `tests/` | tcltests of `meas/` on RLC netlists run through ngspice and on files that must be refused; the planted faults |
 | `doc/` | `design_review.rst` (every review finding with its run, figure and status), `failures.md` (design failures met), `crossings.md`, `plots/` |

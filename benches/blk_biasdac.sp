@@ -25,6 +25,8 @@ Vlo lo 0 0.3
 Vl1 lo l1 0
 Vl2 lo l2 0
 X2 iref2 vdd vdd vdd vdd vdd vdd vdd vdd vdd l1 l1 l1 l1 l1 l1 l2 nb2 pb2 vdd 0 biasdac
+* gear: the trapezoidal rule at a 5 ns step rings point to point on the output currents after a code edge
+.options method=gear
 .control
 set num_threads=1
 op

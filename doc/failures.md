@@ -323,3 +323,29 @@ W/L (scratch biasdac, codes 29/9: the DAC's margin 56.9 -> 60.4 mV; the units ar
 kept); gm2's pair at 38/4 instead of 19/2 (scratch, codes 29/10: the DAC's margin 85.7 mV, but the trim moved
 about five IS1 codes down, ff_cold to code 1, and THD rose to 1.78 % at ss_hot and 1.64 % at ff_cold: not
 kept). Listed in signoff/pending with 48.1 mV; the next attempt is a wider gm2 with the IS2 offset re-centred.
+
+## The IS1 DAC's settling at the crossings
+
+Runs here: `signoff sim signoff/crossings.toml blk_biasdac --corner C --samples 0` and `signoff sim
+signoff/penmix.toml BENCH --corner C --samples 0` on the working tree of branch dacsettle (off commit fd99f41,
+biasdac's circuit unchanged), and scratch copies of the blk_biasdac deck where marked.
+
+**dac_settle 1104 ns at fast_cold (crossings run C1; at most 1000) was integration ringing, not the DAC.**
+After the 15 -> 16 edge the IS1 current alternated from one time point to the next, 195.7 and 217.3 uA still
+0.3 us after the edge, at exactly the deck's 5 ns largest step (a scratch deck of that one step at fast_cold),
+and the 1 % window's last crossing fell on that envelope. Cause: the trapezoidal rule leaves an undamped
+point-to-point mode in the current of a capacitance whose voltage is held (the outputs sit on ideal sources);
+at a 5 ns step it dies out only over microseconds. The figure followed the step, not the circuit: fast_cold
+1104 ns (trapezoidal, 5 ns), 303 (1 ns), 305 (0.5 ns); Gear 303 (5 ns), 304 (2 ns); tt 711 ns (trapezoidal, 5
+ns), 370 (0.5 ns), 365 (Gear, 5 ns); ss 445, 433, 431 likewise (scratch copies). The DNL readings carried it
+too: fast_cold 0.025 LSB, 0.0028 once converged. Fix: the bench integrates with Gear at its 5 ns step (17 s a
+run as before). dac_settle 365 / 431 / 343 / 403 / 324 ns at tt / ss / ff / ss_hot / ff_cold, 303 ns at
+fast_cold, 431 ns at most over the eight crossings (slow_cold, ss_rc_low); dac2_settle 111 to 139 ns.
+
+**The cause first named, slower starved ramps at fast_cold, does not hold.** The switch gates' 10 to 90 %
+ramps (scratch step deck, Gear, 0.5 ns step): rises 18 to 34 ns at every corner, falls 33 ns (IS1 bit 0) to
+474 ns (IS1 bit 4 at ss); fast_cold's are the shortest of the six (rises 18 to 21 ns, falls 33 to 178 ns). The
+303 ns left at fast_cold is nb's recovery: the edge leaves nb 0.8 mV high at 0.2 us (1.9 % of IS1), and the
+helper loop, slowed to ~2 MHz by the 16 pF on iref for noise, takes ~0.3 us to remove it. The drivers'
+comments had said ~0.2 uA and ~200 ns for every ramp; they now quote the tt ramps. Not changed: the drivers,
+the units, the nb loop.

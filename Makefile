@@ -128,6 +128,36 @@ plots: check-args build/extracted/mccta.gds
 	gnuplot -c scripts/plots.gp "$$PLOTS_RUN" build/plots build/plots
 	cp $(PLOTS:%=build/plots/%.png) $(PLOTDIR)/
 
-# not built yet (each stands in signoff/pending)
-tune model sweep-tuning:
-	@echo "make $@: not built yet; see signoff/pending" >&2; exit 2
+# ---- The model ----
+F0 ?= 12e6
+Q ?= 1
+.PHONY: check-tune
+check-tune:
+	@[[ "$(F0)" =~ ^[0-9]+(\.[0-9]*)?([eE][+-]?[0-9]+)?$$ ]] && awk 'BEGIN{exit !($(F0) > 0)}' || { echo "F0=$(F0) is not a frequency in Hz above 0 (e.g. F0=12e6)" >&2; exit 2; }
+	@[[ "$(Q)" =~ ^[0-9]+(\.[0-9]*)?([eE][+-]?[0-9]+)?$$ ]] && awk 'BEGIN{exit !($(Q) > 0)}' || { echo "Q=$(Q) is not a quality factor above 0 (e.g. Q=1)" >&2; exit 2; }
+
+## model              fits the Verilog-A model (model/mccta.va) on the extracted core at CORNER, prints its
+##                    parameters and compares its f0 with the transistors' at the tuned codes and the code ends
+model: check-args layout
+	signoff sim signoff/penmix.toml model --corner $(CORNER) --samples 0 --out build/signoff/$@-$(CORNER)
+
+## tune               F0=12e6 Q=1 [CORNER=]: IS1 for f0, then IS2 for Q, predicted by the model; checked on
+##                    the transistors (f0 within 3 %, Q within 10 %)
+# signoff sim ends non-zero here whatever the outcome, as the model_f0 row gets no figure from these tasks: the
+# outcome is the task's own line in the bench's log
+TASKLOG = build/signoff/$@-$(CORNER)/spec/model/$(CORNER)/command.log
+tune: check-args check-tune layout
+	-PENMIX_TASK=tune PENMIX_F0=$(F0) PENMIX_Q=$(Q) signoff sim signoff/penmix.toml model --corner $(CORNER) --samples 0 --out build/signoff/$@-$(CORNER)
+	@grep -h '^tune: \|^penmix: ' $(TASKLOG) >&2 || { echo "make tune: no log at $(TASKLOG)" >&2; exit 1; }
+	@grep -q '^tune: the model predicts .*: met$$' $(TASKLOG)
+
+## sweep-tuning       the f0 and Q map of the model over all 32 x 16 code pairs at CORNER, into
+##                    doc/tuning/sweep_CORNER.txt (pairs with no f0 or Q marked)
+sweep-tuning: check-args layout
+	@mkdir -p doc/tuning
+	@rm -f doc/tuning/sweep_$(CORNER).txt
+	-PENMIX_TASK=sweep PENMIX_SWEEP_OUT=$(CURDIR)/doc/tuning/sweep_$(CORNER).txt signoff sim signoff/penmix.toml model --corner $(CORNER) --samples 0 --out build/signoff/$@-$(CORNER)
+	@grep -q '^sweep_pairs = 512$$' $(TASKLOG) && [ "$$(grep -vc '^#' doc/tuning/sweep_$(CORNER).txt)" = 512 ] \
+	  || { grep -h '^penmix: ' $(TASKLOG) >&2; echo "make sweep-tuning: the map is not whole; see $(TASKLOG)" >&2; rm -f doc/tuning/sweep_$(CORNER).txt; exit 1; }
+	@echo "doc/tuning/sweep_$(CORNER).txt: $$(grep -c ' none ' doc/tuning/sweep_$(CORNER).txt) of 512 pairs with no f0 or Q"
+

@@ -3,6 +3,7 @@
 //   v_x  = beta v_y - (rx + s lx) i_x
 //   i_zk = alpha_k i_x                      (current out of X gives current out of Zk)
 //   i_y  = -gamma1 gm1 v_z1 - gamma2 gm2 v_z2
+// gm1's pair also couples z1 into ref1 (cc1), whose source impedance lies outside the core.
 // i_x is the follower's device current, which the copies carry; X's own node (gx, cx) takes part of it
 // before the port. Each path has one excess-phase pole (tp) or, where the block leads, one zero (tz); port
 // parasitics gy, cy at Y and gzk, czk at each Z.
@@ -32,6 +33,7 @@ module mccta_va(y, x, z1, z2, z3, ref1, ref2);
     parameter real gm2 = 500e-6 from (0:inf);
     parameter real gamma1 = 1.0 from (0:inf);
     parameter real gamma2 = 1.0 from (0:inf);
+    parameter real cc1 = 0;
     parameter real tp_g1 = 0 from [0:inf);
     parameter real tz_g1 = 0 from [0:inf);
     parameter real tp_g2 = 0 from [0:inf);
@@ -53,12 +55,14 @@ module mccta_va(y, x, z1, z2, z3, ref1, ref2);
         I(x, ref2) <+ -V(ix, ref2) + gx * V(x, ref2) + cx * ddt(V(x, ref2));
         // copies: (1 + s tp_a) i_z = (1 + s tz_a) i_x
         I(iz, ref2) <+ V(iz, ref2) + tp_a * ddt(V(iz, ref2)) - (V(ix, ref2) + tz_a * ddt(V(ix, ref2)));
-        I(z1, ref1) <+ -alpha1 * V(iz, ref2) + gz1 * V(z1, ref1) + cz1 * ddt(V(z1, ref1));
+        I(z1, ref2) <+ -alpha1 * V(iz, ref2) + gz1 * V(z1, ref2) + cz1 * ddt(V(z1, ref2));
         I(z2, ref2) <+ -alpha2 * V(iz, ref2) + gz2 * V(z2, ref2) + cz2 * ddt(V(z2, ref2));
         I(z3, ref2) <+ -alpha3 * V(iz, ref2) + gz3 * V(z3, ref2) + cz3 * ddt(V(z3, ref2));
         // transconductors' inputs after their poles
         I(g1, ref2) <+ V(g1, ref2) + tp_g1 * ddt(V(g1, ref2)) - (V(z1, ref1) + tz_g1 * ddt(V(z1, ref1)));
         I(g2, ref2) <+ V(g2, ref2) + tp_g2 * ddt(V(g2, ref2)) - (V(z2, ref2) + tz_g2 * ddt(V(z2, ref2)));
+        // gm1's pair couples Z1 into ref1 (through its tail and the ref1-side gates)
+        I(ref1, ref2) <+ -cc1 * ddt(V(z1, ref2));
         I(y, ref2) <+ gamma1 * gm1 * V(g1, ref2) + gamma2 * gm2 * V(g2, ref2) + gy * V(y, ref2) + cy * ddt(V(y, ref2));
     end
 endmodule

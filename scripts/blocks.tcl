@@ -58,6 +58,7 @@ Xvcm vref vcm ref1v nb vdd 0 vcmbuf
 Xr0 in0 vcm w1 w2 w3 vdd 0 0 vdd 0 vdd vdd 0 inroute
 Vin0 in0 0 {vcm}
 Izo 0 vcm dc 0 ac 0
+Ir1v 0 ref1v dc 0 ac 0
 Vcmi vcmi 0 {vr2}
 Vini ini 0 {vr2}
 Xr1 ini vcmi u1 u2 u3 vdd 0 0 vdd 0 vdd vdd 0 inroute
@@ -75,8 +76,8 @@ Cload out 0 2p
 }
 
 # Small-signal measurements at f_lo and f_hi for each entry {c1 c2 op excitations}; excitations are
-# among y x z1 z2 (one port's source at 1 V AC, the rest at 0), rt (router and vcm currents) and out (the
-# output path).
+# among y x z1 z2 (one port's source at 1 V AC, the rest at 0), rt (router and vcm currents), out (the
+# output path) and r1 (a current into ref1).
 # Returns dict "c1,c2" -> exc -> dict of complex {re im} pairs per frequency, keyed by what they are.
 proc blocks::measure {entries} {
     set src {y vpy x vpx z1 vpz1 z2 vpz2}
@@ -93,8 +94,9 @@ proc blocks::measure {entries} {
             foreach {n s} $src { append control "alter @$s\[acmag\] = [expr {$n eq $exc}]\n" }
             foreach s {izo ir1 ir2 ir3} { append control "alter @$s\[acmag\] = [expr {$exc eq "rt"}]\n" }
             append control "alter @vzo\[acmag\] = [expr {$exc eq "out"}]\n"
+            append control "alter @ir1v\[acmag\] = [expr {$exc eq "r1"}]\n"
             append control "ac lin 12 $blocks::f_lo $blocks::f_hi\n"
-            append control "write fx_${i}_$exc.raw i(vpy) i(vpx) i(vpz1) i(vpz2) i(vso1) i(vso2) v(vcm) v(u1) v(u2) v(u3) v(out)\n"
+            append control "write fx_${i}_$exc.raw i(vpy) i(vpx) i(vpz1) i(vpz2) i(vso1) i(vso2) v(vcm) v(u1) v(u2) v(u3) v(out) v(ref1v)\n"
         }
         incr i
     }

@@ -83,6 +83,10 @@ proc model::fit {m tab1 tab2 ops} {
     dict set p ron2 [lindex [at $m rt v(u2) hi] 0]
     dict set p ron3 [lindex [at $m rt v(u3) hi] 0]
     dict set p zo [lindex [at $m rt v(vcm) hi] 0]
+    # ref1's source (vcmbuf's level shift with the core's ref1 gates on it): a conductance and a capacitance to vcm
+    set yr1 [cdiv {1 0} [at $m r1 v(ref1v) hi]]
+    dict set p gr1 [lindex [cdiv {1 0} [at $m r1 v(ref1v) lo]] 0]
+    dict set p cr1 [expr {[lindex $yr1 1] / $w}]
     # the output path (outsel, outbuf into 2 pF): its gain and the one pole its droop at f_hi gives
     set hlo [at $m out v(out) lo]
     set r [expr {[cabs [at $m out v(out) hi]] / [cabs $hlo]}]
@@ -104,11 +108,20 @@ proc model::fit {m tab1 tab2 ops} {
     foreach {k tab exc vec} [list 1 $tab1 z1 i(vso1) 2 $tab2 z2 i(vso2)] {
         set t [dict create]
         dict for {c mc} $tab {
-            set glo [at $mc $exc $vec lo]
-            set ga [cdiv [at $mc $exc $vec hi] $glo]
+            # gm1 against z1 - ref1: ref1 moves by k of z1 through gm1's own coupling
+            foreach f {lo hi} {
+                set g($f) [at $mc $exc $vec $f]
+                if {$k == 1} {
+                    set kf [at $mc z1 v(ref1v) $f]
+                    set g($f) [cdiv $g($f) [list [expr {1 - [lindex $kf 0]}] [expr {-[lindex $kf 1]}]]]
+                }
+            }
+            set glo $g(lo)
+            set ga [cdiv $g(hi) $glo]
             lassign [delay $ga] tp tz
             set gy [lindex [cneg [at $mc y i(vpy) lo]] 0]
             set row [dict create gm [cabs $glo] gamma [cabs $ga] tp $tp tz $tz gy $gy]
+            if {$k == 1} { dict set row cc1 [expr {[lindex [cmul [at $mc z1 v(ref1v) hi] $yr1] 1] / $w}] }
             dict for {q v} $row {
                 if {![string is double -strict $v] || $v != $v} { penmix::fail "model fit: gm$k table at code $c: $q is '$v'" }
             }
@@ -132,7 +145,7 @@ proc model::at_codes {p c1 c2} {
     set gy [expr {[dict get $r1 gy] + [dict get $r2 gy] - [dict get $p tab1 $m1 gy] + [dict get $p gyx]}]
     set t1 [expr {[dict get $r1 tp] - [dict get $r1 tz] + [dict get $p d1]}]
     set t2 [expr {[dict get $r2 tp] - [dict get $r2 tz] + [dict get $p d2]}]
-    dict create gm1 [dict get $r1 gm] gamma1 [dict get $r1 gamma] tp_g1 [expr {max($t1, 0.0)}] tz_g1 [expr {max(-$t1, 0.0)}] \
+    dict create cc1 [dict get $r1 cc1] gm1 [dict get $r1 gm] gamma1 [dict get $r1 gamma] tp_g1 [expr {max($t1, 0.0)}] tz_g1 [expr {max(-$t1, 0.0)}] \
         gm2 [dict get $r2 gm] gamma2 [dict get $r2 gamma] tp_g2 [expr {max($t2, 0.0)}] tz_g2 [expr {max(-$t2, 0.0)}] \
         gy [expr {max(0.0, $gy)}]
 }
@@ -148,7 +161,7 @@ proc model::measure_and_fit {} {
     set entries {}
     foreach pr $pairs {
         lassign $pr c1 c2
-        if {$pr eq $mid} { set excs {y x z1 z2 rt out} } elseif {$c2 == 8} { set excs {y z1} } else { set excs {y z2} }
+        if {$pr eq $mid} { set excs {y x z1 z2 rt out r1} } elseif {$c2 == 8} { set excs {y z1} } else { set excs {y z2} }
         lappend entries [list $c1 $c2 [dict get $ops [join $pr ,]] $excs]
     }
     set m [blocks::measure $entries]
@@ -200,12 +213,13 @@ proc model::osdi {} {
 proc model::bp {p pairs {tag model}} {
     set d "PENMIX model: the MCCTA in Verilog-A on the kit's passives\n"
     append d ".include $::env(SIGNOFF_HEADER)\n"
-    set vary {gm1 gamma1 tp_g1 tz_g1 gm2 gamma2 tp_g2 tz_g2 gy}
+    set vary {cc1 gm1 gamma1 tp_g1 tz_g1 gm2 gamma2 tp_g2 tz_g2 gy}
     set first [at_codes $p {*}[lindex $pairs 0]]
     append d ".param [join [lmap k $vary {format %s=%.6g $k [dict get $first $k]}]]\n"
     append d ".model mc mccta_va [card $p] [join [lmap k $vary {string cat $k = \{ $k \}}]]\n"
     append d "Vcm vcm0 0 {vcm}\nRzo vcm0 vcm [dict get $p zo]\n"
-    append d "Vr1 ref1 0 [dict get $p ops ref1]\n"
+    append d "Vr1 r1s 0 [dict get $p ops ref1]\nRr1 r1s ref1 [format %.6g [expr {1.0 / [dict get $p gr1]}]]\n"
+    append d "Cr1 ref1 vcm [format %.6g [dict get $p cr1]]\n"
     append d "Vsrc src 0 dc {vcm} ac 1\nRsrc src in 50\n"
     append d "Rin in v1 [dict get $p ron1]\nRv2 v2 vcm [dict get $p ron2]\nRv3 v3 vcm [dict get $p ron3]\n"
     append d "Vz3 z3 0 {vcm}\nN1 y x z1 z2 z3 ref1 vcm mc\n"
@@ -244,6 +258,7 @@ proc model::bp {p pairs {tag model}} {
 #   w0 = sqrt(alpha1 beta gamma1 gm1 / (C1' C2' R2')),  Q0 = w0 C1' R2' / (gy R2' + alpha2 beta gamma2 gm2 R1')
 # and the excess phases at w0: phi1 on the gm1 path raises Q, phi2 on the gm2 path raises the pole,
 #   Q = Q0 / (1 - Q0 phi1),  w = w0 sqrt(1 + phi2 / Q0)
+# and the band-pass maximum moved off w by the slope s of the numerator's gain: f0 = w exp(s / (4 Q^2)) / 2 pi
 # C1, C2, R1, R2 are the kit's values at this corner (model::passive_values).
 proc model::equations {p pv c1 c2} {
     variable pi
@@ -256,15 +271,32 @@ proc model::equations {p pv c1 c2} {
     set c2p [expr {[dict get $pv c2] + [dict get $p cz1] + [dict get $pv cw_z1]}]
     set r2p [expr {[dict get $pv r2] + [dict get $p rx] + [dict get $p ron3] + [dict get $p zo]}]
     set r1p [expr {[dict get $pv r1] + [dict get $p ron2] + [dict get $p zo]}]
+    # ref1 follows z1 by k = s cc1 / (gr1 + s cr1): gm1 acts on (1 - k) v_z1, taken at the pole found first
     set w0 [expr {sqrt($ab1 * $gm1 / ($c1p * $c2p * $r2p))}]
+    for {set i 0} {$i < 3} {incr i} {
+        set k [cdiv [list 0 [expr {$w0 * [dict get $v cc1]}]] [list [dict get $p gr1] [expr {$w0 * [dict get $p cr1]}]]]
+        set onek [list [expr {1 - [lindex $k 0]}] [expr {-[lindex $k 1]}]]
+        set w0 [expr {sqrt($ab1 * $gm1 * [cabs $onek] / ($c1p * $c2p * $r2p))}]
+    }
     set q0 [expr {$w0 * $c1p * $r2p / ([dict get $v gy] * $r2p + $ab2 * $gm2 * $r1p)}]
     set common [expr {[dict get $p tp_b] - [dict get $p tz_b] + [dict get $p tp_a] - [dict get $p tz_a]}]
     set lag [expr {atan($w0 * [dict get $p lx] / $r2p) - atan($w0 * [dict get $p cx] * $r2p)}]
-    set phi1 [expr {$w0 * ($common + [dict get $v tp_g1] - [dict get $v tz_g1]) + $lag}]
+    set phi1 [expr {$w0 * ($common + [dict get $v tp_g1] - [dict get $v tz_g1]) + $lag - [carg $onek]}]
     set phi2 [expr {$w0 * ($common + [dict get $v tp_g2] - [dict get $v tz_g2]) + $lag \
         + atan($w0 * $r1p * ([dict get $p cz2] + [dict get $pv cw_z2]))}]
     set q [expr {$q0 / (1 - $q0 * $phi1)}]
-    return [dict create f0 [expr {$w0 * sqrt(1 + $phi2 / $q0) / (2 * $pi)}] q $q]
+    set w [expr {$w0 * sqrt(1 + $phi2 / $q0)}]
+    # the band-pass's maximum lies off the pole where the numerator's gain slopes (ref1 following z1, the
+    # output path's pole): ln|H| ~ -2 Q^2 d^2 + s d about the pole, so the maximum is at d = s / (4 Q^2)
+    set h 0.01
+    set n {}
+    foreach x [list [expr {$w * (1 - $h)}] [expr {$w * (1 + $h)}]] {
+        set k [cdiv [list 0 [expr {$x * [dict get $v cc1]}]] [list [dict get $p gr1] [expr {$x * [dict get $p cr1]}]]]
+        lappend n [expr {log([cabs [list [expr {1 - [lindex $k 0]}] [expr {-[lindex $k 1]}]]]) \
+            - 0.5 * log(1 + pow($x * [dict get $p out_tau], 2))}]
+    }
+    set slope [expr {([lindex $n 1] - [lindex $n 0]) / (log(1 + $h) - log(1 - $h))}]
+    return [dict create f0 [expr {$w * exp($slope / (4 * $q * $q)) / (2 * $pi)}] q $q]
 }
 
 # C1, C2 (F) and R1, R2 (ohm) at this corner, from the kit's models: one AC run on the passives alone; the

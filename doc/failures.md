@@ -3,7 +3,7 @@
 Each failure met while building PENMIX: what failed, its cause, its fix. Newest last. The figures here come
 from `signoff sim signoff/penmix.toml BENCH --corner C` runs of the bench named beside them, on the working
 tree of that moment (cells still changing, not a commit), or from scratch decks where marked; a hand
-calculation is called one. The committed design's figures are in doc/review.md (run R1).
+calculation is called one. The committed design's figures are in doc/design_review.rst and doc/datasheet.md, with their runs.
 
 ## First cut (the whole filter in transistors at tt)
 
@@ -349,3 +349,36 @@ ramps (scratch step deck, Gear, 0.5 ns step): rises 18 to 34 ns at every corner,
 helper loop, slowed to ~2 MHz by the 16 pF on iref for noise, takes ~0.3 us to remove it. The drivers'
 comments had said ~0.2 uA and ~200 ns for every ramp; they now quote the tt ramps. Not changed: the drivers,
 the units, the nb loop.
+
+## The model (the `model` bench, scripts/model.tcl, model/mccta.va)
+
+Runs: `signoff sim signoff/penmix.toml model --corner C --samples 0` on the working tree of the moment.
+
+**Model f0 8.6 % high at the tt tuned codes (15.6 % at the code ends).** The first fit held every core port,
+ref1 included, on an ideal source. Cause: in the filter ref1 is vcmbuf's level shift (19.7 kohm with 1.1 pF to
+vcm) and gm1's pair couples z1 into it, so ref1 follows z1 by 9 % at 12 MHz and gm1 loses as much. Fix: the
+fixture takes ref1 from a vcmbuf as the filter does; the model carries the coupling (cc1, about 0.14 pF at the
+mid codes) and the deck carries ref1's source (gr1, cr1) measured there. tt then gave 0.9 % at the worst pair.
+
+**The copies' gain read with X driven.** alpha taken as Z current over X current with X driven and Y held came
+out with X's own node current in it (about 0.2 pF at X that the copies do not carry). Fix: alpha from Y driven
+with X held (the copy ratio alone), and X's node admittance (gx, cx) as a port parasitic of its own.
+
+**Model f0 up with IS2 where the transistors' falls (7.6 % at IS1 0, IS2 15, tt).** At the low-Q code ends the
+band-pass maximum leaves the pole wherever the numerator's gain slopes; the model was read at z2, the
+transistors at `out`. Fix: the output path (outsel, outbuf into 2 pF) measured in the fixture as a gain and one
+pole, and the model read at `out`. A first reading of that path took it in the same run as the vcm current,
+whose shared nb line moved outbuf (a 10 MHz pole, f0 13 % off): the path now has a run of its own.
+
+**The Z1 copy's current returned through ref1.** Once ref1 had a source impedance, the model was 84 % off.
+Cause: the Verilog-A module wrote Z1's copy and parasitics between z1 and ref1. Fix: every Z current returns to
+ref2 (vcm).
+
+**Tables along both codes: no gain (not kept).** gm1 along IS1 at IS2 0, 8 and 15 and gm2 along IS2 at IS1 0,
+16 and 31, interpolated between: 4.19 % against 4.30 % at ss (IS1 0, IS2 15), at four times the bench's time.
+The error there was the ref1 coupling above, not the tables.
+
+**The pole and Q equations 3.1 % high at the tt tuned codes.** The pole's shift by the gm2 path's lag
+(w0 (1 + phi2 / Q0)^(1/2)) alone overshot, because the band-pass maximum lies below the pole where the
+numerator's gain falls (ref1 following z1, the output pole). Fix: the maximum at d = s / (4 Q^2) about the pole,
+from the numerator's slope s: 1.3 % at tt.

@@ -2,6 +2,7 @@ namespace eval penmix {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable workdir
     variable modes {lp 0 bp 1 hp 2 notch 3}
+    variable railed 0
 }
 source [file join $penmix::root meas measure.tcl]
 source [file join $penmix::root benches oppoint.tcl]
@@ -148,8 +149,9 @@ proc penmix::noise_shares {c1 c2 mode} {
 
 # The code in lo..hi whose figure lies nearest the target (by ratio), for a figure that rises (dir 1) or
 # falls (dir -1) with the code; by bisection on the measured figures. `figure` is a command prefix taking
-# the code. Fails with 'railed' when the nearest code is an end of the range.
-proc penmix::search {what figure lo hi target dir} {
+# the code. Fails with 'railed' when the nearest code is an end of the range, unless onrail is "keep": then
+# the end is returned and penmix::railed counts it.
+proc penmix::search {what figure lo hi target dir {onrail fail}} {
     set vals [dict create]
     set get {{c} {
         upvar 1 vals vals figure figure
@@ -173,7 +175,12 @@ proc penmix::search {what figure lo hi target dir} {
     }
     puts stderr "penmix: $what search: [dict get $vals] -> code $best"
     if {$best == $lo || $best == $hi} {
-        penmix::fail "railed: the $what trim's nearest code is $best, an end of its range $lo..$hi"
+        if {$onrail ne "keep"} {
+            penmix::fail "railed: the $what trim's nearest code is $best, an end of its range $lo..$hi"
+        }
+        puts stderr "penmix: railed: the $what trim's nearest code is $best, an end of its range $lo..$hi (kept)"
+        incr penmix::railed
+
     }
     return $best
 }
@@ -183,10 +190,10 @@ proc penmix::q_at {c1 c2} { return [dict get [penmix::bp $c1 $c2] q] }
 
 # IS1 for f0 first, then IS2 for Q, at the codes' own f0 and Q; a second pass if the Q trim moved f0 to
 # another IS1 code.
-proc penmix::trim {f0_target q_target c1 c2} {
+proc penmix::trim {f0_target q_target c1 c2 {onrail fail}} {
     for {set pass 1} {$pass <= 2} {incr pass} {
-        set n1 [penmix::search "IS1 (f0)" [list penmix::f0_at $c2] 0 31 $f0_target 1]
-        set n2 [penmix::search "IS2 (Q)" [list penmix::q_at $n1] 0 15 $q_target -1]
+        set n1 [penmix::search "IS1 (f0)" [list penmix::f0_at $c2] 0 31 $f0_target 1 $onrail]
+        set n2 [penmix::search "IS2 (Q)" [list penmix::q_at $n1] 0 15 $q_target -1 $onrail]
         if {$pass > 1 && $n1 == $c1 && $n2 == $c2} { break }
         set c1 $n1; set c2 $n2
     }

@@ -14,6 +14,13 @@ Runs
   ``signoff run signoff/mccta.toml`` (SIGNOFF PASS) and ``signoff run signoff/penmix.toml``; five corners, the
   filter on the drawn core's extraction (C only) and the other cells' schematics with the estimated wiring
   between them. Figures are given tt / ss / ff / ss_hot / ff_cold.
+- **R4**: ``make test`` at commit 5a80adf: as R3, with the mode decoder's gate netlist in the filter, the
+  ``logic``, ``flow`` and ``model`` benches and the model's rows; the specification's rows and the project's
+  own end SIGNOFF OPEN (every miss on ``signoff/pending``); the faults check failed on the Z1 copy fault, whose
+  ss_hot run railed its trim (mended in 09178d7, checked by a ``model`` run at ss_hot with the patch applied).
+  Its tables are in ``doc/datasheet.md``.
+- **D1**: the biasdac helper's ``signoff sim`` runs of ``blk_biasdac`` at the five corners and the eight
+  crossings, with the bench on Gear integration (``doc/failures.md``).
 - **C1**: ``tclsh scripts/crossings.tcl`` at commit 9ad3a32 (``doc/crossings.md``): each block's shortest bench
   and the filter's ``ac_mid`` and ``modes`` at eight crossings.
 - **V0**: the first cut's vcmbuf (commit ea69891) in the ``modes`` bench swept to 2 GHz, ``signoff sim
@@ -63,8 +70,10 @@ Scratch and bench runs behind the mends are named in ``doc/failures.md``.
      - met
    * - DR8
      - ``blk_otadac``: gm at every code through the real DAC (rows ``gm1_law``, ``gm2_law``, reported)
-     - R3: gm1 ~ N^0.969 to 0.981; gm2 ~ IS2^0.487 to 0.534
-     - table built; the model and its comparison are not (pending)
+     - R3: gm1 ~ N^0.969 to 0.981; gm2 ~ IS2^0.487 to 0.534. R4, the ``model`` bench (gm at every code on the
+       extracted core, the Verilog-A model at the tuned codes and the four code ends): worst 0.90 / 1.83 /
+       1.03 / 1.33 / 1.08 % (at most 3), printed with its code pair
+     - met
    * - DR9
      - ``tuned`` at tt: ``.noise`` with each block's share
      - R3: 235.2 uV rms at tt (at most 300)
@@ -138,10 +147,24 @@ Scratch and bench runs behind the mends are named in ``doc/failures.md``.
    * - crossings
      - C1: the block benches at eight crossings
      - C1: the IS1 DAC settles in 1104 ns at fast, cold, 1.71 V (at most 1000); notch at mid codes 28.3 /
-       28.4 dB at tt with passives high / low; every other row held
-     - the DAC settling listed in ``signoff/pending``; the notch with DR15
+       28.4 dB at tt with passives high / low; every other row held. D1: the 1104 ns was the trapezoidal
+       integration ringing at the bench's 5 ns step; on Gear 303 ns there, 324.5 to 431.4 ns at the five
+       corners (R4)
+     - the DAC settling met; the notch with DR15; C1's DAC figures are not re-run
+   * - model
+     - ``model``: the tracking errors into the non-ideal pole and Q equations (``tracking_f0``,
+       ``tracking_q``), the model's Q (``model_q``), alpha1, alpha2, beta; ``make tune`` at tt and ss_hot; the
+       Z1 copy fault
+     - R4: equations 1.29 / 1.85 / 0.98 / 2.28 / 0.73 % in f0 (at most 3), 3.2 to 9.0 % in Q (at most 10);
+       model Q 1.5 to 3.3 %; make tune: see ``doc/datasheet.md``
+     - met
+   * - logic
+     - ``logic`` (Icarus, RTL and gate netlist), ``flow`` (ORFS on sky130hd, slow and fast Liberty, 5 %
+       derate); the swapped-modes fault
+     - R4: 0 failures; setup slack 0.348 ns, hold 1.469 ns, 0 violations
+     - met
    * - housekeeping
-     - one document folder; pending rows speak of parts; the README's table from R3
+     - one document folder; pending rows speak of parts; the figures in ``doc/datasheet.md`` from R4
      - ``doc/``; ``signoff/pending``; README
      - done
 

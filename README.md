@@ -30,38 +30,19 @@ the band-pass bandwidth w0/Q does not depend on gm1, so IS1 trims f0 and then IS
 
 ## Results
 
-From run R3 (`make test` at commit 9ad3a32, 24 Dec 2026; `doc/design_review.rst` names every run): five
-corners, the filter on the drawn MCCTA core's extraction (C only) with the other cells' schematics and the
-estimated wiring between them. `signoff run signoff/mccta.toml` ends SIGNOFF PASS (DRC clean in Magic and
-KLayout, LVS match, the layout fault caught); `signoff run signoff/penmix.toml` fails the rows listed in
-`signoff/pending` and passes the rest. Tuned codes IS1/IS2: tt 11/5, ss 19/5, ff 6/6, ss_hot 29/10,
-ff_cold 2/2.
+The datasheet, [`doc/datasheet.md`](doc/datasheet.md), gives every row of the specification and of the
+project's own at each corner, from run R4 (`make test` at commit 5a80adf; `doc/design_review.rst` names every
+run), with where each figure comes from (the filter on the drawn core's extraction, a block's schematic, the
+model, the decoder's RTL, gates or routed layout), the tuning law and map, the model's fit, the choices of
+headroom, sizes and passives, and the plots.
 
-| row | limit | tt | ss | ff | ss_hot | ff_cold | status |
-|---|---|---|---|---|---|---|---|
-| f0_tuned (MHz) | 11.64 to 12.36 | 11.90 | 12.08 | 11.92 | 12.06 | 11.85 | met |
-| q_tuned | 0.9 to 1.1 | 1.007 | 0.969 | 1.009 | 0.990 | 1.010 | met |
-| q_untrimmed (mid codes 16/8) | reported | 0.943 | 0.785 | 1.176 | 0.915 | 0.985 | reported |
-| f0_vs_is2 (%) | at most 3 (tt) | 0.41 | | | | | met |
-| thd (%) | at most 2 | 1.09 | 1.67 | 1.37 | 1.37 | 1.39 | met |
-| noise (uV rms) | at most 300 (tt) | 235.2 | | | | | met |
-| f0_sigma (sigma/mean, 50 samples) | at most 0.03 (tt) | 0.0060 | | | | | met |
-| power (mW) | at most 3 (tt) | 2.76 | | | | | met |
-| stability_ccii (deg) | at least 45 | 51.2 | 45.7 | 56.5 | 49.8 | 52.7 | met |
-| stability_vcm (deg) | at least 45 | 52.1 | 52.7 | 63.0 | 52.2 | 53.0 | met |
-| startup (us) | at most 100 | 22.2 | 25.0 | 18.7 | 20.9 | 22.2 | met |
-| model_f0 (%) | at most 3 | | | | | | pending: no model yet |
-| logic_bench, logic_setup, logic_hold, logic_routed | | | | | | | pending: the decoder's logic and flow are not built |
-| tune_low (MHz, stretch) | at most 8 (tt) | 7.90 | | | | | met |
-| tune_high (MHz, stretch) | at least 15 (tt) | 16.36 | | | | | met |
-| thd_stretch (%) | at most 1 | 1.09 | 1.67 | 1.37 | 1.37 | 1.39 | missed (stretch) |
-
-Of the project's own rows (the reviews' cases, `doc/design_review.rst`) the same run misses four, each on
-the pending list: the f0 step the ff_cold trim lands on (5.16 %, at most 5), the headroom at ss_hot
-(48.1 mV, at least 50) and the notch depth at ss, ff and ss_hot (24.4 to 28.3 dB, at least 30). The rest hold
-at every corner: low-pass stop band to 2 GHz (2.2 dB or more inside its mask), vcm at least 30.9 dB under the
-input above 100 MHz, code steps (least group current 0.94 of its value, nb dip 3.4 mV at most), tuned codes at
-least two from an end, the CCII's beta, lag and static headroom, the DACs, the router, the buffers.
+In R4 `signoff run signoff/mccta.toml` ends SIGNOFF PASS. In `signoff run signoff/penmix.toml` every locked row
+that binds is met at every corner it names (f0 after trim 11.85 to 12.08 MHz, Q 0.969 to 1.010, THD at most
+1.67 %, noise 235.2 uV, power 2.76 mW, the model within 1.83 % of the transistors, the logic rows), and the
+rows it misses are the project's own on `signoff/pending`, each with three or more recorded attempts: the f0
+step the ff_cold trim lands on (5.16 %), the headroom at ss_hot (48.1 mV) and the notch depth at ss, ff and
+ss_hot. The stretch row thd_stretch (1 %) is missed (1.09 to 1.67 %); tune_low and tune_high are met (7.90 and
+16.36 MHz).
 
 ## Set-up
 

@@ -131,12 +131,19 @@ from the model and checks them on the transistors.
 | tuned IS1 / IS2 (the `tuned` bench, R4) | 11 / 5 | 19 / 5 | 6 / 6 | 29 / 10 | 2 / 2 |
 | f0 over IS1 0 to 31 at IS2 8 (MHz, `range`, R4) | 7.90 to 16.36 | 6.78 to 14.24 | 9.18 to 18.75 | 5.95 to 12.35 | 10.65 to 21.87 |
 
-`make tune F0=12e6 Q=1` (runs K1 at tt and K2 at ss_hot, TUNECOMMIT): TUNE_RESULTS
+`make tune F0=12e6 Q=1` at commit 09178d7 (runs K1 at tt and K2 at ss_hot):
+
+| run | corner | codes the model predicts | model f0 (MHz) / Q | transistors f0 (MHz) / Q | error from 12 MHz / Q = 1 |
+|---|---|---|---|---|---|
+| K1 | tt | 11 / 5 | 11.908 / 0.988 | 11.896 / 1.007 | -0.87 % / +0.68 % |
+| K2 | ss_hot | 28 / 10 | 11.932 / 1.004 | 11.918 / 0.982 | -0.68 % / -1.85 % |
+
+Both are within 3 % in f0 and 10 % in Q. At ss_hot the model picks IS1 28 where the transistors' own trim picked 29
+(12.06 MHz); both lie within the window.
 
 f0 goes as N^(1/2) with N = 8 + code (gm1 = N g_u: the exponent of gm1 against N is 0.975 at tt); Q goes as
 N^(1/2) / IS2^(1/2) and the band-pass bandwidth as IS2^(1/2) (gm2 against IS2: exponent 0.516 at tt). The
-model's map of f0 and Q over all 32 x 16 code pairs at tt is `doc/tuning/sweep_tt.txt` (run S1, its header
-names the commit), with the pairs that have no f0 or Q marked `none` (none at tt).
+model's map of f0 and Q over all 32 x 16 code pairs at tt is `doc/tuning/sweep_tt.txt` (run S1, `make sweep-tuning CORNER=tt` at commit 09178d7, as its header says), with the pairs that have no f0 or Q marked `none` (none at tt).
 
 ![f0 and Q over the trim codes](plots/tuning_map.png)
 

@@ -21,6 +21,13 @@ Runs
   Its tables are in ``doc/datasheet.md``.
 - **D1**: the biasdac helper's ``signoff sim`` runs of ``blk_biasdac`` at the five corners and the eight
   crossings, with the bench on Gear integration (``doc/failures.md``).
+- **K1, K2**: ``make tune F0=12e6 Q=1 CORNER=tt`` and ``CORNER=ss_hot`` at commit 09178d7.
+- **S1**: ``make sweep-tuning CORNER=tt`` at commit 09178d7 (``doc/tuning/sweep_tt.txt``).
+- **F1, F2**: ``signoff sim signoff/penmix.toml model --corner tt`` and ``--corner ss_hot`` in a scratch clone
+  with ``tests/faults/z1_copy_missized.patch`` applied and the core redrawn (F1 at 5a80adf, F2 with the
+  mend of 09178d7): alpha1 0.936 and 0.937.
+- **X1**: a scratch transient (the THD condition, band-pass, tt, codes 11/5) on the extracted core (R4's drawing), THD read
+  at each node: 1.09 % at out, 0.98 % at z2 and outbuf's input, 1.03 % at y, 0.35 % at z1.
 - **C1**: ``tclsh scripts/crossings.tcl`` at commit 9ad3a32 (``doc/crossings.md``): each block's shortest bench
   and the filter's ``ac_mid`` and ``modes`` at eight crossings.
 - **V0**: the first cut's vcmbuf (commit ea69891) in the ``modes`` bench swept to 2 GHz, ``signoff sim

@@ -50,7 +50,7 @@ foreach line [lrange [split [string trim [slurp [file join $src values.csv]]] \n
 if {![dict size $vals]} { fail "$src/values.csv holds no figure" }
 
 # where a figure comes from, by bench
-proc source {figure} {
+proc origin {figure} {
     set bench [lindex [split $figure .] 0]
     switch -glob $bench {
         model { return "model against extraction" }
@@ -103,7 +103,7 @@ proc table {names} {
         set name $n
         if {[dict get $r stretch]} { append name " (stretch)" }
         if {[dict exists $notes $n]} { append name " ([dict get $notes $n])" }
-        append t "| $name | [limit $r] | [join $cells { | }] | [source [dict get $r figure]] |\n"
+        append t "| $name | [limit $r] | [join $cells { | }] | [origin [dict get $r figure]] |\n"
     }
     return $t
 }

@@ -180,7 +180,6 @@ proc penmix::search {what figure lo hi target dir {onrail fail}} {
         }
         puts stderr "penmix: railed: the $what trim's nearest code is $best, an end of its range $lo..$hi (kept)"
         incr penmix::railed
-
     }
     return $best
 }

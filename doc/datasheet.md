@@ -39,7 +39,8 @@ step (codestep rows).
 
 ## Figures
 
-All figures below come from run R4: `make test` at commit 5a80adf (see doc/design_review.rst), which runs
+The figures come from run R4 unless another run is named beside them (doc/design_review.rst lists every
+run). R4 is `make test` at commit 5a80adf, which runs
 `signoff run signoff/mccta.toml` (the drawn core: DRC, LVS, extraction) and `signoff run signoff/penmix.toml`
 (every row at every corner it names, on the core's extraction). The tables are written by
 `tclsh scripts/datasheet.tcl R4` from that run's values.csv.
@@ -174,15 +175,15 @@ over the tuned codes and the four code ends; d1 and d2 are the calibrated excess
 
 alpha1, alpha2 and beta lie within 0.999 to 1.003 at every corner (rows model_alpha1, model_alpha2, model_beta
 above). A mis-sized Z1 copy (the planted fault tests/faults/z1_copy_missized.patch, 24/1 for 30/1 in schematic
-and layout, so LVS passes) reads alpha1 = 0.936 at tt and fails model_alpha1.
+and layout, so LVS passes) reads alpha1 = 0.936 at tt (run F1) and 0.937 at ss_hot (run F2), and fails model_alpha1.
 
 ## Choices and their reasons
 
 **Passives.** C1 = C2 = 6.4 pF of cap_mim_m3_1 (four 28.15 um squares each: MIM for its voltage linearity and
 its +-11.5 % corner spread, the spread the trim covers); R1 = R2 = 2.0 kohm of res_high_po_2p85, 16.3 um long
-(46 um^2 each, so the sheet's mismatch adds ~0.3 % to f0's sigma; 2 kohm keeps R1 and R2's noise at `out`
-under 80 uV and gm near 500 uS). With the drawn core's ~0.25 pF on Y and ~0.6 pF on Z1 the untrimmed pole
-sits near 12 MHz at the mid codes.
+(46 um^2 each: by the plan's estimate the sheet's mismatch adds ~0.3 % to f0's sigma, and 2 kohm keeps R1 and
+R2's noise at `out` under 80 uV with gm near 500 uS). With the drawn core's 0.24 pF on Y and 0.56 pF on Z1 (the model bench's cy and cz1
+at tt, R4) the untrimmed pole sits at 13.2 MHz at the mid codes (ac_mid, tt, R4) and the trim takes it to 12 MHz.
 
 **Headroom.** Y, X and Z2 swing 0.9 +- 0.13 V at the THD condition at ss (the band-pass gain at f0 is
 Q w0 R C: 1.24 at ss); Z1 swings about ref1 +- 0.18 V, and ref1 is raised to vcm + ~0.18 V by vcmbuf (a
@@ -204,10 +205,11 @@ DAC devices at the signal peaks; it misses by 1.9 mV at ss_hot at an IS2 DAC uni
 - DACs: binary NMOS mirrors from the 10 uA reference, drain-switched with slow gate drivers so a code step
   never leaves a tail without current; units 36/1 (IS1) and 48/1 (IS2).
 - Router: lvt transmission gates (nfet 33/0.15 in deep n-well, pfet 250/0.35), each device's body on its own
-  side: Ron about 40 to 45 ohm at ss over 0.9 +- 0.15 V.
+  side: Ron 43.7 ohm at most at ss over 0.9 +- 0.15 V (inroute_ron, R4).
 - Output buffer: an lvt NMOS source follower 80/0.25 in deep n-well, body on its source, on a 300 uA sink.
-- vcmbuf: a flipped-voltage follower with a servo, ~110 pF of MOS capacitance for the reference's filter,
-  the servo's pole and a snubber; vcm's impedance stays under 12 ohm at 12 MHz.
+- vcmbuf: a flipped-voltage follower with a servo, about 110 pF of MOS capacitance by the schematic's sizes
+  for the reference's filter, the servo's pole and a snubber; vcm's impedance is 11.0 ohm at most at 12 MHz
+  (vcm_zo, R4).
 
 **Output common-mode level.** `out` sits at 0.296 / 0.246 / 0.348 / 0.291 / 0.302 V
 (tt / ss / ff / ss_hot / ff_cold; blk_outbuf's out_dc_v, run R4) in band-pass, high-pass and notch, with z2 at 0.9 V:
@@ -226,14 +228,15 @@ Each plot's title names its run.
 
 ![The drawn MCCTA core](plots/layout.png)
 
-Made by `make plots RUN=R4` (scripts/plotdata.tcl, scripts/layout_shapes.py, scripts/plots.gp) from run R4's
-raw files, the tuning map of run S1 and the extracted core.
+Made by `make plots SRC=build/runs/R4/spec RUN="R4 (make test at 5a80adf); map S1"` (a copy of R4's run folders;
+scripts/plotdata.tcl, scripts/layout_shapes.py, scripts/plots.gp) from R4's raw files at tt, the tuning map of
+run S1 and the extracted core.
 
 ## What is not met
 
 Rows missed at run R4 stand in `signoff/pending`, each with its best figure and its attempts in
 doc/failures.md. The stretch row thd_stretch (1 % at every corner) is missed: at tt the band-pass output
 carries 1.09 % of which about 1.0 % already stands at y and z2 inside the loop (the transconductors' shares
-adding in phase) and 0.1 % comes from the output path (a scratch transient at the tt tuned codes, 11/5); at
+adding in phase) and 0.1 % comes from the output path (run X1, a scratch transient at the tt tuned codes 11/5); at
 ss it is 1.67 %. Reaching 1 % at ss needs the architecture's fallback for gm2, a multi-tanh doublet, which
 moves every trim code and the headroom row already at its edge; it was not attempted in this release.

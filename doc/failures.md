@@ -375,7 +375,7 @@ Cause: the Verilog-A module wrote Z1's copy and parasitics between z1 and ref1. 
 ref2 (vcm).
 
 **Tables along both codes: no gain (not kept).** gm1 along IS1 at IS2 0, 8 and 15 and gm2 along IS2 at IS1 0,
-16 and 31, interpolated between: 4.19 % against 4.30 % at ss (IS1 0, IS2 15), at four times the bench's time.
+16 and 31, interpolated between: 4.19 % against 4.30 % at ss (IS1 0, IS2 15), at twice the bench's time.
 The error there was the ref1 coupling above, not the tables.
 
 **The pole and Q equations 3.1 % high at the tt tuned codes.** The pole's shift by the gm2 path's lag

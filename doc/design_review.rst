@@ -19,6 +19,10 @@ Runs
   own end SIGNOFF OPEN (every miss on ``signoff/pending``); the faults check failed on the Z1 copy fault, whose
   ss_hot run railed its trim (mended in 09178d7, checked by a ``model`` run at ss_hot with the patch applied).
   Its tables are in ``doc/datasheet.md``.
+- **R5**: ``bash .ci/run`` on a clean clone of commit 65250b9 beside a copy of shared/, with an empty HOME:
+  exit 0; tcltests 71 passed, 0 failed; mccta SIGNOFF PASS; penmix SIGNOFF OPEN (spec 48 of 52 items, the
+  four misses on ``signoff/pending``; faults 3 of 3 caught, the Z1 copy fault among them). Its values.csv is
+  equal to R4's, line for line.
 - **D1**: the biasdac helper's ``signoff sim`` runs of ``blk_biasdac`` at the five corners and the eight
   crossings, with the bench on Gear integration (``doc/failures.md``).
 - **K1, K2**: ``make tune F0=12e6 Q=1 CORNER=tt`` and ``CORNER=ss_hot`` at commit 09178d7.

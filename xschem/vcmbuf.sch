@@ -139,10 +139,10 @@ C {lab_pin.sym} 1780 1040 0 0 {name=l_M2S_B lab=vdd}
 T {pull-up: 5 pfet units; M2 idles at M1 + this (250 uA: its gm sets Zo, <= 11 ohm at 12 MHz at every corner), which is what vcm can source} 1830 995 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1300 0 0 {name=MR1 W=20 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1330 0 0 {name=l_MR1_D lab=ref1}
-C {lab_pin.sym} 180 1300 0 1 {name=l_MR1_G lab=pbf}
+C {lab_pin.sym} 180 1300 0 1 {name=l_MR1_G lab=pbr}
 C {lab_pin.sym} 220 1270 0 0 {name=l_MR1_S lab=vdd}
 C {lab_pin.sym} 220 1300 0 0 {name=l_MR1_B lab=vdd}
-T {ref1: one pfet unit (10 uA) through RR} 270 1255 0 0 0.2 0.2 {}
+T {ref1: one pfet unit (10 uA) through RR, on its own gate line} 270 1255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 1300 0 0 {name=RR W=1 L=60 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 720 1270 0 0 {name=l_RR_P lab=ref1}
 C {lab_pin.sym} 720 1330 0 0 {name=l_RR_M lab=vcm}
@@ -160,5 +160,16 @@ C {vsource.sym} 1760 1560 0 0 {name=VPS value=0}
 C {lab_pin.sym} 1760 1530 0 0 {name=l_VPS_P lab=g1m}
 C {lab_pin.sym} 1760 1590 0 0 {name=l_VPS_M lab=g1}
 T {loop probe, 0 V: the servo loop broken at M1's gate} 1830 1515 0 0 0.2 0.2 {}
-T {vcm buffer: vref filtered on chip (RF, CF); a slow servo OTA sets the gate g1 of a flipped-voltage follower} -400 1860 0 0 0.25 0.25 {}
-T {(M1, M2, level shift M3) so that vcm = vref; the FVF gives the low Zo to ~100 MHz and the damped snubber (RS, CS) and CD above. ref1 = vcm + 10 uA x RR, gates only.} -400 1890 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1760 1300 0 0 {name=RPR W=0.35 L=1000 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1760 1270 0 0 {name=l_RPR_P lab=pbl}
+C {lab_pin.sym} 1760 1330 0 0 {name=l_RPR_M lab=pbr}
+C {lab_pin.sym} 1740 1300 0 1 {name=l_RPR_B lab=vdd}
+T {pbr: ref1 moves gm RR (~6x) with any Vsg error of MR1, so its line carries no other gate and its resistor sits on vdd (pbf tracked vdd 0.5 % short: ref1 -36 dB)} 1830 1255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1820 0 0 {name=MCPR W=40 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1850 0 0 {name=l_MCPR_D lab=vdd}
+C {lab_pin.sym} 180 1820 0 1 {name=l_MCPR_G lab=pbr}
+C {lab_pin.sym} 220 1790 0 0 {name=l_MCPR_S lab=vdd}
+C {lab_pin.sym} 220 1820 0 0 {name=l_MCPR_B lab=vdd}
+T {pbr to vdd, pfet MOS cap W 40 L 20} 270 1775 0 0 0.2 0.2 {}
+T {vcm buffer: vref filtered on chip (RF, CF); a slow servo OTA sets the gate g1 of a flipped-voltage follower} -400 1920 0 0 0.25 0.25 {}
+T {(M1, M2, level shift M3) so that vcm = vref; the FVF gives the low Zo to ~100 MHz and the damped snubber (RS, CS) and CD above. ref1 = vcm + 10 uA x RR, gates only.} -400 1950 0 0 0.25 0.25 {}

@@ -382,3 +382,42 @@ The error there was the ref1 coupling above, not the tables.
 (w0 (1 + phi2 / Q0)^(1/2)) alone overshot, because the band-pass maximum lies below the pole where the
 numerator's gain falls (ref1 following z1, the output pole). Fix: the maximum at d = s / (4 Q^2) about the pole,
 from the numerator's slope s: 1.3 % at tt.
+
+## Supply rejection in low-pass
+
+Runs here: `signoff sim signoff/penmix.toml psrr --corner tt,ss,ff,ss_hot,ff_cold --samples 0` with the
+extracted core on branch dacpsrr, at commit fca18f7 (before) and 7352b76 (after); and scratch copies of the
+psrr deck at tt with the core's schematic, each block (and inside mccta the ccii, gm1 and gm2) on its own supply
+source, 1 V AC on one source at a time (the split deck below; the sums agree with the whole supply to 0.1 dB).
+
+**vdd to `out` -21.2 dB at 1 MHz in low-pass** (psrr, tt, fca18f7: rej_lp_1m_db 21.17; 19.9 to 22.0 dB over the
+five corners, band-pass and high-pass 44.9 to 53.6, notch 39.8 at ss and 40.0 at ss_hot). Where it enters, low-pass,
+tt, split deck: gm1's supply -26.1 dB at `out` (z1 -25.9), gm2's -36.5, vcmbuf's -36.9, outbuf's -36.7, biasdac's
+-44.1 (nb into outbuf's sink), the ccii's -61.5, the rest under -66. Cause: in low-pass the output is z1, and
+gm1's loop holds z1 at ref1 plus whatever current reaches y over gm1 (~0.47 mS); gm1's and gm2's pfet mirrors
+put their output conductance and the pairs' drain conductance (n1 rides on vdd) into y. In the other modes the
+output is z2, which those currents do not move; there outbuf's follower (its drain on vdd, -37 dB in every mode)
+is mostly cancelled by the biasdac and vcmbuf terms of opposite sign.
+
+**Attempt 1, ref1 (kept).** ref1 stood at -35.6 dB. With MR1's gate on an ideal line tracking vdd, ref1 fell to
+vcm's own -44 dB (split deck): the cause was pbf following vdd only to 0.995 (the 0.93 Mohm resistor's body
+and the 26 gates' drain overlap on it against its MOS capacitor), and ref1 moves gm RR (~6) times any Vsg error
+of MR1. A cascode under MR1 with its gate on vcm made it worse (vcmbuf's term -32.0 dB): a cascode does not
+shield a source's own supply. Four times the MOS capacitor on pbf gave -41 dB on ref1. Fix: MR1 on its own line
+pbr, 0.35 x 1000 um with its body on vdd and one pfet MOS capacitor (W 40 L 20) to vdd, carrying no other gate.
+psrr at 7352b76: low-pass 22.41 / 21.93 / 23.07 / 21.22 / 23.15 dB at tt / ss / ff / ss_hot / ff_cold; notch 41.40 /
+40.91 / 40.97 / 41.14 / 40.64; band-pass and high-pass 44.5 to 58.0. The same run left blk_vcmbuf, ac_mid and
+stability at their values before (ac_mid f0 13.212 against 13.221 MHz at tt); tuned at tt and ss: codes 11/5
+and 19/5, noise 235.21 uV, THD 1.094 % at tt, as R4.
+
+**Attempt 2, gm1's mirror longer (not kept).** M3, M4 from W 14 L 0.5 to W 28 L 1 (split deck, with attempt 1):
+gm1's term -26.1 to -31.9 dB, low-pass 22.4 to 25.7 dB; W 56 L 2 gave -34.5 and 26.8 dB, the pairs' drain
+conductance then setting gm1's term. W 28 L 1 also raised the mid-code band-pass Q from 0.925 to 0.985 (n1's
+pole, four times the gate area), which moves the IS2 trim. Not kept: 3 dB of the ~18 dB missing, for a layout
+change and a retrim.
+
+**Attempt 3, the bound (split deck, with attempt 1).** With gm1's and gm2's supply terms removed altogether,
+low-pass reads 36.8 dB (z1 42.1 dB); without outbuf's as well, 38.5 dB (vcm's -44 dB and biasdac's nb). Meeting 40
+dB in low-pass needs gm1 and gm2 with loads and pair drains that do not follow vdd (cascodes need a bias line
+each OTA has no port for), outbuf's drain off vdd, and vcm's own rejection improved; none of it is in vcmbuf or
+biasdac. The row stays on signoff/pending.

@@ -408,7 +408,9 @@ pbr, 0.35 x 1000 um with its body on vdd and one pfet MOS capacitor (W 40 L 20) 
 psrr at 7352b76: low-pass 22.41 / 21.93 / 23.07 / 21.22 / 23.15 dB at tt / ss / ff / ss_hot / ff_cold; notch 41.40 /
 40.91 / 40.97 / 41.14 / 40.64; band-pass and high-pass 44.5 to 58.0. The same run left blk_vcmbuf, ac_mid and
 stability at their values before (ac_mid f0 13.212 against 13.221 MHz at tt); tuned at tt and ss: codes 11/5
-and 19/5, noise 235.21 uV, THD 1.094 % at tt, as R4.
+and 19/5, noise 235.21 uV, THD 1.094 % at tt, as R4. startup at 7352b76 (startup and modes, five corners): 17.67 / 20.35 /
+17.75 / 16.64 / 18.54 us against R4's 22.19 / 25.03 / 18.68 / 20.94 / 22.18 (ref1 now follows pbr's ~6 us line,
+not pbf's ~12 us); lp_stopband, lp_stopband_2g and vcm_ac_ground held.
 
 **Attempt 2, gm1's mirror longer (not kept).** M3, M4 from W 14 L 0.5 to W 28 L 1 (split deck, with attempt 1):
 gm1's term -26.1 to -31.9 dB, low-pass 22.4 to 25.7 dB; W 56 L 2 gave -34.5 and 26.8 dB, the pairs' drain

@@ -17,7 +17,7 @@ Vz1 z1 0 dc {vz1dc} ac 0
 Vz2 z2 0 dc {vz2dc} ac 0
 Vz3 z3 0 dc {vcm} ac 0
 Hn2 nz2 0 Vz2 1
-X1 y x z1 z2 z3 nb pb vddc 0 ccii
+X1 y x x z1 z2 z3 nb pb vddc 0 ccii
 .options sparse
 .control
 set num_threads=1

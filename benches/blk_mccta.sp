@@ -22,7 +22,7 @@ Is2a is1g2 0 0
 Is1g is1g1 0 0
 Is0 is1g0 0 0
 Is2 is2 0 144u
-X1 y x z1 z2 z3 o1 o2 ref1 ref2 is1a is1g4 is1g3 is1g2 is1g1 is1g0 is2 nb pb vdd 0 mccta
+X1 y x x z1 z2 z3 o1 o2 ref1 ref2 is1a is1g4 is1g3 is1g2 is1g1 is1g0 is2 nb pb vdd 0 mccta
 .control
 ac lin 1 1e6 1e6
 let beta = mag(v(x))

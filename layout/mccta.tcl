@@ -244,7 +244,7 @@ proc pl {w l nf nets} { mos pfet_01v8_lvt $w $l $nf $nets }
 proc r  {w l nets} { list sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]] [list w $w l $l m 1 nx 1 guard 0] $nets }
 proc times {k args} { set l {}; for {set i 0} {$i < $k} {incr i} { lappend l {*}$args }; return $l }
 
-set ports {y x z1 z2 z3 o1 o2 ref1 ref2 is1a is1g4 is1g3 is1g2 is1g1 is1g0 is2 nb pb vdd vss}
+set ports {y x xf z1 z2 z3 o1 o2 ref1 ref2 is1a is1g4 is1g3 is1g2 is1g1 is1g0 is2 nb pb vdd vss}
 set ::spine_x0 82
 set left [list end [expr {$::spine_x0 - 3}]]
 set right [expr {$::spine_x0 + 44}]
@@ -254,7 +254,7 @@ set t  [n 40 1 4 {tl nb vss}]
 set dp [p 20 1 1 {vdd vdd vdd}]
 set sx [p 40 1 2 {bx pbl spx}]; set s1 [p 40 1 2 {z1 pbl sp1}]; set s2 [p 40 1 2 {b2 pbl sp2}]; set s3 [p 40 1 2 {b3 pbl sp3}]
 set da [nl 10 1 1 {vss vss vss}]
-set ma [nl 10 1 1 {d1 x tl}]; set mb [nl 10 1 1 {g y tl}]
+set ma [nl 10 1 1 {d1 xf tl}]; set mb [nl 10 1 1 {g y tl}]
 set dq [pl 20 0.35 1 {vdd vdd vdd}]
 set qx [pl 40 0.35 2 {x vcp2 bx}]; set q2 [pl 40 0.35 2 {z2 vcp2 b2}]; set q3 [pl 40 0.35 2 {z3 vcp2 b3}]
 set la [pl 3 1 1 {d1 d1 vdd}]; set lb [pl 3 1 1 {g d1 vdd}]
@@ -266,7 +266,7 @@ set cx [n 12 0.35 1 {x vcn ax}]; set c1 [n 12 0.35 1 {z1 vcn a1}]; set c2 [n 12 
 # ccii: tail and bias sinks beside the Z and X sources; the follower pair beside its load and the cascodes;
 # the X sink interdigitated with the Z sinks, and their cascodes
 # nets that a MIM capacitor reaches on metal4 get spines wide enough for a via3
-foreach net {vss g snx sn1 sn2 sn3} { spine $net 0.5 }
+foreach net {vss g snx sn1 sn2 sn3 gc} { spine $net 0.5 }
 
 set y 0
 set y [band $y [list [list n vss $left [list $dn {*}[times 5 $t] [n 40 1 4 {vcp2 nb vss}] [n 40 1 4 {pbl nb vss}] {*}[times 5 $t] $dn]] \
@@ -313,15 +313,15 @@ set ja [pl 6 1 1 {g2n g2n vdd}]; set jb [pl 6 1 1 {o2 g2n vdd}]
 set y [band $y [list [list n vss $left [list [r {*}$rn {vss snx}] [r {*}$rn {vss sn1}] [r {*}$rn {vss sn2}] [r {*}$rn {vss sn3}] \
     [r {*}$rp {spx vdd}] [r {*}$rp {sp1 vdd}] [r {*}$rp {sp2 vdd}] [r {*}$rp {sp3 vdd}] \
     [r 0.69 11.205 {vss sbnm}] [r 0.69 11.205 {sbnm sbn}] [r 0.69 20.675 {sq sqm}] [r 0.69 20.675 {sqm vdd}] \
-    [r 0.69 20.675 {sr srm}] [r 0.69 20.675 {srm vdd}]]] \
+    [r 0.69 20.675 {sr srm}] [r 0.69 20.675 {srm vdd}] [r 0.69 5.25 {gc g}]]] \
     [list p vdd $right [list $dl $ha $hb $hb $ha $ja $jb $jb $ja $dl]]]]
 set di [nl 9.5 2 1 {is2 is2 is2}]
 set ia [nl 9.5 2 1 {g2n ref2 is2}]; set ib [nl 9.5 2 1 {o2 z2 is2}]
 set y [band [expr {$y + 1}] [list [list iso is2 [expr {$right + 2}] [list $di $ia $ib $ib $ia $di]]]]
 
-# the sinks' degeneration bypasses and g's capacitor, over the Z and X sources
+# the sinks' degeneration bypasses and g's capacitors, over the Z and X sources
 set yc 4
-foreach {net w} {snx 12 sn1 12 sn2 12 sn3 12 g 4.2} {
+foreach {net w} {snx 12 sn1 12 sn2 12 sn3 12 g 4.2 gc 11} {
     mim $w $w $net vss [expr {$right + 50}] $yc
     set yc [expr {$yc + $w + 5}]
 }

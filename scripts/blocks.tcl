@@ -50,7 +50,7 @@ Vpx x 0 dc {vx} ac 0
 Vpz1 z1 0 dc {vz1} ac 0
 Vpz2 z2 0 dc {vz2} ac 0
 Vpz3 z3 0 {vr2}
-Xcore y x z1 z2 z3 o1 o2 ref1v vcm ia i4 i3 i2 i1 i0 i2t nb pb vdd 0 mccta
+Xcore y x x z1 z2 z3 o1 o2 ref1v vcm ia i4 i3 i2 i1 i0 i2t nb pb vdd 0 mccta
 * vcm's source impedance with the router on it; the router's feet in band-pass (s1 on, s2 and s3 off)
 Vrefsys vrefsys 0 {vcm}
 Rrefsys vrefsys vref 10k

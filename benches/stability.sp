@@ -21,12 +21,12 @@ foreach m 0 1 2 3
     reset
     alter vsrc acmag = 0
     alter v.xdut.vxf acmag = 1
-    ac dec 40 1e4 1e10
+    ac dec 40 1e6 1e10
     let tv = -v(xdut.x) / v(xdut.xf)
     set pv = $curplot
     alter v.xdut.vxf acmag = 0
     alter ixf acmag = 1
-    ac dec 40 1e4 1e10
+    ac dec 40 1e6 1e10
     let ti = -i(v.xdut.vxf) / (1 + i(v.xdut.vxf))
     let tv = {$pv}.tv
     let t = (tv * ti - 1) / (tv + ti + 2)

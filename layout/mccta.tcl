@@ -321,7 +321,7 @@ set y [band [expr {$y + 1}] [list [list iso is2 [expr {$right + 2}] [list $di $i
 
 # the sinks' degeneration bypasses and g's capacitors, over the Z and X sources
 set yc 4
-foreach {net w} {snx 12 sn1 12 sn2 12 sn3 12 g 4.2 gc 11} {
+foreach {net w} {snx 12 sn1 12 sn2 12 sn3 12 g 4.2 gc 10} {
     mim $w $w $net vss [expr {$right + 50}] $yc
     set yc [expr {$yc + $w + 5}]
 }

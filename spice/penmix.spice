@@ -14,10 +14,10 @@ Vs2 i2 is1g2 0
 Vs1 i1 is1g1 0
 Vs0 i0 is1g0 0
 Vsq i2t is2 0
-* C1, C2: 6.4 pF, four 28.15 um squares each; with the drawn core's ~0.2 pF on y and z1 the pole is 12 MHz
+* C1, C2: 6.5 pF, four 28.3 um squares each; with the drawn core's ~0.2 pF on y and z1 the pole is 12 MHz
 * at R = 2 kohm. top plate on the filter node, the bottom plate (more substrate capacitance) on the driven side
-XC1 y vss sky130_fd_pr__cap_mim_m3_1 W=28.15 L=28.15 MF=4 m=4
-XC2 z1 v1 sky130_fd_pr__cap_mim_m3_1 W=28.15 L=28.15 MF=4 m=4
+XC1 y vss sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3 MF=4 m=4
+XC2 z1 v1 sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3 MF=4 m=4
 * R1, R2: 2.0 kohm, 2.85 x 16.3 um (46 um2: ~0.3 % of sigma(f0) from the sheet's mismatch)
 XR1 z2 v2 vss sky130_fd_pr__res_high_po_2p85 L=16.3 mult=1 m=1
 XR2 x v3 vss sky130_fd_pr__res_high_po_2p85 L=16.3 mult=1 m=1

@@ -423,3 +423,53 @@ low-pass reads 36.8 dB (z1 42.1 dB); without outbuf's as well, 38.5 dB (vcm's -4
 dB in low-pass needs gm1 and gm2 with loads and pair drains that do not follow vdd (cascodes need a bias line
 each OTA has no port for), outbuf's drain off vdd, and vcm's own rejection improved; none of it is in vcmbuf or
 biasdac. The row stays on signoff/pending.
+
+## The follower loop at its break point
+
+Runs here: `signoff sim signoff/penmix.toml stability --corner C --samples 0` with the loop gain taken at the
+xf probe, and scratch decks (marked) made from such a run's deck and extracted netlist, with elements added to
+the extracted mccta: one mode (band-pass), codes 16/8, the loop gain by double injection and the band-pass f0,
+Q and the phase of x over y at 12 MHz (lag).
+
+**The closed-loop fit over-read the margin** (scratch run L1 at 492430a's drawing, tt and ss): the x/y peaking
+read as a two-pole loop gave 51.3 and 45.5 deg where the loop gain at xf, y on its node, gives 40.2 and 35.4.
+Cause: the loop has more than two poles (x, d1, the cascode sources) and with the filter running the outer
+loop holds x at low frequencies, so the closed-loop peak is no picture of it. Fix: the loop gain at the xf
+probe, the worst over modes and IS1 codes 0, 16, 31; the fit is gone from the bench.
+
+**Where the margin goes** (scratch, tt, 492430a's drawing, 40.2 deg at 162 MHz): 50 fF more on x costs 3.7 deg,
+on d1 1.7, on the X cascode source 1.7, on the tail 0.7; 50 fF more on g gives 2.7 deg and 0.33 deg of lag.
+100 fF less on x would give 9.4 deg, 80 fF less on d1 7 deg. x's pole is R2 against ~0.25 pF (M1's gate, the
+cascodes' drains, 68 fF of wiring), 1.6 to 2 times above the crossover; the mirror at L 0.5 loses beta (above).
+
+**A Miller capacitor from g to x lowered the margin** (scratch, 20 and 50 fF: -0.8 and -2 deg at tt and ss):
+the pole splitting lowers the dominant pole more than it moves x's. Not kept.
+
+**Larger bypasses on all four sinks' degeneration** (scratch, +0.3 pF each, with 0 to 100 fF more on g): +1.9 to
++7.6 deg at tt, +0.6 to +7.5 at ss, for 0 to 0.65 deg of lag; on the same line as a capacitor on g. On the X
+sink alone the copies' gain parts from X's (Q 0.94 to 0.97 at the mid codes). Not kept.
+
+**A lead-lag branch on g** (kept): a resistor and a MIM capacitor in series from g to vss put a zero near x's
+pole. Scratch sizes at tt / ss, 492430a's drawing: 0.2 pF and 3 kohm 54.1 / 50.5 deg, 0.3 pF and 2 kohm 58.9 /
+56.0, 0.25 pF and 4 kohm 57.3 / 52.9. Drawn with 11 x 11 um and 3 kohm (res_high_po_0p69, L 5.25) at e43ca16
+(`stability`, five corners): 58.1 / 56.0 / 58.7 / 60.0 / 56.0 deg, gain margin 10.25 dB at least; the mismatch
+run at ss (10 samples) 55.3 to 56.5 deg. 9 x 9 um gave 52.5 deg at ss (scratch, on that drawing), 10 x 10 um
+54.8; the 10 x 10 um capacitor is kept (`stability` at 88fa2a0: 55.6 / 53.8 / 56.5 / 57.3 / 53.8 deg, gain
+margin 10.23 dB at least, crossover 128 / 148 / 110 / 114 / 141 MHz).
+
+**The follower's lag at 12 MHz past its row** (`blk_ccii`, five corners, at 88fa2a0): ccii_excess_phase -4.22 /
+-4.12 / -4.34 / -5.34 / -2.89 deg against at least -3.5 (R4: -2.52 to -3.27). Cause: the margin above is bought
+on the same line as before, about 11 deg of margin for a degree of lag, from a loop whose margin was 35 deg at
+ss. The attempts: the 11 x 11 um branch (-5.76 deg at ss_hot), the 10 x 10 um branch (-5.34, kept), 9 x 9 um
+(scratch, 0.3 deg less lag at ss_hot than 10 x 10, 52.5 deg of margin at ss, too little for mismatch and
+drawing); the bypasses, g's capacitor and the Miller capacitor above lie on the same line. Off the line needs x's
+capacitance or d1's cut by 80 to 100 fF (a cascoded mirror at short L, a smaller X cascode), a rework of the
+ccii and its drawing. The lag raises the untrimmed Q (0.94 to 0.97 at tt) and the f0 movement while IS2 steps
+(f0_vs_is2 0.41 to 1.68 % at tt, at most 3); the trim takes the rest. The row stays on signoff/pending.
+
+**The f0 map moved up ~2 %** with the lead-lag branch (`tuned`, `range`, five corners, at 88fa2a0): tune_low
+8.04 MHz at tt (at most 8). Fix: C1 and C2 from 28.15 to 28.3 um squares (6.5 pF): 7.95 MHz.
+
+**The modes bench's notch lost its upper pass band at ff_cold** (`modes` at 88fa2a0): with f0 at 18 MHz at the
+mid codes the response at 60 MHz still rose with Q, 1.14 dB off the 1 MHz level, and the measurement refused
+it. Fix: the notch is read from 1 MHz to 5 f0, as its comment meant.

@@ -122,3 +122,75 @@ proc blocks::measure {entries} {
     }
     return $out
 }
+
+# The filter itself in band-pass, y held for AC by 1 mF to a source (its DC left to the loop): the core's y
+# pin, o1 and o2 on 0 V sensors, currents into z1 and z2. Each block then works into its real load.
+proc blocks::loaded_deck {pairs control} {
+    set fh [open [file join $penmix::root spice penmix.spice]]; set sub [read $fh]; close $fh
+    set n 0
+    set out {}
+    foreach line [split $sub \n] {
+        if {[regexp {^\.subckt penmix } $line]} {
+            set line "[string map {{.subckt penmix } {.subckt penmix_y }} $line] y yc o1 o2 z1 z2"; incr n
+        } elseif {[regexp {^(Xcore\s+)y(\s.*\s)y\s+y(\s+ref1\s.*)$} $line -> a b c]} {
+            set line "${a}yc${b}o1 o2$c"; incr n
+        } elseif {[regexp {^\.include\s+wires\.spice} $line]} {
+            set line ".include [file join $penmix::root spice wires.spice]"; incr n
+        } elseif {[regexp {^\.ends penmix} $line]} {
+            set line ".ends penmix_y"; incr n
+        }
+        lappend out $line
+    }
+    if {$n != 4} { penmix::fail "blocks: spice/penmix.spice's subckt, core instance, wires or end not found once each" }
+    set fh [open [file join $penmix::root benches fixture.spice]]; set fx [read $fh]; close $fh
+    if {[regsub -all -line {^(Xdut\s.*\s)penmix\s*$} $fx {\1y yc o1 o2 z1 z2 penmix_y} fx] != 1} {
+        penmix::fail "blocks: benches/fixture.spice's Xdut line not found once"
+    }
+    lassign [lindex $pairs 0] c1 c2
+    set d "PENMIX loaded blocks: the filter in band-pass with y held for AC\n"
+    append d ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n[join $out \n]\n"
+    append d ".param c1=$c1 c2=$c2 mode=1 vin_pk=0 fin=0\n$fx\n"
+    append d ".include [file join $penmix::root benches codes.spice]\n"
+    append d "Vsy y yc 0\nVso1 y o1 0\nVso2 y o2 0\nVhy hy 0 dc 0 ac 0\nChy y hy 1m\nIjz1 0 z1 dc 0 ac 0\nIjz2 0 z2 dc 0 ac 0\n"
+    append d ".control\nset filetype=binary\n$control\n.endc\n.end\n"
+    return $d
+}
+
+# For each code pair, three excitations with the filter's loads on every port: y (1 V), and a current
+# into z1 or z2 with y held at AC ground. Returns dict "c1,c2" -> exc -> vector -> complex list, and "f" the
+# frequencies (1 to 24 MHz by 0.5 MHz).
+proc blocks::loaded {pairs} {
+    set control ""
+    set i 0
+    foreach pr $pairs {
+        lassign $pr c1 c2
+        append control "alterparam c1 = $c1\nalterparam c2 = $c2\nreset\nalter @vsrc\[acmag\] = 0\n"
+        foreach exc {y z1 z2} {
+            append control "alter @vhy\[acmag\] = [expr {$exc eq "y"}]\n"
+            append control "alter @ijz1\[acmag\] = [expr {$exc eq "z1"}]\n"
+            append control "alter @ijz2\[acmag\] = [expr {$exc eq "z2"}]\n"
+            append control "ac lin 47 1e6 24e6\n"
+            append control "write ld_${i}_$exc.raw v(y) v(xdut.x) v(z1) v(z2) v(xdut.ref1) v(xdut.vcm) i(vsy) i(vso1) i(vso2)\n"
+        }
+        incr i
+    }
+    penmix::run loaded [blocks::loaded_deck $pairs $control]
+    set out [dict create]
+    set i 0
+    foreach pr $pairs {
+        foreach exc {y z1 z2} {
+            set f [file join $penmix::workdir ld_${i}_$exc.raw]
+            if {[catch {raw::read $f} plots]} { penmix::fail $plots }
+            set p [lindex $plots 0]
+            set fs [raw::scale $p]
+            if {[llength $fs] != 47} { penmix::fail "$f holds [llength $fs] frequencies, not 47" }
+            dict set out f $fs
+            foreach v [raw::names $p] {
+                if {$v eq "frequency"} continue
+                dict set out [join $pr ,] $exc [string tolower $v] [raw::complex $p $v]
+            }
+        }
+        incr i
+    }
+    return $out
+}

@@ -37,10 +37,9 @@ proc model::at {m exc vec which} {
     lindex $v [expr {$which eq "lo" ? 0 : [llength $v] - 1}]
 }
 
-# The parameters at the mid codes' full measurement (excitations y x z1 z2 rt out) and the tables: at each IS1
-# code (IS2 at 8) and each IS2 code (IS1 at 16), the transconductor's gm at the low frequency, its tracking
-# gamma and excess phase at the high one, and the y node's conductance (the otas' outputs).
-proc model::fit {m tab1 tab2 ops} {
+# The core's parameters from the mid codes' full measurement (excitations y x z1 z2 rt out r1): the copies,
+# the follower, the port parasitics and the core's surroundings.
+proc model::fit_core {m ops} {
     variable pi
     set w [expr {2 * $pi * $blocks::f_hi}]
     set p [dict create]
@@ -104,7 +103,17 @@ proc model::fit {m tab1 tab2 ops} {
         set v [dict get $p $k]
         if {$v < 0.5 || $v > 1.5} { penmix::fail "model fit failed: $k = $v lies outside 0.5..1.5" }
     }
-    # the tables
+    return $p
+}
+
+# The parameters: the core's (model::fit_core) and the tables, at each IS1 code (IS2 at 8) and each IS2 code
+# (IS1 at 16): the transconductor's gm at the low frequency, its tracking gamma and excess phase at the high
+# one, and the y node's conductance (the otas' outputs).
+proc model::fit {m tab1 tab2 ops} {
+    variable pi
+    set w [expr {2 * $pi * $blocks::f_hi}]
+    set p [fit_core $m $ops]
+    set yr1 [cdiv {1 0} [at $m r1 v(ref1v) hi]]
     foreach {k tab exc vec} [list 1 $tab1 z1 i(vso1) 2 $tab2 z2 i(vso2)] {
         set t [dict create]
         dict for {c mc} $tab {
@@ -170,6 +179,15 @@ proc model::measure_and_fit {} {
     for {set c 0} {$c < 32} {incr c} { dict set tab1 $c [dict get $m $c,8] }
     for {set c 0} {$c < 16} {incr c} { dict set tab2 $c [dict get $m 16,$c] }
     return [fit [dict get $m [join $mid ,]] $tab1 $tab2 [dict get $ops [join $mid ,]]]
+}
+
+# The core's parameters alone at the mid codes: the filter's operating point, then one fixture run.
+proc model::measure_core {} {
+    variable mid
+    set ops [blocks::ops [list $mid]]
+    set op [dict get $ops [join $mid ,]]
+    set m [blocks::measure [list [list {*}$mid $op {y x z1 z2 rt out r1}]]]
+    return [fit_core [dict get $m [join $mid ,]] $op]
 }
 
 # The parameters for the Verilog-A model card (all but the tables and the surroundings).
@@ -253,16 +271,62 @@ proc model::bp {p pairs {tag model}} {
     return $out
 }
 
-# The non-ideal pole and Q equations at codes c1, c2, with the tracking errors and the port parasitics:
-#   D(s) = s^2 C1' C2' R2' + s C2' (gy R2' + alpha2 beta gamma2 gm2 R1') + alpha1 beta gamma1 gm1
-#   w0 = sqrt(alpha1 beta gamma1 gm1 / (C1' C2' R2')),  Q0 = w0 C1' R2' / (gy R2' + alpha2 beta gamma2 gm2 R1')
-# and the excess phases at w0: phi1 on the gm1 path raises Q, phi2 on the gm2 path raises the pole,
-#   Q = Q0 / (1 - Q0 phi1),  w = w0 sqrt(1 + phi2 / Q0)
-# and the band-pass maximum moved off w by the slope s of the numerator's gain: f0 = w exp(s / (4 Q^2)) / 2 pi
-# C1, C2, R1, R2 are the kit's values at this corner (model::passive_values).
-proc model::equations {p pv c1 c2} {
+# The loaded blocks (blocks::loaded) at one code pair, at angular frequency w (interpolated): the ccii's Y to
+# X, Y to Z1 and Y to Z2 with the filter's loads on its ports, and each transconductor's current into y
+# (held) against its own input, z1 or z2 on its real node with ref1 on its source. Each path's excess phase,
+# a lag positive: phi1 on the loop y -> z1 -> gm1 -> y against an ideal integrator's -90 deg, phi2 on
+# y -> z2 -> gm2 -> y against 0 deg; and n, the magnitude of y -> z2 -> gm1 (the band-pass numerator's).
+proc model::loaded_at {lt fs w} {
     variable pi
-    set v [at_codes $p $c1 $c2]
+    set f [expr {$w / (2 * $pi)}]
+    set k 1
+    while {$k < [llength $fs] - 1 && [lindex $fs $k] < $f} { incr k }
+    set t [expr {($f - [lindex $fs [expr {$k - 1}]]) / ([lindex $fs $k] - [lindex $fs [expr {$k - 1}]])}]
+    if {$t < 0 || $t > 1} { penmix::fail [format "model: %.3f MHz lies outside the loaded blocks' sweep" [expr {$f / 1e6}]] }
+    set out [dict create]
+    foreach {name num den exc} {
+        yx v(xdut.x) v(y) y  yz1 v(z1) v(y) y  yz2 v(z2) v(y) y  g1 i(vso1) v(z1) z1  g2 i(vso2) v(z2) z2
+    } {
+        set ph {}; set mag {}
+        foreach j [list [expr {$k - 1}] $k] {
+            set h [cdiv [lindex [dict get $lt $exc $num] $j] [lindex [dict get $lt $exc $den] $j]]
+            lappend ph [carg $h]; lappend mag [cabs $h]
+        }
+        lassign $ph a b
+        if {$b - $a > $pi} { set b [expr {$b - 2 * $pi}] } elseif {$a - $b > $pi} { set b [expr {$b + 2 * $pi}] }
+        dict set out $name [expr {$a + $t * ($b - $a)}]
+        dict set out |$name| [expr {[lindex $mag 0] + $t * ([lindex $mag 1] - [lindex $mag 0])}]
+    }
+    # y -> z1 against -90 deg, y -> z2 against 0, the transconductors against 180 (a positive input draws
+    # current out of y, into the sensor's o1 or o2)
+    set wrap {{x} { expr {atan2(sin($x), cos($x))} }}
+    dict set out yx [expr {-[dict get $out yx]}]
+    dict set out yz1 [expr {-[apply $wrap [expr {[dict get $out yz1] + $pi / 2}]]}]
+    dict set out yz2 [expr {-[dict get $out yz2]}]
+    dict set out g1 [expr {-[apply $wrap [dict get $out g1]]}]
+    dict set out g2 [expr {-[apply $wrap [dict get $out g2]]}]
+    dict set out phi1 [expr {[dict get $out yz1] + [dict get $out g1]}]
+    dict set out phi2 [expr {[dict get $out yz2] + [dict get $out g2]}]
+    foreach q {yx yz1 yz2 g1 g2 phi1 phi2} {
+        set v [dict get $out $q]
+        if {abs($v) > $pi / 4} { penmix::fail [format "model: the loaded %s phase is %.1f deg, beyond 45" $q [expr {$v * 180 / $pi}]] }
+    }
+    dict set out n [expr {[dict get $out |yz2|] * [dict get $out |g1|]}]
+    return $out
+}
+
+# The non-ideal pole and Q equations at codes c1, c2. The y node's admittance, with each loop's gain from the
+# tracking errors and port parasitics and its excess phase from the loaded blocks (model::loaded_at):
+#   Y(jw) = jw C1' + gy + K2 exp(-j phi2) + K1 exp(-j phi1) / (jw)
+#   K1 = alpha1 beta gamma1 gm1 |1 - k| / (C2' R2'),  K2 = alpha2 beta gamma2 gm2 R1' / R2'
+# (ref1 follows z1 by k = s cc1 / (gr1 + s cr1)). The pole lies where the susceptance
+#   B(w) = w C1' - K2 sin phi2 - K1 cos phi1 / w
+# is zero, with Q = w B'(w) / (2 G(w)), G(w) = gy + K2 cos phi2 - K1 sin phi1 / w; the band-pass maximum lies
+# off the pole by the slopes (d ln / d ln w) of the numerator's gain and of G: f0 = w exp((sN - sG) / (4 Q^2)).
+# C1, C2, R1, R2 are the kit's values at this corner (model::passive_values). No calibration term enters.
+proc model::equations {p pv lt fs c1 c2} {
+    variable pi
+    set v [at_codes [dict replace $p d1 0.0 d2 0.0] $c1 $c2]
     set gm1 [expr {[dict get $v gm1] * [dict get $v gamma1]}]
     set gm2 [expr {[dict get $v gm2] * [dict get $v gamma2]}]
     set ab1 [expr {[dict get $p alpha1] * [dict get $p beta]}]
@@ -271,32 +335,39 @@ proc model::equations {p pv c1 c2} {
     set c2p [expr {[dict get $pv c2] + [dict get $p cz1] + [dict get $pv cw_z1]}]
     set r2p [expr {[dict get $pv r2] + [dict get $p rx] + [dict get $p ron3] + [dict get $p zo]}]
     set r1p [expr {[dict get $pv r1] + [dict get $p ron2] + [dict get $p zo]}]
-    # ref1 follows z1 by k = s cc1 / (gr1 + s cr1): gm1 acts on (1 - k) v_z1, taken at the pole found first
-    set w0 [expr {sqrt($ab1 * $gm1 / ($c1p * $c2p * $r2p))}]
-    for {set i 0} {$i < 3} {incr i} {
-        set k [cdiv [list 0 [expr {$w0 * [dict get $v cc1]}]] [list [dict get $p gr1] [expr {$w0 * [dict get $p cr1]}]]]
-        set onek [list [expr {1 - [lindex $k 0]}] [expr {-[lindex $k 1]}]]
-        set w0 [expr {sqrt($ab1 * $gm1 * [cabs $onek] / ($c1p * $c2p * $r2p))}]
+    set gy [dict get $v gy]
+    set k2 [expr {$ab2 * $gm2 * $r1p / $r2p}]
+    set parts {{w} {
+        upvar 1 p p v v lt lt fs fs ab1 ab1 gm1 gm1 c1p c1p c2p c2p r2p r2p gy gy k2 k2
+        set k [model::cdiv [list 0 [expr {$w * [dict get $v cc1]}]] [list [dict get $p gr1] [expr {$w * [dict get $p cr1]}]]]
+        set k1 [expr {$ab1 * $gm1 * [model::cabs [list [expr {1 - [lindex $k 0]}] [expr {-[lindex $k 1]}]]] / ($c2p * $r2p)}]
+        set l [model::loaded_at $lt $fs $w]
+        set p1 [dict get $l phi1]; set p2 [dict get $l phi2]
+        list [expr {$w * $c1p - $k2 * sin($p2) - $k1 * cos($p1) / $w}] \
+             [expr {$gy + $k2 * cos($p2) - $k1 * sin($p1) / $w}] \
+             [expr {log([dict get $l n]) - 0.5 * log(1 + pow($w * [dict get $p out_tau], 2))}] $l
+    }}
+    # the pole: B = 0 by the secant method from the ideal w0
+    set w [expr {sqrt($ab1 * $gm1 / ($c1p * $c2p * $r2p))}]
+    set wa [expr {$w * 0.98}]
+    set ba [lindex [apply $parts $wa] 0]
+    for {set i 0} {$i < 20} {incr i} {
+        set b [lindex [apply $parts $w] 0]
+        if {$b == $ba} break
+        set wn [expr {$w - $b * ($w - $wa) / ($b - $ba)}]
+        set wa $w; set ba $b; set w $wn
+        if {abs($w / $wa - 1) < 1e-7} break
     }
-    set q0 [expr {$w0 * $c1p * $r2p / ([dict get $v gy] * $r2p + $ab2 * $gm2 * $r1p)}]
-    set common [expr {[dict get $p tp_b] - [dict get $p tz_b] + [dict get $p tp_a] - [dict get $p tz_a]}]
-    set lag [expr {atan($w0 * [dict get $p lx] / $r2p) - atan($w0 * [dict get $p cx] * $r2p)}]
-    set phi1 [expr {$w0 * ($common + [dict get $v tp_g1] - [dict get $v tz_g1]) + $lag - [carg $onek]}]
-    set phi2 [expr {$w0 * ($common + [dict get $v tp_g2] - [dict get $v tz_g2]) + $lag \
-        + atan($w0 * $r1p * ([dict get $p cz2] + [dict get $pv cw_z2]))}]
-    set q [expr {$q0 / (1 - $q0 * $phi1)}]
-    set w [expr {$w0 * sqrt(1 + $phi2 / $q0)}]
-    # the band-pass's maximum lies off the pole where the numerator's gain slopes (ref1 following z1, the
-    # output path's pole): ln|H| ~ -2 Q^2 d^2 + s d about the pole, so the maximum is at d = s / (4 Q^2)
     set h 0.01
-    set n {}
-    foreach x [list [expr {$w * (1 - $h)}] [expr {$w * (1 + $h)}]] {
-        set k [cdiv [list 0 [expr {$x * [dict get $v cc1]}]] [list [dict get $p gr1] [expr {$x * [dict get $p cr1]}]]]
-        lappend n [expr {log([cabs [list [expr {1 - [lindex $k 0]}] [expr {-[lindex $k 1]}]]]) \
-            - 0.5 * log(1 + pow($x * [dict get $p out_tau], 2))}]
-    }
-    set slope [expr {([lindex $n 1] - [lindex $n 0]) / (log(1 + $h) - log(1 - $h))}]
-    return [dict create f0 [expr {$w * exp($slope / (4 * $q * $q)) / (2 * $pi)}] q $q]
+    lassign [apply $parts [expr {$w * (1 - $h)}]] blo glo nlo
+    lassign [apply $parts [expr {$w * (1 + $h)}]] bhi ghi nhi
+    lassign [apply $parts $w] b g n l
+    set dl [expr {log(1 + $h) - log(1 - $h)}]
+    set q [expr {$w * ($bhi - $blo) / (2 * $h * $w) / (2 * $g)}]
+    if {$q <= 0} { penmix::fail "model: the pole equations give Q $q at IS1 $c1, IS2 $c2" }
+    set sn [expr {($nhi - $nlo) / $dl}]
+    set sg [expr {(log($ghi) - log($glo)) / $dl}]
+    return [dict merge $l [dict create f0 [expr {$w * exp(($sn - $sg) / (4 * $q * $q)) / (2 * $pi)}] q $q fp [expr {$w / (2 * $pi)}]]]
 }
 
 # C1, C2 (F) and R1, R2 (ohm) at this corner, from the kit's models: one AC run on the passives alone; the

@@ -49,13 +49,14 @@ switch $task {
         puts "trim_railed = [expr {$penmix::railed > 0}]"
         set pairs [list [list $t1 $t2] {0 0} {0 15} {31 0} {31 15}]
         set mod [model::bp $p $pairs]
+        set lt [blocks::loaded $pairs]
         set worst -1
         foreach pr $pairs m $mod {
             lassign $pr c1 c2
             set r [penmix::bp $c1 $c2]
             if {[dict get $m f0] eq "none"} { penmix::fail "the model has no f0 at IS1 $c1, IS2 $c2: [dict get $m why]" }
             set e [expr {abs([dict get $m f0] / [dict get $r f0] - 1) * 100}]
-            set eq [model::equations $p $pv $c1 $c2]
+            set eq [model::equations $p $pv [dict get $lt $c1,$c2] [dict get $lt f] $c1 $c2]
             puts stderr [format "model: IS1 %2d IS2 %2d  transistors f0 %.4f MHz Q %.3f | model f0 %.4f MHz Q %.3f (%.2f %%) | equations f0 %.4f Q %.3f" \
                 $c1 $c2 [expr {[dict get $r f0]/1e6}] [dict get $r q] [expr {[dict get $m f0]/1e6}] [dict get $m q] $e \
                 [expr {[dict get $eq f0]/1e6}] [dict get $eq q]]
@@ -64,6 +65,7 @@ switch $task {
                 set eqf [expr {abs([dict get $eq f0] / [dict get $r f0] - 1) * 100}]
                 set eqq [expr {abs([dict get $eq q] / [dict get $r q] - 1) * 100}]
                 set mq [expr {abs([dict get $m q] / [dict get $r q] - 1) * 100}]
+                set eqt $eq
             }
         }
         puts "is1_code = $t1"
@@ -72,7 +74,10 @@ switch $task {
         puts "f0_err_is1 = [lindex $where 0]"
         puts "f0_err_is2 = [lindex $where 1]"
         puts [format "q_err_tuned_pct = %.3f" $mq]
-        # the non-ideal pole and Q equations at the tuned codes against the transistors
+        # the non-ideal pole and Q equations at the tuned codes against the transistors, on the loaded phases
+        foreach k {yx yz1 g1 phi1 yz2 g2 phi2} {
+            puts [format "%s_deg = %.3f" $k [expr {[dict get $eqt $k] * 180 / $model::pi}]]
+        }
         puts [format "eq_f0_err_pct = %.3f" $eqf]
         puts [format "eq_q_err_pct = %.3f" $eqq]
     }

@@ -123,9 +123,9 @@ proc blocks::measure {entries} {
     return $out
 }
 
-# The filter itself in band-pass, y held for AC by 1 mF to a source (its DC left to the loop): the core's y
-# pin, o1 and o2 on 0 V sensors, currents into z1 and z2. Each block then works into its real load.
+# The filter in band-pass with y held for AC by 1 mF (its DC left to the loop): each block on its real load.
 proc blocks::loaded_deck {pairs control} {
+    # the filter's own netlist, y's branches apart
     set fh [open [file join $penmix::root spice penmix.spice]]; set sub [read $fh]; close $fh
     set n 0
     set out {}
@@ -151,14 +151,14 @@ proc blocks::loaded_deck {pairs control} {
     append d ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n[join $out \n]\n"
     append d ".param c1=$c1 c2=$c2 mode=1 vin_pk=0 fin=0\n$fx\n"
     append d ".include [file join $penmix::root benches codes.spice]\n"
+    # y's sensors, its hold, the currents into z1 and z2
     append d "Vsy y yc 0\nVso1 y o1 0\nVso2 y o2 0\nVhy hy 0 dc 0 ac 0\nChy y hy 1m\nIjz1 0 z1 dc 0 ac 0\nIjz2 0 z2 dc 0 ac 0\n"
     append d ".control\nset filetype=binary\n$control\n.endc\n.end\n"
     return $d
 }
 
-# For each code pair, three excitations with the filter's loads on every port: y (1 V), and a current
-# into z1 or z2 with y held at AC ground. Returns dict "c1,c2" -> exc -> vector -> complex list, and "f" the
-# frequencies (1 to 24 MHz by 0.5 MHz).
+# Three excitations a code pair: y (1 V), a current into z1, a current into z2 (y held at AC ground).
+# Returns dict "c1,c2" -> exc -> vector -> complex list, and f, 1 to 24 MHz by 0.5 MHz.
 proc blocks::loaded {pairs} {
     set control ""
     set i 0

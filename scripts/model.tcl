@@ -37,8 +37,7 @@ proc model::at {m exc vec which} {
     lindex $v [expr {$which eq "lo" ? 0 : [llength $v] - 1}]
 }
 
-# The core's parameters from the mid codes' full measurement (excitations y x z1 z2 rt out r1): the copies,
-# the follower, the port parasitics and the core's surroundings.
+# The core's parameters at the mid codes (excitations y x z1 z2 rt out r1).
 proc model::fit_core {m ops} {
     variable pi
     set w [expr {2 * $pi * $blocks::f_hi}]
@@ -106,9 +105,8 @@ proc model::fit_core {m ops} {
     return $p
 }
 
-# The parameters: the core's (model::fit_core) and the tables, at each IS1 code (IS2 at 8) and each IS2 code
-# (IS1 at 16): the transconductor's gm at the low frequency, its tracking gamma and excess phase at the high
-# one, and the y node's conductance (the otas' outputs).
+# The core's parameters and the tables: at each IS1 code (IS2 at 8) and each IS2 code (IS1 at 16), the
+# transconductor's gm at the low frequency, its gamma and excess phase at the high one, and y's conductance.
 proc model::fit {m tab1 tab2 ops} {
     variable pi
     set w [expr {2 * $pi * $blocks::f_hi}]
@@ -181,7 +179,7 @@ proc model::measure_and_fit {} {
     return [fit [dict get $m [join $mid ,]] $tab1 $tab2 [dict get $ops [join $mid ,]]]
 }
 
-# The core's parameters alone at the mid codes: the filter's operating point, then one fixture run.
+# The core's parameters alone: the filter's operating point at the mid codes, then one fixture run.
 proc model::measure_core {} {
     variable mid
     set ops [blocks::ops [list $mid]]
@@ -271,11 +269,8 @@ proc model::bp {p pairs {tag model}} {
     return $out
 }
 
-# The loaded blocks (blocks::loaded) at one code pair, at angular frequency w (interpolated): the ccii's Y to
-# X, Y to Z1 and Y to Z2 with the filter's loads on its ports, and each transconductor's current into y
-# (held) against its own input, z1 or z2 on its real node with ref1 on its source. Each path's excess phase,
-# a lag positive: phi1 on the loop y -> z1 -> gm1 -> y against an ideal integrator's -90 deg, phi2 on
-# y -> z2 -> gm2 -> y against 0 deg; and n, the magnitude of y -> z2 -> gm1 (the band-pass numerator's).
+# The loaded blocks (blocks::loaded) of one code pair at w: each path's excess phase (a lag positive), phi1
+# on the loop y -> z1 -> gm1 -> y, phi2 on y -> z2 -> gm2 -> y, and n = |y -> z2| |gm1|, the band-pass's numerator.
 proc model::loaded_at {lt fs w} {
     variable pi
     set f [expr {$w / (2 * $pi)}]
@@ -287,6 +282,7 @@ proc model::loaded_at {lt fs w} {
     foreach {name num den exc} {
         yx v(xdut.x) v(y) y  yz1 v(z1) v(y) y  yz2 v(z2) v(y) y  g1 i(vso1) v(z1) z1  g2 i(vso2) v(z2) z2
     } {
+        # linear between grid points
         set ph {}; set mag {}
         foreach j [list [expr {$k - 1}] $k] {
             set h [cdiv [lindex [dict get $lt $exc $num] $j] [lindex [dict get $lt $exc $den] $j]]
@@ -297,8 +293,7 @@ proc model::loaded_at {lt fs w} {
         dict set out $name [expr {$a + $t * ($b - $a)}]
         dict set out |$name| [expr {[lindex $mag 0] + $t * ([lindex $mag 1] - [lindex $mag 0])}]
     }
-    # y -> z1 against -90 deg, y -> z2 against 0, the transconductors against 180 (a positive input draws
-    # current out of y, into the sensor's o1 or o2)
+    # against the ideal paths' phases
     set wrap {{x} { expr {atan2(sin($x), cos($x))} }}
     dict set out yx [expr {-[dict get $out yx]}]
     dict set out yz1 [expr {-[apply $wrap [expr {[dict get $out yz1] + $pi / 2}]]}]
@@ -315,15 +310,15 @@ proc model::loaded_at {lt fs w} {
     return $out
 }
 
-# The non-ideal pole and Q equations at codes c1, c2. The y node's admittance, with each loop's gain from the
-# tracking errors and port parasitics and its excess phase from the loaded blocks (model::loaded_at):
+# The non-ideal pole and Q equations at codes c1, c2: y's admittance, each loop's gain from the tracking
+# errors and port parasitics, its excess phase from the loaded blocks (model::loaded_at),
 #   Y(jw) = jw C1' + gy + K2 exp(-j phi2) + K1 exp(-j phi1) / (jw)
 #   K1 = alpha1 beta gamma1 gm1 |1 - k| / (C2' R2'),  K2 = alpha2 beta gamma2 gm2 R1' / R2'
 # (ref1 follows z1 by k = s cc1 / (gr1 + s cr1)). The pole lies where the susceptance
 #   B(w) = w C1' - K2 sin phi2 - K1 cos phi1 / w
 # is zero, with Q = w B'(w) / (2 G(w)), G(w) = gy + K2 cos phi2 - K1 sin phi1 / w; the band-pass maximum lies
 # off the pole by the slopes (d ln / d ln w) of the numerator's gain and of G: f0 = w exp((sN - sG) / (4 Q^2)).
-# C1, C2, R1, R2 are the kit's values at this corner (model::passive_values). No calibration term enters.
+# on the kit's C1, C2, R1, R2 at this corner (model::passive_values). No calibration term enters.
 proc model::equations {p pv lt fs c1 c2} {
     variable pi
     set v [at_codes [dict replace $p d1 0.0 d2 0.0] $c1 $c2]
@@ -358,6 +353,7 @@ proc model::equations {p pv lt fs c1 c2} {
         set wa $w; set ba $b; set w $wn
         if {abs($w / $wa - 1) < 1e-7} break
     }
+    # slopes about the pole
     set h 0.01
     lassign [apply $parts [expr {$w * (1 - $h)}]] blo glo nlo
     lassign [apply $parts [expr {$w * (1 + $h)}]] bhi ghi nhi

@@ -382,3 +382,28 @@ The error there was the ref1 coupling above, not the tables.
 (w0 (1 + phi2 / Q0)^(1/2)) alone overshot, because the band-pass maximum lies below the pole where the
 numerator's gain falls (ref1 following z1, the output pole). Fix: the maximum at d = s / (4 Q^2) about the pole,
 from the numerator's slope s: 1.3 % at tt.
+
+## Tracking equations on measured terms
+
+Runs on branch model: A1, `signoff sim signoff/penmix.toml model --corner ff,ss_hot,ff_cold --samples 0` on
+the working tree before commit c5286e8; A2, `signoff sim signoff/penmix.toml model model_core --corner
+tt,ss,ss_hot,ff,ff_cold --samples 0 -j 2` at commit c5286e8. The second cut's equations were first tried by a
+scratch script on run A1's fitted parameters and a loaded-blocks run at its tuned codes.
+
+**Q equation without the calibrated delays: 7.7 / 11.5 / 4.7 / 15.1 / 4.5 % (tt / ss / ff / ss_hot /
+ff_cold).** The excess phases came from the fixture with every port of the core on a source: X held (the
+follower driving a short, not R2), Z1 and Z2 held (no reverse path from their swing, no loss at z1 against
+C2), the Z2 node's pole added apart. d1 and d2 (a lead of 2 to 4 deg on gm1's loop) made up the rest.
+Fix: each loop's phase measured on the filter itself with y held for AC by 1 mF, its DC left to the loop:
+the ccii's Y to X, Y to Z1 and Y to Z2 with R, C and the otas on its ports, and each ota's current into y
+against its own input moving on its real node (a current into z1 or z2, y held). d1 and d2 stay in the
+Verilog-A model alone, as its calibration at 16/8.
+
+**First-order equations on the loaded phases: f0 3.11 % at ss_hot (Q 8.25 %), run A1.** Q = Q0 / (1 - Q0 phi1)
+and w = w0 (1 + phi2 / Q0)^(1/2) with phi2 near 8 deg, and the band-pass maximum 3 to 4 % below the pole:
+at tt the loaded y admittance puts the pole at 12.24 MHz and its own band-pass maximum at 11.84 MHz (the
+transistors 11.90). Cause: the y node's conductance rises with frequency (about 6 % per unit of ln w at tt)
+while the numerator's gain falls; the old slope took the numerator from the model's ref1 coupling alone.
+Fix: the pole where the y node's susceptance is zero, each loop's phase taken at that frequency, Q from the
+susceptance's slope over the conductance, and the maximum moved by (sN - sG) / (4 Q^2) with both slopes from
+the loaded blocks. Run A2: f0 within 1.32 % and Q within 3.93 % at the tuned codes, every corner.

@@ -447,4 +447,5 @@ transistors 11.90). Cause: the y node's conductance rises with frequency (about 
 while the numerator's gain falls; the old slope took the numerator from the model's ref1 coupling alone.
 Fix: the pole where the y node's susceptance is zero, each loop's phase taken at that frequency, Q from the
 susceptance's slope over the conductance, and the maximum moved by (sN - sG) / (4 Q^2) with both slopes from
-the loaded blocks. Run A2: f0 within 1.32 % and Q within 3.93 % at the tuned codes, every corner.
+the loaded blocks. Run A2: f0 within 1.32 % and Q within 3.93 % at the tuned codes, every corner; after
+the merge of main's xf port (commit d2d38b0, the same command) 1.27 % and 3.37 %.

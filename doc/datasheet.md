@@ -216,6 +216,41 @@ DAC devices at the signal peaks; it misses by 1.9 mV at ss_hot at an IS2 DAC uni
 the source follower's drop. vcm sits at 0.896 V and ref1 at 1.095 V at tt (blk_vcmbuf, run R4; ref1 1.065 to
 1.126 V over the corners).
 
+## Using PENMIX in a deck of one's own
+
+The filter is the subcircuit `penmix` of `spice/penmix.spice`, with the pins of the table above in this order:
+
+    Xf vdd vss in out vref iref m1 m0 is1b4 is1b3 is1b2 is1b1 is1b0 is2b3 is2b2 is2b1 is2b0 iz3 penmix
+
+`spice/penmix.spice` includes `spice/wires.spice` (the estimated wiring between the blocks) from its own
+folder. Before it, the deck includes the kit's models and standard cells (the decoder is a gate netlist), the
+leaf cells and a core: the drawn core's extraction, `build/extracted/mccta.spice` after `make pex`, or its
+schematic, `spice/mccta.spice` with `netlist/ccii.spice`, `netlist/ota_gm1.spice` and `netlist/ota_gm2.spice`.
+ngspice needs `set ngbehavior=hsa` in a `.spiceinit` beside the deck for the kit's models.
+
+    .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+    .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    .include netlist/ccii.spice
+    .include netlist/ota_gm1.spice
+    .include netlist/ota_gm2.spice
+    .include spice/mccta.spice
+    .include netlist/biasdac.spice
+    .include netlist/inroute.spice
+    .include netlist/outsel.spice
+    .include netlist/outbuf.spice
+    .include netlist/vcmbuf.spice
+    .include netlist/modedec.spice
+    .include spice/penmix.spice
+
+The system supplies vref as 0.9 V behind 10 kohm, 10 uA into iref, a load holding iz3 near 0.9 V, the input
+at a DC level of 0.9 V and static levels on the mode and code pins (0 or vdd). Such a deck, band-pass at codes
+11/6 with the schematic core at tt, gives its peak at 12.3 MHz (a scratch run at commit 20483bb); the tuned
+codes of the other corners are in "Tuned codes" above.
+
+The MCCTA's Verilog-A model is compiled by OpenVAF (`openvaf model/mccta.va -o mccta.osdi`) and loaded with
+`pre_osdi mccta.osdi` at the top of the deck's `.control` block; its module `mccta_va` has the ports y, x,
+z1, z2, z3, ref1, ref2, and the `model` bench (`make model CORNER=`) prints the parameters it fits at a corner.
+
 ## Plots
 
 Each plot's title names its run.

@@ -3,6 +3,10 @@ namespace eval penmix {
     variable workdir
     variable modes {lp 0 bp 1 hp 2 notch 3}
     variable railed 0
+    # thd transient in tone periods
+    variable thd_steps 100
+    variable thd_settle 18
+    variable thd_nper 12
 }
 source [file join $penmix::root meas measure.tcl]
 source [file join $penmix::root benches oppoint.tcl]
@@ -92,16 +96,29 @@ proc penmix::ac {c1 c2 mode} {
     return [file join $workdir $name.raw]
 }
 
-# THD (%) at `out` for a sine of vin_pk at fin from the 50 ohm source: 1.5 us to settle, then the 12
-# periods measured (2.5 us in all at 12 MHz).
-proc penmix::thd {c1 c2 mode vin_pk fin} {
+# THD (%) at `out` for a sine of vin_pk at fin from the 50 ohm source, thd_settle periods to settle, then
+# thd_nper periods measured (2.5 us in all at 12 MHz), thd_steps steps a period (PENMIX_THD_STEPS for a
+# convergence run). saves and control ride the same transient; logvar names the caller's variable for its log.
+proc penmix::thd {c1 c2 mode vin_pk fin {saves ""} {control ""} {logvar ""}} {
     variable workdir
+    variable thd_steps
+    variable thd_settle
+    variable thd_nper
+    if {$logvar ne ""} { upvar 1 $logvar log }
+    set n $thd_steps
+    if {[info exists ::env(PENMIX_THD_STEPS)] && $::env(PENMIX_THD_STEPS) ne ""} {
+        set n $::env(PENMIX_THD_STEPS)
+        if {![string is integer -strict $n] || $n < 90} { penmix::fail "PENMIX_THD_STEPS=$n: a whole number from 90" }
+    }
     set name "thd_${mode}_${c1}_${c2}"
-    set tstop [expr {1.5e-6 + 12.0 / $fin}]
-    set control "tran 0.05n $tstop 0 0.05n\nwrite $name.raw v(out)"
-    penmix::run $name [penmix::deck "THD, mode $mode, IS1 $c1, IS2 $c2, $vin_pk V pk at $fin Hz" \
-        $c1 $c2 $mode $control $vin_pk $fin]
-    return [dict get [meas::thd_file [file join $workdir $name.raw] v(out) $fin 1.5e-6 12] thd_pct]
+    set step [expr {1.0 / ($fin * $n)}]
+    set settle [expr {$thd_settle / double($fin)}]
+    set tstop [expr {$settle + $thd_nper / double($fin)}]
+    set ctl "tran $step $tstop 0 $step\nwrite $name.raw v(out)\n$control"
+    if {$saves ne ""} { set saves ".save v(out)\n$saves" }
+    set log [penmix::run $name [penmix::deck "THD, mode $mode, IS1 $c1, IS2 $c2, $vin_pk V pk at $fin Hz" \
+        $c1 $c2 $mode $ctl $vin_pk $fin $saves]]
+    return [dict get [meas::thd_file [file join $workdir $name.raw] v(out) $fin $settle $thd_nper] thd_pct]
 }
 
 # Integrated output noise (uV rms) from 100 kHz to 100 MHz at `out`. SPARSE, not KLU, which breaks .noise.

@@ -62,8 +62,15 @@ check-args:
 
 ## sim                the whole filter at transistor level: AC, .noise and transient, printing f0, Q,
 ##                    gain at f0, noise and THD (CORNER=tt|ss|ff|ss_hot|ff_cold MODE=lp|bp|hp|notch IS1=0..31 IS2=0..15)
+# each figure is shown from the bench's log as it is measured; signoff's summary follows
+SIMOUT = build/signoff/sim-$(CORNER)
 sim: check-args layout
-	PENMIX_MODE=$(MODE) PENMIX_IS1=$(IS1) PENMIX_IS2=$(IS2) signoff sim signoff/penmix.toml sim --corner $(CORNER)
+	@rm -rf $(SIMOUT)
+	@PENMIX_MODE=$(MODE) PENMIX_IS1=$(IS1) PENMIX_IS2=$(IS2) signoff sim signoff/penmix.toml sim --corner $(CORNER) -j 1 --out $(SIMOUT) & pid=$$!; \
+	  log=$(SIMOUT)/spec/sim/$(CORNER)/command.log; \
+	  until [ -e $$log.cmd ] || ! kill -0 $$pid 2>/dev/null; do sleep 1; done; \
+	  [ -e $$log.cmd ] && tail -n +1 -s 1 -F --pid=$$pid $$log 2>/dev/null | grep --line-buffered ' = '; \
+	  wait $$pid
 
 ## test               the measurement tcltests, the netlists rebuilt, the core drawn, then both sign-offs
 test: test-meas netlist-check layout
@@ -146,7 +153,14 @@ model: check-args layout
 # signoff sim ends non-zero here whatever the outcome, as the model_f0 row gets no figure from these tasks: the
 # outcome is the task's own line in the bench's log
 TASKLOG = build/signoff/$@-$(CORNER)/spec/model/$(CORNER)/command.log
-tune: check-args check-tune layout
+# f0 over IS1 0 to 31 at IS2 8 at every corner (range.f0_min_mhz at ss_hot, range.f0_max_mhz at ff_cold): R5,
+# bash .ci/run on a clean clone of commit 65250b9 (equal to R4, make test at 5a80adf)
+F0_REACH_MIN := 5.954e6
+F0_REACH_MAX := 21.87e6
+.PHONY: check-reach
+check-reach: check-tune
+	@awk 'BEGIN{exit !($(F0) >= $(F0_REACH_MIN) && $(F0) <= $(F0_REACH_MAX))}' || { echo "F0=$(F0) is out of reach: f0 spans $(F0_REACH_MIN) to $(F0_REACH_MAX) Hz over the corners (range bench, run R5)" >&2; exit 2; }
+tune: check-args check-reach layout
 	-PENMIX_TASK=tune PENMIX_F0=$(F0) PENMIX_Q=$(Q) signoff sim signoff/penmix.toml model --corner $(CORNER) --samples 0 --out build/signoff/$@-$(CORNER)
 	@grep -h '^tune: \|^penmix: ' $(TASKLOG) >&2 || { echo "make tune: no log at $(TASKLOG)" >&2; exit 1; }
 	@grep -q '^tune: the model predicts .*: met$$' $(TASKLOG)

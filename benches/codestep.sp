@@ -3,19 +3,21 @@ PENMIX codestep: band-pass, no signal, code steps at the carries and through the
 .include spice/mccta.spice
 .include spice/penmix.spice
 .include benches/fixture.spice
-.param tr=10n
-Vc14 is1b4 0 pwl(0 0 4u 0 {4u+tr} {vdd} 8u {vdd} {8u+tr} 0 10u 0 {10u+tr} {vdd})
-Vc13 is1b3 0 pwl(0 0 2u 0 {2u+tr} {vdd} 4u {vdd} {4u+tr} 0 6u 0 {6u+tr} {vdd} 8u {vdd} {8u+tr} 0 10u 0 {10u+tr} {vdd} 12u {vdd} {12u+tr} 0)
-Vc12 is1b2 0 pwl(0 0 2u 0 {2u+tr} {vdd} 4u {vdd} {4u+tr} 0 6u 0 {6u+tr} {vdd} 8u {vdd} {8u+tr} 0 10u 0 {10u+tr} {vdd} 12u {vdd} {12u+tr} 0)
-Vc11 is1b1 0 pwl(0 0 2u 0 {2u+tr} {vdd} 4u {vdd} {4u+tr} 0 6u 0 {6u+tr} {vdd} 8u {vdd} {8u+tr} 0 10u 0 {10u+tr} {vdd} 12u {vdd} {12u+tr} 0)
-Vc10 is1b0 0 pwl(0 0 2u 0 {2u+tr} {vdd} 4u {vdd} {4u+tr} 0 6u 0 {6u+tr} {vdd} 8u {vdd} {8u+tr} 0 10u 0 {10u+tr} {vdd} 12u {vdd} {12u+tr} 0)
-Vc23 is2b3 0 pwl(0 0 14u 0 {14u+tr} {vdd} 18u {vdd} {18u+tr} 0 20u 0 {20u+tr} {vdd})
-Vc22 is2b2 0 pwl(0 {vdd} 14u {vdd} {14u+tr} 0 16u 0 {16u+tr} {vdd} 18u {vdd} {18u+tr} 0 20u 0 {20u+tr} {vdd})
-Vc21 is2b1 0 pwl(0 {vdd} 14u {vdd} {14u+tr} 0 16u 0 {16u+tr} {vdd} 18u {vdd} {18u+tr} 0 20u 0 {20u+tr} {vdd})
-Vc20 is2b0 0 pwl(0 {vdd} 14u {vdd} {14u+tr} 0 16u 0 {16u+tr} {vdd} 18u {vdd} {18u+tr} 0 20u 0 {20u+tr} {vdd})
+.param tr=10n sp=1.2u
+.csparam sp={sp}
+Vc14 is1b4 0 pwl(0 0 {2*sp} 0 {2*sp+tr} {vdd} {4*sp} {vdd} {4*sp+tr} 0 {5*sp} 0 {5*sp+tr} {vdd})
+Vc13 is1b3 0 pwl(0 0 {1*sp} 0 {1*sp+tr} {vdd} {2*sp} {vdd} {2*sp+tr} 0 {3*sp} 0 {3*sp+tr} {vdd} {4*sp} {vdd} {4*sp+tr} 0 {5*sp} 0 {5*sp+tr} {vdd} {6*sp} {vdd} {6*sp+tr} 0)
+Vc12 is1b2 0 pwl(0 0 {1*sp} 0 {1*sp+tr} {vdd} {2*sp} {vdd} {2*sp+tr} 0 {3*sp} 0 {3*sp+tr} {vdd} {4*sp} {vdd} {4*sp+tr} 0 {5*sp} 0 {5*sp+tr} {vdd} {6*sp} {vdd} {6*sp+tr} 0)
+Vc11 is1b1 0 pwl(0 0 {1*sp} 0 {1*sp+tr} {vdd} {2*sp} {vdd} {2*sp+tr} 0 {3*sp} 0 {3*sp+tr} {vdd} {4*sp} {vdd} {4*sp+tr} 0 {5*sp} 0 {5*sp+tr} {vdd} {6*sp} {vdd} {6*sp+tr} 0)
+Vc10 is1b0 0 pwl(0 0 {1*sp} 0 {1*sp+tr} {vdd} {2*sp} {vdd} {2*sp+tr} 0 {3*sp} 0 {3*sp+tr} {vdd} {4*sp} {vdd} {4*sp+tr} 0 {5*sp} 0 {5*sp+tr} {vdd} {6*sp} {vdd} {6*sp+tr} 0)
+Vc23 is2b3 0 pwl(0 0 {7*sp} 0 {7*sp+tr} {vdd} {9*sp} {vdd} {9*sp+tr} 0 {10*sp} 0 {10*sp+tr} {vdd})
+Vc22 is2b2 0 pwl(0 {vdd} {7*sp} {vdd} {7*sp+tr} 0 {8*sp} 0 {8*sp+tr} {vdd} {9*sp} {vdd} {9*sp+tr} 0 {10*sp} 0 {10*sp+tr} {vdd})
+Vc21 is2b1 0 pwl(0 {vdd} {7*sp} {vdd} {7*sp+tr} 0 {8*sp} 0 {8*sp+tr} {vdd} {9*sp} {vdd} {9*sp+tr} 0 {10*sp} 0 {10*sp+tr} {vdd})
+Vc20 is2b0 0 pwl(0 {vdd} {7*sp} {vdd} {7*sp+tr} 0 {8*sp} 0 {8*sp+tr} {vdd} {9*sp} {vdd} {9*sp+tr} 0 {10*sp} 0 {10*sp+tr} {vdd})
 .save v(out) v(xdut.nb) i(v.xdut.vsa) i(v.xdut.vs4) i(v.xdut.vs3) i(v.xdut.vs2) i(v.xdut.vs1) i(v.xdut.vs0) i(v.xdut.vsq)
 .control
-tran 0.5n 22u
+let tstop = 11 * sp
+tran 1n $&tstop
 let ia = -i(v.xdut.vsa)
 let i4 = -i(v.xdut.vs4)
 let i3 = -i(v.xdut.vs3)
@@ -30,11 +32,11 @@ let qmin = 10
 let dipmax = 0
 let worst = 0
 foreach n 1 2 3 4 5 6 7 8 9 10
-  let ts = $n * 2u
+  let ts = $n * sp
   let tb0 = ts - 0.3u
   let te = ts + 1u
-  let ta0 = ts + 1.5u
-  let ta1 = ts + 2u
+  let ta1 = ts + sp
+  let ta0 = ta1 - 0.3u
   foreach g a 4 3 2 1 0 q
     meas tran b_{$g}_$n avg i$g from=$&tb0 to=$&ts
     meas tran f_{$g}_$n avg i$g from=$&ta0 to=$&ta1
@@ -67,9 +69,8 @@ foreach n 1 2 3 4 5 6 7 8 9 10
   if dip gt dipmax
     let dipmax = dip
   end
-  let tbeg = ta1 - 0.5u
-  meas tran vmax_$n max v(out) from=$&tbeg to=$&ta1
-  meas tran vmin_$n min v(out) from=$&tbeg to=$&ta1
+  meas tran vmax_$n max v(out) from=$&ta0 to=$&ta1
+  meas tran vmin_$n min v(out) from=$&ta0 to=$&ta1
   let ring = (vmax_$n - vmin_$n) * 1000
   echo "ring_mv_$n = $&ring"
   if ring gt worst
@@ -80,7 +81,8 @@ echo "igroup_min = $&gmin"
 echo "igm2_min = $&qmin"
 echo "nb_dip_max_mv = $&dipmax"
 echo "ring_max_mv = $&worst"
-meas tran vend avg v(out) from=21.5u to=22u
+let tend0 = tstop - 0.3u
+meas tran vend avg v(out) from=$&tend0 to=$&tstop
 echo "end_out_v = $&vend"
 .endc
 .end

@@ -56,7 +56,7 @@ On a fresh machine of this project's kind (ngspice 45, xschem, Magic, netgen, KL
 
 | target | what it does |
 |---|---|
-| `make sim CORNER=tt\|ss\|ff\|ss_hot\|ff_cold MODE=lp\|bp\|hp\|notch [IS1=0..31 IS2=0..15]` | the whole filter at one corner, on the drawn core's extraction: AC (f0, Q, gain at f0), `.noise` (100 kHz to 100 MHz) and a transient (THD of 200 mV peak-to-peak from 50 ohm); mid codes 16/8 unless given |
+| `make sim CORNER=tt\|ss\|ff\|ss_hot\|ff_cold MODE=lp\|bp\|hp\|notch [IS1=0..31 IS2=0..15]` | the whole filter at one corner, on the drawn core's extraction: AC (f0, Q, gain at f0), `.noise` (100 kHz to 100 MHz) and a transient (THD of 200 mV peak-to-peak from 50 ohm at 12 MHz, at 1.2 MHz in notch mode, whose f0 is notched out; 18 periods to settle, 12 measured, 100 steps a period); mid codes 16/8 unless given; each figure is printed as it is measured; 36 s (notch) to 45 s (lp, hp) a mode at ss_hot on one core (`make sim CORNER=ss_hot MODE=...` at commit 5311f9b) |
 | `make layout` | draws the MCCTA core: `layout/mccta.tcl` in Magic, into `build/layout/mccta.mag` |
 | `make lvs` | DRC (Magic and KLayout) and netgen LVS of the drawn core (`signoff run signoff/mccta.toml --only drc,lvs`) |
 | `make pex CORNER=` | extracts the core (C only, `signoff extract`) and runs the band-pass at the mid codes on it |
@@ -69,7 +69,7 @@ On a fresh machine of this project's kind (ngspice 45, xschem, Magic, netgen, KL
 | `make test` | the measurement tcltests, the netlists rebuilt for comparison, the core drawn, then both sign-offs |
 | `make signoff` | both sign-offs alone |
 | `make model CORNER=` | the `model` bench at one corner: block measurements on the extracted core, the Verilog-A model's fit and calibration, its parameters, and its f0 against the transistors' at the tuned codes and the code ends |
-| `make tune F0=12e6 Q=1 [CORNER=]` | IS1 for f0, then IS2 for Q, predicted by the model; the transistors then give f0 and Q at those codes, with their errors (it fails beyond 3 % in f0 or 10 % in Q); an F0 or Q out of the model's reach, Q <= 0 or an unknown corner stops it with a message |
+| `make tune F0=12e6 Q=1 [CORNER=]` | IS1 for f0, then IS2 for Q, predicted by the model; the transistors then give f0 and Q at those codes, with their errors (it fails beyond 3 % in f0 or 10 % in Q); an F0 outside 5.954 to 21.87 MHz, the lowest and highest f0 of the `range` bench over the corners (run R5), stops it at once with one message, before any simulation; an F0 or Q out of the model's reach at the corner, Q <= 0 or an unknown corner stops it with a message |
 | `make sweep-tuning [CORNER=]` | the model's f0 and Q over all 32 x 16 code pairs into `doc/tuning/sweep_CORNER.txt` (its header names the commit; pairs with no f0 or Q marked `none`) |
 | `tclsh scripts/datasheet.tcl RUN` | the datasheet's tables of figures from a whole sign-off run's `values.csv` |
 

@@ -153,13 +153,13 @@ model: check-args layout
 # signoff sim ends non-zero here whatever the outcome, as the model_f0 row gets no figure from these tasks: the
 # outcome is the task's own line in the bench's log
 TASKLOG = build/signoff/$@-$(CORNER)/spec/model/$(CORNER)/command.log
-# f0 over IS1 0 to 31 at IS2 8 at every corner (range.f0_min_mhz at ss_hot, range.f0_max_mhz at ff_cold): R5,
-# bash .ci/run on a clean clone of commit 65250b9 (equal to R4, make test at 5a80adf)
-F0_REACH_MIN := 5.954e6
-F0_REACH_MAX := 21.87e6
+# f0 over IS1 0 to 31 at IS2 8 at every corner (range.f0_min_mhz at ss_hot, range.f0_max_mhz at ff_cold): R6,
+# bash .ci/run on a clean clone of commit 5ebedd8
+F0_REACH_MIN := 5.986e6
+F0_REACH_MAX := 22.01e6
 .PHONY: check-reach
 check-reach: check-tune
-	@awk 'BEGIN{exit !($(F0) >= $(F0_REACH_MIN) && $(F0) <= $(F0_REACH_MAX))}' || { echo "F0=$(F0) is out of reach: f0 spans $(F0_REACH_MIN) to $(F0_REACH_MAX) Hz over the corners (range bench, run R5)" >&2; exit 2; }
+	@awk 'BEGIN{exit !($(F0) >= $(F0_REACH_MIN) && $(F0) <= $(F0_REACH_MAX))}' || { echo "F0=$(F0) is out of reach: f0 spans $(F0_REACH_MIN) to $(F0_REACH_MAX) Hz over the corners (range bench, run R6)" >&2; exit 2; }
 tune: check-args check-reach layout
 	-PENMIX_TASK=tune PENMIX_F0=$(F0) PENMIX_Q=$(Q) signoff sim signoff/penmix.toml model --corner $(CORNER) --samples 0 --out build/signoff/$@-$(CORNER)
 	@grep -h '^tune: \|^penmix: ' $(TASKLOG) >&2 || { echo "make tune: no log at $(TASKLOG)" >&2; exit 1; }

@@ -106,11 +106,11 @@ switch -- [lindex $argv 0] {
         set att [expr {[meas::gain_at_file $hp v(out) v(in) 200e6] - [meas::gain_at_file $hp v(out) v(in) 1e6]}]
         puts [format "hp_att_1m_db = %.4g" $att]
         puts [format "hp_att_1m_ideal_db = %.4g" [expr {[ideal_db hp 200e6 $f0 $q] - [ideal_db hp 1e6 $f0 $q]}]]
-        # The notch is measured between its pass bands at 1 MHz and 5 f0; above, the output buffer and the
-        # mirror poles roll the response off, which is no part of the notch.
+        # The notch is measured between its pass bands at 1 MHz and 60 MHz or 5 f0, the higher; above, the
+        # output buffer and the mirror poles roll the response off, which is no part of the notch.
         lassign [meas::Response [path modes_3.raw] v(out) v(in)] fs hs
         set nf {}; set nh {}
-        foreach f $fs h $hs { if {$f <= 5 * $f0} { lappend nf $f; lappend nh $h } }
+        foreach f $fs h $hs { if {$f <= max(60e6, 5 * $f0)} { lappend nf $f; lappend nh $h } }
         if {[catch {meas::notch $nf $nh} n]} { fail "notch: $n" }
         puts [format "notch_f_mhz = %.5g" [expr {[dict get $n f_notch] / 1e6}]]
         puts [format "notch_depth_db = %.4g" [dict get $n depth_db]]

@@ -69,7 +69,7 @@ On a fresh machine of this project's kind (ngspice 45, xschem, Magic, netgen, KL
 | `make test` | the measurement tcltests, the netlists rebuilt for comparison, the core drawn, then both sign-offs |
 | `make signoff` | both sign-offs alone |
 | `make model CORNER=` | the `model` bench at one corner: block measurements on the extracted core, the Verilog-A model's fit and calibration, its parameters, and its f0 against the transistors' at the tuned codes and the code ends |
-| `make tune F0=12e6 Q=1 [CORNER=]` | IS1 for f0, then IS2 for Q, predicted by the model; the transistors then give f0 and Q at those codes, with their errors (it fails beyond 3 % in f0 or 10 % in Q); an F0 outside 5.954 to 21.87 MHz, the lowest and highest f0 of the `range` bench over the corners (run R5), stops it at once with one message, before any simulation; an F0 or Q out of the model's reach at the corner, Q <= 0 or an unknown corner stops it with a message |
+| `make tune F0=12e6 Q=1 [CORNER=]` | IS1 for f0, then IS2 for Q, predicted by the model; the transistors then give f0 and Q at those codes, with their errors (it fails beyond 3 % in f0 or 10 % in Q); an F0 outside 5.986 to 22.01 MHz, the lowest and highest f0 of the `range` bench over the corners (run R6), stops it at once with one message, before any simulation; an F0 or Q out of the model's reach at the corner, Q <= 0 or an unknown corner stops it with a message |
 | `make sweep-tuning [CORNER=]` | the model's f0 and Q over all 32 x 16 code pairs into `doc/tuning/sweep_CORNER.txt` (its header names the commit; pairs with no f0 or Q marked `none`) |
 | `tclsh scripts/datasheet.tcl RUN` | the datasheet's tables of figures from a whole sign-off run's `values.csv` |
 

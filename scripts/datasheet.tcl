@@ -45,7 +45,19 @@ foreach line [lrange [split [string trim [slurp [file join $src values.csv]]] \n
     lassign [csv::split $line] row where value unit netlist
     # a statistic over samples is kept at its corner, with what it is
     if {[regexp {^(\w+), (.*)$} $where -> c what]} { set where $c; dict set notes $row $what }
+    # every sample must hold: the worst one stands for the row
+    if {[regexp {^(\w+) sample (\d+)$} $where -> c k]} { dict lappend samples $row,$c [list $k $value]; continue }
     dict set vals $row $where $value
+}
+if {[info exists samples]} {
+    dict for {key list} $samples {
+        lassign [split $key ,] row c
+        if {![info exists rows($row)]} { fail "values.csv has samples of $row, no row of the configuration" }
+        set down [expr {[dict get $rows($row) min] ne ""}]
+        set worst [lindex [lsort -real -index 1 [expr {$down ? "-increasing" : "-decreasing"}] $list] 0]
+        dict set vals $row $c [lindex $worst 1]
+        dict set notes $row "worst of [llength $list] samples, sample [lindex $worst 0]"
+    }
 }
 if {![dict size $vals]} { fail "$src/values.csv holds no figure" }
 
@@ -56,7 +68,7 @@ proc origin {figure} {
         model { return "model against extraction" }
         logic { return "RTL and gate netlist (Icarus)" }
         flow { return "routed decoder (OpenROAD)" }
-        blk_* { return "block schematic" }
+        blk_* - dac_mm { return "block schematic" }
         default { return "extraction" }
     }
 }

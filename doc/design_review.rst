@@ -2,8 +2,10 @@ PENMIX review table
 ===================
 
 Every finding of the reviews with the test or run that shows it, its figure and its status: the design
-review of the architecture (DR1 to DR11), the second review's two cases, and the review of the first cut
-and of the revised plan (DR12 to DR20, with its housekeeping). No limit was eased.
+review of the architecture (DR1 to DR11), the second review's two cases, the review of the first cut and of
+the first revision (DR12 to DR20, with its housekeeping), and the review by simulation of the signed-off design
+and of the second revision (DR21 to DR33). No limit was eased. Figures are given tt / ss / ff / ss_hot /
+ff_cold unless a corner is named.
 
 Runs
 ----
@@ -13,30 +15,44 @@ Runs
 - **R3**: ``make test`` at commit 9ad3a32: the tcltests, the netlists rebuilt, the core drawn,
   ``signoff run signoff/mccta.toml`` (SIGNOFF PASS) and ``signoff run signoff/penmix.toml``; five corners, the
   filter on the drawn core's extraction (C only) and the other cells' schematics with the estimated wiring
-  between them. Figures are given tt / ss / ff / ss_hot / ff_cold.
+  between them.
 - **R4**: ``make test`` at commit 5a80adf: as R3, with the mode decoder's gate netlist in the filter, the
-  ``logic``, ``flow`` and ``model`` benches and the model's rows; the specification's rows and the project's
-  own end SIGNOFF OPEN (every miss on ``signoff/pending``); the faults check failed on the Z1 copy fault, whose
-  ss_hot run railed its trim (mended in 09178d7, checked by a ``model`` run at ss_hot with the patch applied).
-  Its tables are in ``doc/datasheet.md``.
+  ``logic``, ``flow`` and ``model`` benches and the model's rows.
 - **R5**: ``bash .ci/run`` on a clean clone of commit 65250b9 beside a copy of shared/, with an empty HOME:
-  exit 0; tcltests 71 passed, 0 failed; mccta SIGNOFF PASS; penmix SIGNOFF OPEN (spec 48 of 52 items, the
-  four misses on ``signoff/pending``; faults 3 of 3 caught, the Z1 copy fault among them). Its values.csv is
-  equal to R4's, line for line.
-- **D1**: the biasdac helper's ``signoff sim`` runs of ``blk_biasdac`` at the five corners and the eight
-  crossings, with the bench on Gear integration (``doc/failures.md``).
-- **K1, K2**: ``make tune F0=12e6 Q=1 CORNER=tt`` and ``CORNER=ss_hot`` at commit 09178d7.
-- **S1**: ``make sweep-tuning CORNER=tt`` at commit 09178d7 (``doc/tuning/sweep_tt.txt``).
+  its values.csv equal to R4's, line for line.
+- **R6**: ``bash .ci/run`` on a clean clone of commit 5ebedd8 beside a copy of shared/, with an empty HOME and
+  CI=true: 11 min 47 s wall on 8 cores; the ``notch`` bench gave no figure at ff_cold (mended in 6473947).
+- **R7**: ``bash .ci/run`` on a clean clone of commit 6473947 beside a copy of shared/, with an empty HOME and
+  CI=true: exit 0 in 12 min 50 s wall on 8 cores (spec 704 s, faults 36 s); tcltests 71 passed, 0 failed;
+  mccta SIGNOFF PASS; penmix SIGNOFF OPEN (spec 51 of 57 items, the six misses on ``signoff/pending``; faults 3
+  of 3 caught). The datasheet's tables are R7's.
+- **L1**: a scratch deck made from a ``stability`` run's deck and extraction (band-pass, codes 16/8, tt and ss)
+  that takes both the old closed-loop fit and the loop gain at the xf probe: at 492430a's drawing and at
+  88fa2a0's.
+- **T1**: the THD step's convergence run: ``PENMIX_THD_STEPS=N signoff sim signoff/penmix.toml sim --corner C``
+  at the tuned codes (tt 11/5, ss 19/5) at commit 9852d77, N = 100 to 800 steps a period against the 0.05 ns
+  step; repeated after merging the follower's rework at 7738465.
+- **S2**: ``make sim CORNER=ss_hot MODE=notch`` at commit 6473947 on one core; **S3**: ``make sim CORNER=ss_hot
+  MODE=lp|bp|hp|notch`` at commit 5311f9b, one core each.
+- **K1, K2**: ``make tune F0=12e6 Q=1 CORNER=tt`` and ``CORNER=ss_hot`` at commit 09178d7; **K3, K4**: the same
+  at commit 6473947.
+- **S1**: ``make sweep-tuning CORNER=tt`` at commit 09178d7; **S4**: the same at commit 048b7b9
+  (``doc/tuning/sweep_tt.txt``).
 - **F1, F2**: ``signoff sim signoff/penmix.toml model --corner tt`` and ``--corner ss_hot`` in a scratch clone
-  with ``tests/faults/z1_copy_missized.patch`` applied and the core redrawn (F1 at 5a80adf, F2 with the
-  mend of 09178d7): alpha1 0.936 and 0.937.
-- **X1**: a scratch transient (the THD condition, band-pass, tt, codes 11/5) on the extracted core (R4's drawing), THD read
-  at each node: 1.09 % at out, 0.98 % at z2 and outbuf's input, 1.03 % at y, 0.35 % at z1.
-- **C1**: ``tclsh scripts/crossings.tcl`` at commit 9ad3a32 (``doc/crossings.md``): each block's shortest bench
-  and the filter's ``ac_mid`` and ``modes`` at eight crossings.
-- **V0**: the first cut's vcmbuf (commit ea69891) in the ``modes`` bench swept to 2 GHz, ``signoff sim
-  signoff/penmix.toml modes --corner C`` on the working tree that became commit 698e4e2.
-- **T**: ``tclsh tests/all.tcl``: 69 passed, 0 failed, in R3.
+  with ``tests/faults/z1_copy_missized.patch`` applied and the core redrawn (at 5a80adf and 09178d7): alpha1
+  0.936 and 0.937. **F3**: ``model_core`` at the five corners in a copy with that patch, at 787857c: alpha1
+  0.926 to 0.944 (0.9355 at tt).
+- **M1**: ``signoff sim signoff/penmix.toml model model_core --corner tt,ss,ss_hot,ff,ff_cold --samples 0`` at
+  commit c5286e8 and again at d2d38b0 (the tracking equations on measured terms, ``doc/failures.md``).
+- **P1**: ``signoff sim signoff/penmix.toml psrr`` at the five corners at commits fca18f7 (before the ref1 line)
+  and 7352b76 (``doc/failures.md``).
+- **X1**: a scratch transient (the THD condition, band-pass, tt, codes 11/5) on R4's drawing, THD read at each
+  node: 1.09 % at out, 0.98 % at z2 and outbuf's input, 1.03 % at y, 0.35 % at z1.
+- **C1**: ``tclsh scripts/crossings.tcl`` at commit 9ad3a32; **C2**: the same at commit 20483bb
+  (``doc/crossings.md``).
+- **D1**: ``signoff sim`` runs of ``blk_biasdac`` at the five corners and the eight
+  crossings, with the bench on Gear integration (``doc/failures.md``).
+- **V0**: the first cut's vcmbuf (commit ea69891) in the ``modes`` bench swept to 2 GHz.
 
 Scratch and bench runs behind the mends are named in ``doc/failures.md``.
 
@@ -50,132 +66,202 @@ Scratch and bench runs behind the mends are named in ``doc/failures.md``.
      - status
    * - DR1
      - ``blk_ota``: gm2's tail with its inputs at 0.9 V (row ``gm2_tail``)
-     - R3: 0.212 / 0.184 / 0.241 / 0.196 / 0.227 V (at least 0.15)
+     - R7: 0.212 / 0.184 / 0.241 / 0.196 / 0.227 V (at least 0.15)
      - met
    * - DR2
      - ``f0law`` and the ``tuned`` codes
-     - R3: gm1 in slices, f0 ~ N^0.46; tuned IS1 codes 11 / 19 / 6 / 29 / 2, none railed
+     - R3: gm1 in slices, f0 ~ N^0.46. R7: tuned IS1 codes 11 / 18 / 6 / 28 / 2, none railed
      - met (the first cut's single pair is replaced, DR12)
    * - DR3
      - T: unstable responses refused; ``codestep``: out's ripple late in each step (``code_steps_settle``)
-     - R3: 0.005 / 0.005 / 0.007 / 0.009 / 0.003 mV (at most 5)
+     - R7: 0.045 / 0.063 / 0.057 / 0.082 / 0.024 mV (at most 5), read 0.9 to 1.2 us after each step
      - met
    * - DR4
      - ``blk_inroute``: Ron, its change over 0.9 +- 0.15 V, off isolation (rows ``inroute_ron``,
        ``inroute_ron_flat``, ``inroute_isolation``)
-     - R3: 29.8 / 43.7 / 24.7 / 41.7 / 21.0 ohm; 2.8 / 7.8 / 1.9 / 3.0 / 2.1 %; 81.8 dB or more at 12 MHz
+     - R7: 29.8 / 43.7 / 24.7 / 41.7 / 21.0 ohm; 2.8 / 7.8 / 1.9 / 3.0 / 2.1 %; 81.8 dB or more at 12 MHz
      - met
    * - DR5
      - ``blk_outbuf``: gain at 12 MHz into 2 pF (``outbuf_gain``)
-     - R3: 0.925 / 0.924 / 0.923 / 0.922 / 0.927 (at least 0.9)
+     - R7: 0.925 / 0.924 / 0.923 / 0.922 / 0.927 (at least 0.9)
      - met
    * - DR6
-     - ``headroom``: trimmed, then the THD transient; least Vds - Vdsat over the ccii, gm1, gm2 and the DAC's
-       units at the peaks (row ``headroom``); ``blk_ccii`` static (``ccii_saturation``)
-     - R3: 111.9 / 61.5 / 102.3 / 48.1 / 137.6 mV (at least 50); the ccii static 89 / 65 / 109 / 75 / 90 mV
+     - ``tuned``: the least Vds - Vdsat over the ccii, gm1, gm2 and the DAC's units at the peaks of its own THD
+       transient (row ``headroom``); ``blk_ccii`` static (``ccii_saturation``)
+     - R7: 114 / 61.6 / 102.5 / 47.5 / 135.6 mV (at least 50); the ccii static 89 / 65 / 109 / 75 / 90 mV
      - missed at ss_hot (an IS2 DAC unit under gm2's tail); three attempts, listed in ``signoff/pending``
    * - DR7
      - T: edge peaks, crossings outside the sweep, short files, NaN, truncated files refused; the operating
        point printed and refused outside its window; aggregates need every member
-     - T: 69 passed, 0 failed
+     - R7: 71 passed, 0 failed
      - met
    * - DR8
-     - ``blk_otadac``: gm at every code through the real DAC (rows ``gm1_law``, ``gm2_law``, reported)
-     - R3: gm1 ~ N^0.969 to 0.981; gm2 ~ IS2^0.487 to 0.534. R4, the ``model`` bench (gm at every code on the
-       extracted core, the Verilog-A model at the tuned codes and the four code ends): worst 0.90 / 1.83 /
-       1.03 / 1.33 / 1.08 % (at most 3), printed with its code pair
+     - ``blk_otadac``: gm at every code through the real DAC (rows ``gm1_law``, ``gm2_law``, reported); the
+       ``model`` bench's model_f0 at the tuned codes and the four code ends
+     - R7: gm1 ~ N^0.969 to 0.981; gm2 ~ IS2^0.487 to 0.534; model_f0 worst 1.03 / 1.80 / 1.11 / 1.28 / 1.21 %
+       (at most 3)
      - met
    * - DR9
      - ``tuned`` at tt: ``.noise`` with each block's share
-     - R3: 235.2 uV rms at tt (at most 300)
+     - R7: 231.4 uV rms at tt (at most 300); 195.7 to 277.0 uV at the other corners (``noise_corners``)
      - met
    * - DR10
      - R1, R2 2.85 x 16.3 um; ``f0_sigma`` over 50 samples
-     - R3: sigma/mean 0.0060 (at most 0.03)
+     - R7: sigma/mean 0.0055 (at most 0.03)
      - met
    * - DR11
      - ``blk_vcmbuf``: Zo, noise at vcm (``vcm_zo``, ``vcm_zo_40m``, ``vcm_noise``)
-     - R3: 5.0 / 4.6 / 11.0 / 6.1 / 4.6 ohm at 12 MHz; 13.1 ohm at most to 40 MHz; 3.5 nV/rtHz at most
+     - R7: 5.0 / 4.6 / 11.1 / 6.1 / 4.6 ohm at 12 MHz; 13.2 ohm at most to 40 MHz; 3.5 nV/rtHz at most
      - met
    * - case 1
      - ``modes``: low-pass read at z1 (``lp_stopband`` at 120 MHz); fault ``tests/faults/lowpass_at_z2.patch``
-     - R3: 46.4 / 47.9 / 41.7 / 50.7 / 36.5 dB (at least 30); the fault fails the row
+     - R7: 56.1 / 54.5 / 47.8 / 49.4 / 39.6 dB (at least 30); the fault fails the row
      - fixed (low-pass on R1's foot, read at z1 through outsel)
    * - case 2
      - ``qsweep``: f0 while IS2 steps over codes 1 to 15 (``f0_vs_is2`` at tt, ``f0_vs_is2_corners`` at ss, ff)
-     - R3: 0.41 / 1.16 / 0.87 % (at most 3)
+     - R7: 1.57 % at tt; 0.69 / 2.35 % at ss / ff (at most 3); R3, before the follower's lead-lag branch: 0.41 /
+       1.16 / 0.87 %
      - met
    * - DR12
      - ``tuned`` at five corners; ``range`` at every corner (reported); ``f0_step`` over the codes each corner's
        trim can land on
-     - R3: f0 11.90 / 12.08 / 11.92 / 12.06 / 11.85 MHz; range 5.95 to 21.87 MHz over the corners; f0 step
-       2.51 / 1.80 / 3.52 / 1.25 / 5.16 %
+     - R7: f0 11.95 / 11.92 / 12.00 / 12.00 / 11.87 MHz; every corner reaches 10.74 to 12.41 MHz at IS2 8, and
+       together they span 5.99 to 22.01 MHz; f0 step 2.68 / 1.80 / 3.50 / 1.32 / 5.16 %
      - f0_tuned met at every corner; the f0 step missed at ff_cold (at most 5); three attempts, listed
    * - DR13
      - ``modes`` to 2 GHz: low-pass stop band against its mask (``lp_stopband_2g``) and vcm under the input
        above 100 MHz (``vcm_ac_ground``); ``stability``: vcmbuf's loops (``stability_vcm``)
-     - V0 (first cut): stop-band margin -32.2 / -26.3 / -34.1 / -29.1 / -36.5 dB, vcm -4.6 / +2.2 / -7.0 /
-       -1.3 / -9.4 dB under the input; R3: +2.75 / +2.78 / +2.63 / +3.61 / +2.25 dB, 31.2 / 31.1 / 31.0 /
-       30.9 / 31.6 dB, vcm loops 52.1 / 52.7 / 63.0 / 52.2 / 53.0 deg
+     - V0 (first cut): stop-band margin -32.2 / -26.3 / -34.1 / -29.1 / -36.5 dB. R7: +3.30 / +3.32 / +3.22 /
+       +4.49 / +2.61 dB; vcm 34.9 / 35.1 / 33.2 / 34.6 / 35.0 dB under the input; vcm loops 52.1 / 52.7 / 63.1
+       / 52.2 / 53.0 deg
      - fixed (vcmbuf damped to 2 GHz; the router's off switches' wells on the rails). The mask is 30 dB under
-       the 1 MHz gain, and the ideal biquad less 3 dB from 48 to ~70 MHz, where a Q = 1 pole at 12 MHz
-       attenuates only 24 dB
+       the 1 MHz gain, and the ideal biquad less 3 dB from 48 to ~70 MHz
    * - DR14
-     - ``stability``: the CCII follower from its closed-loop response (``stability_ccii``); ``startup``
-     - R3: 51.2 / 45.7 / 56.5 / 49.8 / 52.7 deg (at least 45); settled in 22.2 / 25.0 / 18.7 / 20.9 / 22.2 us,
-       nothing latched
-     - met (the CCII reworked: 20/1 pair, 30/1 sinks with MIM bypasses, 40 fF on g)
+     - ``startup``; the follower's margin, once read from its closed-loop response, is DR21's loop gain now
+     - R7: settled in 17.6 / 20.4 / 17.8 / 16.6 / 18.5 us (at most 100), nothing latched
+     - met (the margin: DR21)
    * - DR15
-     - ``notch``: depth at the tuned and the mid codes (``notch_depth``, ``notch_depth_mid``)
-     - R3: 54.6 / 25.4 / 25.5 / 24.8 / 30.5 dB tuned, 43.2 / 26.7 / 24.4 / 28.3 / 30.3 dB at mid codes
-     - missed at ss, ff and ss_hot; four attempts (``doc/failures.md``), listed with the best figures
+     - ``notch``: depth at the tuned and the mid codes (``notch_depth``, ``notch_depth_mid``), between its pass
+       bands at 1 MHz and 60 MHz or 5 f0
+     - R7: 32.3 / 31.6 / 22.1 / 33.3 / 25.4 dB tuned, 32.5 / 31.9 / 19.2 / 39.2 / 23.4 dB at the mid codes
+       (at least 30)
+     - missed at ff and ff_cold; four attempts (``doc/failures.md``), listed with the best figures
    * - DR16
      - ``spice/wires.spice`` between the blocks; the drawn core's own wiring from its extraction
-     - R3: extraction of 48,302 um2 of core; C1, C2 6.4 pF take up its ~0.2 pF on y and z1
+     - R7: extraction of 48,550 um2 of core; C1, C2 6.5 pF take up its ~0.2 pF on y and z1
      - done
    * - DR17
      - ``tuned``: the IS2 code inside its range (``tuned_is2_margin``); IS2 = (4 + code) x 12 uA
-     - R3: 5 / 5 / 6 / 10 / 2 (2 to 13)
+     - R7: 6 / 5 / 7 / 10 / 2 (2 to 13)
      - met
    * - DR18
      - ``tuned``: the IS1 code at least two from an end (``tuned_is1_margin``)
-     - R3: 11 / 19 / 6 / 29 / 2 (2 to 29)
-     - met, with no code to spare at ss_hot and ff_cold
+     - R7: 11 / 18 / 6 / 28 / 2 (2 to 29)
+     - met, with no code to spare at ff_cold
    * - DR19
      - ``codestep``: least current of each gm1 group and of gm2 during a step, nb dip (``codestep_groups``,
        ``codestep_gm2``, ``codestep_nb``); drains switched, gates kept on nb
-     - R3: 0.942 / 0.940 of their values at least (at least 0.5); nb 3.4 mV at most (under 20)
+     - R7: 0.942 / 0.941 of their values at least (at least 0.5); nb 3.4 mV at most (under 20)
      - met
    * - DR20
      - ``headroom`` (as DR6): gm1's device with its gate on z1 and drain on y
      - R3: gm1 64.6 mV at ss_hot after ref1 was lowered to ~vcm + 0.18 V (35.5 mV before)
-     - fixed; the row's ss_hot miss is now in the DAC (DR6)
+     - fixed; the row's ss_hot miss is in the DAC (DR6)
+   * - DR21
+     - ``stability``: the follower's loop gain by double injection at its break point xf (a core port, joined
+       to x through a 0 V source), y on its node, every mode, IS1 codes 0, 16 and 31 (``stability_ccii``,
+       ``stability_ccii_gain_margin``, ``stability_ccii_crossover``; ``stability_ccii_mismatch`` over 10
+       samples at ss); L1, both methods on one deck
+     - L1 at 492430a: loop gain 40.2 / 35.4 deg (tt / ss) where the fit read 51.3 / 45.5; at 88fa2a0: 59.3 /
+       57.0 against the fit's 65.1 / 64.9. R7: 55.6 / 53.8 / 56.6 / 57.4 / 53.9 deg (at least 45), gain margin
+       11.8 / 10.2 / 13.5 / 11.5 / 12.2 dB, crossover 128 / 148 / 110 / 114 / 141 MHz; 53.1 deg in the worst
+       of 10 samples at ss
+     - fixed (a 3 kohm and 0.2 pF lead-lag branch on the follower's gate line g); its lag at 12 MHz misses
+       ``ccii_excess_phase`` (-3.93 / -3.81 / -4.08 / -5.34 / -2.89 deg, at least -3.5), listed
+   * - DR22
+     - ``model``: the pole and Q equations on measured terms only (``tracking_f0``, ``tracking_q``), each
+       loop's excess phase measured on the filter with y held; the calibrated model apart (``model_f0``,
+       ``model_q``)
+     - R7: 0.19 / 0.61 / 0.28 / 1.38 / 0.25 % in f0 (at most 3), 0.96 / 0.87 / 3.40 / 3.03 / 2.85 % in Q (at
+       most 10); the calibrated model 1.03 to 1.80 % in f0, 0.92 to 3.13 % in Q; K3, K4: see the datasheet
+     - met
+   * - DR23
+     - ``dac_mm``, a DC sweep of both DACs over 50 fixed-seed mismatch samples at tt (``dac_dnl_mm``,
+       ``dac2_dnl_mm``, ``dac_monotonic_mm``); the nominal rows at every corner
+     - R7: IS1 DNL 0.214 LSB in the worst sample (11), IS2 0.098 LSB (sample 49), monotonic in all 50 (at most
+       0.5 LSB)
+     - met
+   * - DR24
+     - R7, the clean-clone CI; T1, the THD step's convergence; ``tuned`` prints the headroom from its own THD
+       transient; ``codestep`` on 1.2 us steps; the Z1 copy fault on the short ``model_core`` bench
+     - R7: 12 min 50 s wall (spec 704 s, faults 36 s). T1: THD 1.0883 / 1.6602 % at 100 steps a period
+       against 1.0914 / 1.6661 % at 0.05 ns (tt / ss), after the rework 1.1886 / 1.7710 against 1.1920 /
+       1.7769: within 0.006 points (at most 0.02)
+     - met
+   * - DR25
+     - S2, S3: ``make sim`` timed on one core; ``make tune F0=100e6`` timed
+     - S2: notch at ss_hot in 51 s, each figure printed as measured; S3: 36 / 41 / 45 / 45 s (notch / bp / lp /
+       hp). ``make tune F0=100e6`` at 6473947: refused in 0.02 s with one message (reach 5.99 to 22.01 MHz, R6)
+     - met
+   * - DR26
+     - this table, ``signoff/pending`` and the datasheet from R7; the crossings re-run (C2)
+     - C2: the IS1 DAC settles in 303.1 ns at fast_cold (C1's 1104 ns was the integration, D1); the thd_stretch
+       explanation in the datasheet alone
+     - done
+   * - DR27
+     - the Style paragraph, file by file
+     - not taken in this release
+     - open
+   * - DR28
+     - each break point drawn as a kit metal resistor, swapped for its probe by the bench
+     - xf is a core port joined one level up through a 0 V source while that level is a schematic; the metal
+       resistor comes with the macro
+     - open (the macro)
+   * - DR29
+     - the ``allpass`` bench with its own IS2 law
+     - not built
+     - open
+   * - DR30
+     - the ``pd`` bench: standby current and wake-up
+     - not built
+     - open
+   * - DR31
+     - a clean-clone CI with the macro drawn
+     - R7 without the macro: 12 min 50 s
+     - open (the macro)
+   * - DR32
+     - the two-parameter large-signal law a pair, checked on the ota bench's HD2 and HD3
+     - not built
+     - open
+   * - DR33
+     - ``psrr``: vdd to ``out`` in each mode at 1 and 12 MHz (``psrr_1m``, ``psrr_12m``), printed as rejection
+       (dB below the supply's AC)
+     - R7: low-pass 22.4 / 21.9 / 23.1 / 21.2 / 23.1 dB at 1 MHz (at least 40), every other mode 40.6 dB or
+       more; 12 MHz 21.6 / 21.3 / 19.4 / 20.3 / 20.6 dB (reported). P1: 19.9 to 22.0 dB in low-pass before
+       ref1's own gate line
+     - missed in low-pass; three attempts (``doc/failures.md``), listed
    * - layout
      - ``signoff/mccta.toml``: Magic and KLayout DRC, netgen LVS, C extraction, ``mccta_beta``; the layout
        fault ``tests/faults/layout_z2_sink_on_sn1.patch``
-     - R3: SIGNOFF PASS; beta 0.980 at ss_hot at least; the fault fails LVS
+     - R7: SIGNOFF PASS; beta 0.981 at ss_hot at least; the fault fails LVS
      - done
    * - crossings
-     - C1: the block benches at eight crossings
-     - C1: the IS1 DAC settles in 1104 ns at fast, cold, 1.71 V (at most 1000); notch at mid codes 28.3 /
-       28.4 dB at tt with passives high / low; every other row held. D1: the 1104 ns was the trapezoidal
-       integration ringing at the bench's 5 ns step; on Gear 303 ns there, 324.5 to 431.4 ns at the five
-       corners (R4)
-     - the DAC settling met; the notch with DR15; C1's DAC figures are not re-run
+     - C2: the block benches at eight crossings
+     - C2: ccii_excess_phase -4.41 to -5.12 deg at slow_hot, fast_hot, tt_rc_high and ff_rc_high; notch at the
+       mid codes 21.8 dB at tt_rc_low and 27.1 dB at ss_rc_low; every other row held
+     - the follower's lag with DR21, the notch with DR15
    * - model
-     - ``model``: the tracking errors into the non-ideal pole and Q equations (``tracking_f0``,
-       ``tracking_q``), the model's Q (``model_q``), alpha1, alpha2, beta; ``make tune`` at tt and ss_hot; the
-       Z1 copy fault
-     - R4: equations 1.29 / 1.85 / 0.98 / 2.28 / 0.73 % in f0 (at most 3), 3.2 to 9.0 % in Q (at most 10);
-       model Q 1.5 to 3.3 %; make tune: see ``doc/datasheet.md``
+     - ``model`` and ``model_core``: alpha1, alpha2, beta; ``make tune`` at tt and ss_hot; the Z1 copy fault
+     - R7: alpha1, alpha2, beta within 0.999 to 1.003; K3: 11 / 5, 11.94 MHz and Q 1.033; K4: 28 / 11, 12.00 MHz
+       and Q 0.977; F3: alpha1 0.926 to 0.944
      - met
    * - logic
      - ``logic`` (Icarus, RTL and gate netlist), ``flow`` (ORFS on sky130hd, slow and fast Liberty, 5 %
        derate); the swapped-modes fault
-     - R4: 0 failures; setup slack 0.348 ns, hold 1.469 ns, 0 violations
+     - R7: 0 failures; setup slack 0.348 ns, hold 1.469 ns, 0 violations
      - met
    * - housekeeping
-     - one document folder; pending rows speak of parts; the figures in ``doc/datasheet.md`` from R4
+     - one document folder; pending rows speak of parts; the figures in ``doc/datasheet.md`` from R7
      - ``doc/``; ``signoff/pending``; README
      - done
 
@@ -187,5 +273,6 @@ z2, the input's straight path through R1 had to be cancelled by the lagging Z2 c
 first cut gave 9.6 dB at 48 MHz and 0.5 dB at 120 MHz. Low-pass now takes the input on R1's foot alone and is
 read at z1 through ``outsel``; the fault that reads z2 again fails ``lp_stopband``.
 
-Case 2 (excess phase and the IS2 range against the 3 % limit on f0's movement) did not bind: the CCII lags
-1.9 to 3.3 degrees at 12 MHz (``ccii_excess_phase``, R3), and f0 moves 0.41 % at tt while IS2 steps.
+Case 2 (excess phase and the IS2 range against the 3 % limit on f0's movement) did not bind: with the
+follower's lead-lag branch the CCII lags 2.9 to 5.3 degrees at 12 MHz (``ccii_excess_phase``, R7), and f0
+moves 1.57 % at tt while IS2 steps.

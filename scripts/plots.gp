@@ -67,8 +67,8 @@ set key
 # tuning map
 set output png('tuning_map.png')
 set format x '%g'
-set multiplot layout 1,2 title sprintf("f0 and Q over the codes at %s\n%s\n%s", corner, run, map_label)
-set key top left
+set multiplot layout 1,2 title sprintf("f0 and Q over the codes at %s\n%s", corner, run)
+set key inside bottom right
 set xrange [0:31]
 set yrange [*:*]
 set xlabel 'IS1 code'
@@ -80,7 +80,7 @@ plot 11.64 with filledcurves y=12.36 fs transparent solid 0.2 noborder lc rgb '#
 set xrange [0:15]
 set xlabel 'IS2 code'
 set ylabel 'Q'
-set key top right
+set key inside top right
 plot 0.9 with filledcurves y=1.1 fs transparent solid 0.2 noborder lc rgb '#30a030' title 'Q 1 +-10 %', \
      for [i=0:words(q_curves)-1] d('tuning_q.dat') index i using 1:2 with linespoints pt 7 ps 0.4 \
      title 'IS1 = ' . word(q_curves, i+1)

@@ -31,18 +31,16 @@ the band-pass bandwidth w0/Q does not depend on gm1, so IS1 trims f0 and then IS
 ## Results
 
 The datasheet, [`doc/datasheet.md`](doc/datasheet.md), gives every row of the specification and of the
-project's own at each corner, from run R4 (`make test` at commit 5a80adf; `doc/design_review.rst` names every
-run), with where each figure comes from (the filter on the drawn core's extraction, a block's schematic, the
-model, the decoder's RTL, gates or routed layout), the tuning law and map, the model's fit, the choices of
-headroom, sizes and passives, and the plots.
+project's own at each corner, from run R7 (`bash .ci/run` on a clean clone of commit 6473947;
+`doc/design_review.rst` names every run), with where each figure comes from, the tuning law and map, the
+model, the output's DC level in each mode, the noise and supply rejection at every corner, how to use PENMIX
+in a deck of one's own, and what is not met.
 
-In R4 `signoff run signoff/mccta.toml` ends SIGNOFF PASS. In `signoff run signoff/penmix.toml` every locked row
-that binds is met at every corner it names (f0 after trim 11.85 to 12.08 MHz, Q 0.969 to 1.010, THD at most
-1.67 %, noise 235.2 uV, power 2.76 mW, the model within 1.83 % of the transistors, the logic rows), and the
-rows it misses are the project's own on `signoff/pending`, each with three or more recorded attempts: the f0
-step the ff_cold trim lands on (5.16 %), the headroom at ss_hot (48.1 mV) and the notch depth at ss, ff and
-ss_hot. The stretch row thd_stretch (1 %) is missed (1.09 to 1.67 %); tune_low and tune_high are met (7.90 and
-16.36 MHz).
+In R7 `signoff run signoff/mccta.toml` ends SIGNOFF PASS and `signoff run signoff/penmix.toml` SIGNOFF OPEN:
+every locked row that binds is met at every corner it names, and the rows it misses are the project's own on
+`signoff/pending`, each with its best figure and three or more recorded attempts. Every corner trims to
+12 MHz; the range that every corner reaches at IS2 code 8 is 10.74 to 12.41 MHz (at tt alone 7.95 to 16.46
+MHz). The whole of CI took 12 min 50 s on 8 cores in R7.
 
 ## Set-up
 
@@ -102,7 +100,7 @@ where the core is extracted, because the cells around it (DAC, router, buffers) 
 | `spice/` | the levels above, by hand: `mccta.spice` (the core), `penmix.spice` (the filter), `wires.spice` (estimated wiring between the blocks) |
 | `layout/` | `mccta.tcl`, the Magic script that draws the core with the kit's device generators |
 | `benches/` | ngspice decks of the filter and of each block, and `post.tcl`, which turns their raw files into figures |
-| `scripts/` | the trim search and the runs behind the `tuned`, `sim`, `headroom` and `notch` benches; the decoder's bench, flow report and gate-netlist generator (`logic`, `flow`, `flow_sta`, `gates`); the block fixture, model fit and `model` bench (`blocks`, `model`, `modelbench`); the datasheet's tables; the crossings run; the layout PNG and the datasheet's plots (Tcl, gnuplot, two Python scripts for KLayout) |
+| `scripts/` | the trim search and the runs behind the `tuned`, `sim` and `notch` benches; the decoder's bench, flow report and gate-netlist generator (`logic`, `flow`, `flow_sta`, `gates`); the block fixture, model fit and the `model` and `model_core` benches (`blocks`, `model`, `modelbench`, `modelcore`); the datasheet's tables; the crossings run; the layout PNG and the datasheet's plots (Tcl, gnuplot, two Python scripts for KLayout) |
 | `meas/` | the measurements as product code (Tcl): raw-file reader, band-pass f0 and Q, notch, THD, noise |
 | `tests/` | tcltests of `meas/` on RLC netlists run through ngspice and on files that must be refused; the planted faults |
 | `doc/` | `datasheet.md`, `design_review.rst` (every review finding with its run, figure and status), `failures.md` (design failures met), `crossings.md`, `plots/`, `tuning/` (the model's maps) |

@@ -141,22 +141,27 @@ from the model and checks them on the transistors.
 
 | corner | tt | ss | ff | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| tuned IS1 / IS2 (the `tuned` bench, R4) | 11 / 5 | 19 / 5 | 6 / 6 | 29 / 10 | 2 / 2 |
-| f0 over IS1 0 to 31 at IS2 8 (MHz, `range`, R4) | 7.90 to 16.36 | 6.78 to 14.24 | 9.18 to 18.75 | 5.95 to 12.35 | 10.65 to 21.87 |
+| tuned IS1 / IS2 (the `tuned` bench, R7) | 11 / 6 | 18 / 5 | 6 / 7 | 28 / 10 | 2 / 2 |
+| f0 over IS1 0 to 31 at IS2 8 (MHz, `range`, R7) | 7.95 to 16.46 | 6.82 to 14.33 | 9.25 to 18.82 | 5.99 to 12.41 | 10.74 to 22.01 |
 
-`make tune F0=12e6 Q=1` at commit 09178d7 (runs K1 at tt and K2 at ss_hot):
+Every corner reaches 10.74 to 12.41 MHz at IS2 8 (the highest lowest f0 is ff_cold's, the lowest highest f0
+ss_hot's); `make tune` refuses an F0 outside 5.99 to 22.01 MHz, which no corner reaches.
+
+`make tune F0=12e6 Q=1` at commit 6473947 (runs K3 at tt and K4 at ss_hot):
 
 | run | corner | codes the model predicts | model f0 (MHz) / Q | transistors f0 (MHz) / Q | error from 12 MHz / Q = 1 |
 |---|---|---|---|---|---|
-| K1 | tt | 11 / 5 | 11.908 / 0.988 | 11.896 / 1.007 | -0.87 % / +0.68 % |
-| K2 | ss_hot | 28 / 10 | 11.932 / 1.004 | 11.918 / 0.982 | -0.68 % / -1.85 % |
+| K3 | tt | 11 / 5 | 11.955 / 1.014 | 11.940 / 1.033 | -0.50 % / +3.32 % |
+| K4 | ss_hot | 28 / 11 | 12.008 / 1.005 | 11.997 / 0.977 | -0.03 % / -2.33 % |
 
-Both are within 3 % in f0 and 10 % in Q. At ss_hot the model picks IS1 28 where the transistors' own trim picked 29
-(12.06 MHz); both lie within the window.
+Both are within 3 % in f0 and 10 % in Q. The model's IS2 code is one step from the transistors' own trim at
+both corners (6 at tt, 10 at ss_hot); both lie within the window.
 
 f0 goes as N^(1/2) with N = 8 + code (gm1 = N g_u: the exponent of gm1 against N is 0.975 at tt); Q goes as
 N^(1/2) / IS2^(1/2) and the band-pass bandwidth as IS2^(1/2) (gm2 against IS2: exponent 0.516 at tt). The
-model's map of f0 and Q over all 32 x 16 code pairs at tt is `doc/tuning/sweep_tt.txt` (run S1, `make sweep-tuning CORNER=tt` at commit 09178d7, as its header says), with the pairs that have no f0 or Q marked `none` (none at tt).
+model's map of f0 and Q over all 32 x 16 code pairs at tt is `doc/tuning/sweep_tt.txt` (run S4, `make
+sweep-tuning CORNER=tt` at commit 048b7b9, as its header says), with the pairs that have no f0 or Q marked
+`none` (none at tt).
 
 ![f0 and Q over the trim codes](plots/tuning_map.png)
 
@@ -227,11 +232,11 @@ at an IS2 DAC unit (47.5 mV, R7; pending, three attempts).
 - DACs: binary NMOS mirrors from the 10 uA reference, drain-switched with slow gate drivers so a code step
   never leaves a tail without current; units 36/1 (IS1) and 48/1 (IS2).
 - Router: lvt transmission gates (nfet 33/0.15 in deep n-well, pfet 250/0.35), each device's body on its own
-  side: Ron 43.7 ohm at most at ss over 0.9 +- 0.15 V (inroute_ron, R4).
+  side: Ron 43.7 ohm at most at ss over 0.9 +- 0.15 V (inroute_ron, R7).
 - Output buffer: an lvt NMOS source follower 80/0.25 in deep n-well, body on its source, on a 300 uA sink.
 - vcmbuf: a flipped-voltage follower with a servo, about 110 pF of MOS capacitance by the schematic's sizes
   for the reference's filter, the servo's pole and a snubber; vcm's impedance is 11.0 ohm at most at 12 MHz
-  (vcm_zo, R4).
+  (vcm_zo, R7).
 
 **Output common-mode level.** `out` sits at the source follower's drop below the node it reads: z2 at 0.9 V in
 band-pass, high-pass and notch, z1 at ref1 (~1.1 V) in low-pass. At the mid codes (the `modes` bench, R7):
@@ -309,15 +314,31 @@ Each plot's title names its run.
 
 ![The drawn MCCTA core](plots/layout.png)
 
-Made by `make plots SRC=build/runs/R4/spec RUN="R4 (make test at 5a80adf); map S1"` (a copy of R4's run folders;
-scripts/plotdata.tcl, scripts/layout_shapes.py, scripts/plots.gp) from R4's raw files at tt, the tuning map of
-run S1 and the extracted core.
+Made by `make plots SRC=build/runs/R7/spec RUN="R7 (.ci/run at 6473947); map S4 (make sweep-tuning at
+048b7b9)"` (a copy of R7's run folders; scripts/plotdata.tcl, scripts/layout_shapes.py, scripts/plots.gp) from
+R7's raw files at tt, the tuning map of run S4 and the extracted core.
 
 ## What is not met
 
-Rows missed at run R4 stand in `signoff/pending`, each with its best figure and its attempts in
-doc/failures.md. The stretch row thd_stretch (1 % at every corner) is missed: at tt the band-pass output
-carries 1.09 % of which about 1.0 % already stands at y and z2 inside the loop (the transconductors' shares
-adding in phase) and 0.1 % comes from the output path (run X1, a scratch transient at the tt tuned codes 11/5); at
-ss it is 1.67 %. Reaching 1 % at ss needs the architecture's fallback for gm2, a multi-tanh doublet, which
-moves every trim code and the headroom row already at its edge; it was not attempted in this release.
+The rows missed in run R7 stand in `signoff/pending`, each with its best figure; the attempts are in
+doc/failures.md.
+
+| row | figure (R7) | limit | what stands in the way |
+|---|---|---|---|
+| f0_step | 5.16 % at ff_cold | at most 5 % | ff_cold lands at N = 10 slices, where one slice is a tenth of gm1 |
+| notch_depth, notch_depth_mid | 22.1, 25.4 dB tuned and 19.2, 23.4 dB at the mid codes, at ff and ff_cold | at least 30 dB | the loop's net excess phase moves the notch's zeros off the jw axis |
+| headroom | 47.5 mV at ss_hot | at least 50 mV | an IS2 DAC unit under gm2's tail at IS2 code 10 |
+| ccii_excess_phase | -3.81 to -5.34 deg at tt, ss, ff, ss_hot | at least -3.5 deg | the lag that buys the follower's margin (53.8 deg or more) |
+| psrr_1m | 21.2 dB of rejection in low-pass at ss_hot | at least 40 dB | z1 follows the supply through gm1's loop; 40.6 dB or more in the other modes |
+
+The stretch row thd_stretch (1 % at every corner) is missed: 1.05 / 1.77 / 1.36 / 1.57 / 1.40 % (R7). At tt the
+band-pass output carried 1.09 % in run X1 (R4's design, a scratch transient at the tuned codes 11/5), of which
+about 1.0 % already stood at y and z2 inside the loop (the transconductors' shares adding in phase) and 0.1 %
+came from the output path. The architecture's fallback for gm2, a multi-tanh doublet, was judged by hand
+analysis only and not simulated: offset half-pairs at the same gm and current raise HD3 at 140 mV from 1.7 % to
+1.9 to 4 %, and one tail pin can't feed two pairs (doc/failures.md). The larger share at ss is gm1's HD2 through
+its tail node (2.1 % inside the filter): in a scratch run an ideal tail gave 1.65 % THD at ss where the DAC's
+tail gave 1.87 %, so a cascoded IS1 output is the next step; it is not built in this release.
+
+Power-down (the pd pin), the all-pass response (m2), the whole filter drawn as one macro and the large-signal
+model are not built yet; each stands in `signoff/pending`.

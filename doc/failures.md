@@ -103,8 +103,8 @@ internal node. Fix: faster level shift (M3S 4 units) and more M2 gm (M2S 5 units
 its first cut: a 34 kHz RC filter (0.93 Mohm, 5 pF) on ref1 in vcmbuf, added to cut ref1's noise; with ref1
 held quiet (the capacitor to vcm or to vss alike) f0 moves 4.2 %, with ref1 on its first-cut network 1.7 %.
 The mechanism is not yet understood (ref1 reaches only gm1's gate). Fix: the filter removed; vcmbuf's noise
-share rose from 28 to 82 uV and the filter's total to 227 uV, inside the 300 uV limit. Open for the corners
-issue: explain it before filtering ref1 again.
+share rose from 28 to 82 uV and the filter's total to 227 uV, inside the 300 uV limit. Open: explain
+it before filtering ref1 again.
 
 **The multi-tanh doublet (architecture's fallback for gm2) does not help here.** By square-law hand analysis,
 offset half-pairs at the same gm and current raise HD3 at 140 mV from 1.7 % to 1.9 to 4 %, and one tail pin
@@ -346,7 +346,7 @@ fast_cold, 431 ns at most over the eight crossings (slow_cold, ss_rc_low); dac2_
 ramps (scratch step deck, Gear, 0.5 ns step): rises 18 to 34 ns at every corner, falls 33 ns (IS1 bit 0) to
 474 ns (IS1 bit 4 at ss); fast_cold's are the shortest of the six (rises 18 to 21 ns, falls 33 to 178 ns). The
 303 ns left at fast_cold is nb's recovery: the edge leaves nb 0.8 mV high at 0.2 us (1.9 % of IS1), and the
-helper loop, slowed to ~2 MHz by the 16 pF on iref for noise, takes ~0.3 us to remove it. The drivers'
+nb follower's loop, slowed to ~2 MHz by the 16 pF on iref for noise, takes ~0.3 us to remove it. The drivers'
 comments had said ~0.2 uA and ~200 ns for every ramp; they now quote the tt ramps. Not changed: the drivers,
 the units, the nb loop.
 

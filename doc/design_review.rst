@@ -26,6 +26,9 @@ Runs
   CI=true: exit 0 in 12 min 50 s wall on 8 cores (spec 704 s, faults 36 s); tcltests 71 passed, 0 failed;
   mccta SIGNOFF PASS; penmix SIGNOFF OPEN (spec 51 of 57 items, the six misses on ``signoff/pending``; faults 3
   of 3 caught). The datasheet's tables are R7's.
+- **R8**: ``bash .ci/run`` on a clean clone of commit c1b85d9 (R7's design with its records) beside a copy of
+  shared/, with an empty HOME and CI=true: exit 0 in 12 min 4 s wall (spec 659 s, faults 38 s); its values.csv
+  equal to R7's, line for line.
 - **L1**: a scratch deck made from a ``stability`` run's deck and extraction (band-pass, codes 16/8, tt and ss)
   that takes both the old closed-loop fit and the loop gain at the xf probe: at 492430a's drawing and at
   88fa2a0's.

@@ -235,7 +235,7 @@ at an IS2 DAC unit (47.5 mV, R7; pending, three attempts).
   side: Ron 43.7 ohm at most at ss over 0.9 +- 0.15 V (inroute_ron, R7).
 - Output buffer: an lvt NMOS source follower 80/0.25 in deep n-well, body on its source, on a 300 uA sink.
 - vcmbuf: a flipped-voltage follower with a servo, about 110 pF of MOS capacitance by the schematic's sizes
-  for the reference's filter, the servo's pole and a snubber; vcm's impedance is 11.0 ohm at most at 12 MHz
+  for the reference's filter, the servo's pole and a snubber; vcm's impedance is 11.1 ohm at most at 12 MHz
   (vcm_zo, R7).
 
 **Output common-mode level.** `out` sits at the source follower's drop below the node it reads: z2 at 0.9 V in

@@ -457,8 +457,9 @@ run at ss (10 samples) 55.3 to 56.5 deg. 9 x 9 um gave 52.5 deg at ss (scratch, 
 54.8; the 10 x 10 um capacitor is kept (`stability` at 88fa2a0: 55.6 / 53.8 / 56.5 / 57.3 / 53.8 deg, gain
 margin 10.23 dB at least, crossover 128 / 148 / 110 / 114 / 141 MHz).
 
-**The follower's lag at 12 MHz past its row** (`blk_ccii`, five corners, at 88fa2a0): ccii_excess_phase -4.22 /
--4.12 / -4.34 / -5.34 / -2.89 deg against at least -3.5 (R4: -2.52 to -3.27). Cause: the margin above is bought
+**The follower's lag at 12 MHz past its row** (`blk_ccii`, five corners, at 88fa2a0): ccii_excess_phase -3.93 /
+-3.81 / -4.08 / -5.34 / -2.89 deg against at least -3.5 (R4: -2.52 to -3.27; the 11 x 11 um branch at e43ca16:
+-4.22 / -4.12 / -4.34 / -5.76 / -3.08). Cause: the margin above is bought
 on the same line as before, about 11 deg of margin for a degree of lag, from a loop whose margin was 35 deg at
 ss. The attempts: the 11 x 11 um branch (-5.76 deg at ss_hot), the 10 x 10 um branch (-5.34, kept), 9 x 9 um
 (scratch, 0.3 deg less lag at ss_hot than 10 x 10, 52.5 deg of margin at ss, too little for mismatch and
@@ -468,7 +469,7 @@ ccii and its drawing. The lag raises the untrimmed Q (0.94 to 0.97 at tt) and th
 (f0_vs_is2 0.41 to 1.68 % at tt, at most 3); the trim takes the rest. The row stays on signoff/pending.
 
 **The f0 map moved up ~2 %** with the lead-lag branch (`tuned`, `range`, five corners, at 88fa2a0): tune_low
-8.04 MHz at tt (at most 8). Fix: C1 and C2 from 28.15 to 28.3 um squares (6.5 pF): 7.95 MHz.
+8.04 MHz at tt (at most 8). Fix: C1 and C2 from 28.15 to 28.3 um squares (6.5 pF): 7.95 MHz (`range` at 7a19a2e).
 
 **The modes bench's notch lost its upper pass band at ff_cold** (`modes` at 88fa2a0): with f0 at 18 MHz at the
 mid codes the response at 60 MHz still rose with Q, 1.14 dB off the 1 MHz level, and the measurement refused

@@ -1,4 +1,3 @@
-# ORFS configuration of the mode decoder on sky130hd (make flow; scripts/flow.tcl runs it in build/flow)
 PENMIX_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
@@ -17,7 +16,7 @@ export LIB_FILES      = $(SLOW_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 0.2
 export SETUP_SLACK_MARGIN = 0.2
 
-# a dozen cells: the die is set by the power grid (met4 and met5 straps at ~27 um), not by the cells
+# a few dozen cells: the die is set by the power grid (met4 and met5 straps at ~27 um), not by the cells
 export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.28 54.4
 export PLACE_DENSITY = 0.4

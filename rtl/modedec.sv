@@ -1,8 +1,8 @@
-// Mode decoder of the input router and the output selector. s1, s2, s3 put `in` on the foot of C2, R1, R2;
-// sz1 reads z1. Each xb is the complement of x, for the other side of its transmission gate.
 module modedec (
+    input  logic m2,
     input  logic m1,
     input  logic m0,
+    input  logic pd,
     output logic s1,
     output logic s1b,
     output logic s2,
@@ -10,18 +10,29 @@ module modedec (
     output logic s3,
     output logic s3b,
     output logic sz1,
-    output logic sz1b
+    output logic sz1b,
+    output logic ap,
+    output logic apb,
+    output logic pdo,
+    output logic pdob
 );
+    logic [4:0] mode;
+
+    // s1 s2 s3 sz1 ap
     always_comb begin
-        case ({m1, m0})
-            //                        s1    s2    s3    sz1
-            2'b00:   {s1, s2, s3, sz1} = {1'b0, 1'b1, 1'b0, 1'b1};  // low-pass: in on R1, read z1
-            2'b01:   {s1, s2, s3, sz1} = {1'b1, 1'b0, 1'b0, 1'b0};  // band-pass: in on C2
-            2'b10:   {s1, s2, s3, sz1} = {1'b0, 1'b0, 1'b1, 1'b0};  // high-pass: in on R2
-            2'b11:   {s1, s2, s3, sz1} = {1'b0, 1'b1, 1'b0, 1'b0};  // notch: in on R1
-            default: {s1, s2, s3, sz1} = 4'bxxxx;
+        casez ({m2, m1, m0})
+            3'b000:  mode = 5'b01010;  // low-pass
+            3'b001:  mode = 5'b10000;  // band-pass
+            3'b010:  mode = 5'b00100;  // high-pass
+            3'b011:  mode = 5'b01000;  // notch
+            3'b1??:  mode = 5'b11001;  // all-pass
+            default: mode = 'x;
         endcase
     end
 
-    assign {s1b, s2b, s3b, sz1b} = ~{s1, s2, s3, sz1};
+    // standby clears every switch whatever the mode pins do
+    assign {s1, s2, s3, sz1, ap} = mode & {5{~pd}};
+    assign pdo = pd;
+
+    assign {s1b, s2b, s3b, sz1b, apb, pdob} = ~{s1, s2, s3, sz1, ap, pdo};
 endmodule

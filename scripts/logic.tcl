@@ -1,9 +1,7 @@
-# The decoder's self-checking bench (tb/modedec_tb.sv) in Icarus, on the RTL and on the committed gate
-# netlist (netlist/modedec.v, the kit's cell models at unit delay). failures counts both.
 set root [pwd]
 set work [file join $root build logic]
 set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
-set checks_per_run 80
+set checks_per_run 896
 
 proc fail {msg} { puts stderr "logic: $msg"; exit 1 }
 
@@ -25,6 +23,7 @@ proc run {tag sources defines} {
 
 file mkdir $work
 set total [run rtl [list rtl/modedec.sv] {}]
+# gate netlist at unit delay
 set gates [file join $root netlist modedec.v]
 if {![file exists $gates]} { fail "no gate netlist $gates (make flow gates)" }
 incr total [run gates [list $gates [file join $cells primitives.v] [file join $cells sky130_fd_sc_hd.v]] \

@@ -1,81 +1,125 @@
 `timescale 1ns / 1ps
-// Self-checking bench of modedec, on the RTL or on the gate netlist (the same ports). The mode pins start
-// undriven; once driven, every output must be known and match the decode table within SETTLE_NS, and stay
-// so until the pins move again. Modes are run up, down, in Gray order and over every ordered pair, and each
-// mode is also entered straight from undriven pins.
 module modedec_tb;
-    localparam real SETTLE_NS = 10.0;  // unit-delay gates: a few cells deep, 1 ns each
+    localparam real SETTLE_NS = 10.0;  // a few unit-delay cells deep
     localparam real HOLD_NS   = 40.0;
 
-    logic m1 = 1'bz, m0 = 1'bz;
-    wire s1, s1b, s2, s2b, s3, s3b, sz1, sz1b;
+    logic m2 = 1'bz, m1 = 1'bz, m0 = 1'bz, pd = 1'bz;
+    wire s1, s1b, s2, s2b, s3, s3b, sz1, sz1b, ap, apb, pdo, pdob;
     int failures = 0, checks = 0;
     bit watching = 0;
 
     modedec dut (.*);
 
-    // decode table: {s1, s2, s3, sz1} for modes 00 low-pass, 01 band-pass, 10 high-pass, 11 notch
-    function automatic logic [3:0] expected(input logic [1:0] mode);
-        case (mode)
-            2'b00: return 4'b0101;
-            2'b01: return 4'b1000;
-            2'b10: return 4'b0010;
-            default: return 4'b0100;
+    wire [11:0] outs = {s1, s1b, s2, s2b, s3, s3b, sz1, sz1b, ap, apb, pdo, pdob};
+
+    // pins are {m2, m1, m0, pd}
+    function automatic logic [11:0] expected(input logic [3:0] pins);
+        logic [5:0] t;  // s1 s2 s3 sz1 ap pdo
+        logic [11:0] want;
+        if (pins[0] === 1'b1) t = 6'b000001;
+        else if (pins[3] === 1'b1) t = 6'b110010;  // all-pass: in on C2 and R1
+        else case (pins[2:1])
+            2'b00: t = 6'b010100;  // low-pass: in on R1, read z1
+            2'b01: t = 6'b100000;  // band-pass: in on C2
+            2'b10: t = 6'b001000;  // high-pass: in on R2
+            default: t = 6'b010000;  // notch: in on R1
         endcase
+        for (int i = 0; i < 6; i++) begin
+            want[2 * i + 1] = t[i];
+            want[2 * i] = ~t[i];
+        end
+        return want;
     endfunction
 
-    wire [7:0] outs = {s1, s1b, s2, s2b, s3, s3b, sz1, sz1b};
-
-    task automatic check(input logic [1:0] mode, input string when);
-        logic [3:0] e = expected(mode);
-        logic [7:0] want = {e[3], ~e[3], e[2], ~e[2], e[1], ~e[1], e[0], ~e[0]};
+    task automatic check(input logic [3:0] pins, input string when);
+        logic [11:0] want = expected(pins);
         checks++;
         if ($isunknown(outs) || outs !== want) begin
             failures++;
-            $display("FAIL mode %b %s: s1 s1b s2 s2b s3 s3b sz1 sz1b = %b, want %b", mode, when, outs, want);
+            $display("FAIL m2 m1 m0 pd = %b %s: s1 s1b s2 s2b s3 s3b sz1 sz1b ap apb pdo pdob = %b, want %b",
+                     pins, when, outs, want);
         end
     endtask
 
     // a settled output must not move while the pins stand still
     always @(outs) if (watching) begin
         failures++;
-        $display("FAIL %0t: outputs moved to %b with the pins at %b%b", $time, outs, m1, m0);
+        $display("FAIL %0t: outputs moved to %b with m2 m1 m0 pd at %b%b%b%b", $time, outs, m2, m1, m0, pd);
     end
 
-    task automatic apply(input logic [1:0] mode, input string when);
-        watching = 0;
-        {m1, m0} = mode;
+    task automatic settle(input logic [3:0] pins, input string when);
         #(SETTLE_NS);
-        check(mode, {when, ", settled"});
+        check(pins, {when, ", settled"});
         watching = 1;
         #(HOLD_NS);
         watching = 0;
-        check(mode, {when, ", held"});
+        check(pins, {when, ", held"});
+    endtask
+
+    task automatic apply(input logic [3:0] pins, input string when);
+        watching = 0;
+        {m2, m1, m0, pd} = pins;
+        settle(pins, when);
+    endtask
+
+    // in standby the mode pins may move but no output may
+    task automatic apply_quiet(input logic [3:0] pins, input string when);
+        watching = 1;
+        {m2, m1, m0, pd} = pins;
+        settle(pins, when);
     endtask
 
     task automatic undrive();
         watching = 0;
-        {m1, m0} = 2'bzz;
+        {m2, m1, m0, pd} = 4'bzzzz;
         #(HOLD_NS);
     endtask
 
     initial begin
-        // power-up: pins undriven, then each mode straight from there
-        for (int m = 0; m < 4; m++) begin
+        // power-up
+        for (int p = 0; p < 16; p++) begin
             undrive();
-            apply(m[1:0], "from undriven pins");
+            apply(p[3:0], "from undriven pins");
         end
-        // orders: up, down, Gray
-        for (int m = 0; m < 4; m++) apply(m[1:0], "counting up");
-        for (int m = 3; m >= 0; m--) apply(m[1:0], "counting down");
-        apply(2'b00, "gray"); apply(2'b01, "gray"); apply(2'b11, "gray"); apply(2'b10, "gray");
+
+        // standby first, then the mode
+        for (int m = 0; m < 8; m++) begin
+            undrive();
+            apply(4'bzzz1, "pd alone from undriven pins");
+            apply_quiet({m[2:0], 1'b1}, "mode loaded in standby");
+            apply({m[2:0], 1'b0}, "pd falling after power-up");
+        end
+
+        // orders
+        for (int p = 0; p < 16; p++) apply(p[3:0], "counting up");
+        for (int p = 15; p >= 0; p--) apply(p[3:0], "counting down");
+        for (int p = 0; p < 16; p++) apply(p[3:0] ^ (p[3:0] >> 1), "gray");
+
         // every ordered pair of modes
-        for (int a = 0; a < 4; a++)
-            for (int b = 0; b < 4; b++)
+        for (int a = 0; a < 8; a++)
+            for (int b = 0; b < 8; b++)
                 if (a != b) begin
-                    apply(a[1:0], "pair, first");
-                    apply(b[1:0], "pair, second");
+                    apply({a[2:0], 1'b0}, "pair, first");
+                    apply({b[2:0], 1'b0}, "pair, second");
                 end
+
+        // power-down in every mode
+        for (int m = 0; m < 8; m++) begin
+            apply({m[2:0], 1'b0}, "before standby");
+            apply({m[2:0], 1'b1}, "standby entered");
+            apply({m[2:0], 1'b0}, "standby left");
+        end
+
+        // mode changed in standby
+        for (int a = 0; a < 8; a++)
+            for (int b = 0; b < 8; b++)
+                if (a != b) begin
+                    apply({a[2:0], 1'b0}, "standby pair, first");
+                    apply({a[2:0], 1'b1}, "standby pair, standby entered");
+                    apply_quiet({b[2:0], 1'b1}, "standby pair, mode changed");
+                    apply({b[2:0], 1'b0}, "standby pair, pd falling");
+                end
+
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;

@@ -1,6 +1,3 @@
-# The decoder through the stock ORFS flow on sky130hd (flow/config.mk) in build/flow, then its sign-off
-# figures: worst setup and hold slack over the slow and fast Liberty (scripts/flow_sta.tcl, one at a time),
-# and routing DRC plus antenna violations.
 set root [pwd]
 set work [file join $root build flow]
 set res [file join $work results sky130hd modedec base]
@@ -26,6 +23,7 @@ if {[catch {exec make -C $env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow con
 }
 puts "flow_minutes = [format %.2f [expr {([clock seconds] - $t0) / 60.0}]]"
 
+# slack at each corner alone
 set kit [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
 set setup {}; set hold {}; set antenna {}
 foreach {corner lib} [list slow sky130_fd_sc_hd__ss_n40C_1v60.lib fast sky130_fd_sc_hd__ff_100C_1v95.lib] {

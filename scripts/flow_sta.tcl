@@ -1,11 +1,9 @@
-# OpenROAD on the flow's final database with one Liberty (env FLOW_LIB) and the source SDC (env FLOW_SDC):
-# slacks with a 5 % derate on the flow's extracted parasitics, antenna check; with env FLOW_GATES, the gate
-# netlist less its fill cells too.
 set res $::env(FLOW_RESULTS)
 read_db $res/6_final.odb
 read_liberty $::env(FLOW_LIB)
 read_sdc $::env(FLOW_SDC)
 read_spef $res/6_final.spef
+# 5 % derate
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
@@ -29,6 +27,7 @@ puts "setup_slack_ns = $setup"
 puts "hold_slack_ns = $hold"
 puts "antenna_violations = [check_antennas]"
 
+# gate netlist without fill cells
 if {[info exists ::env(FLOW_GATES)]} {
     set fill {}
     foreach lib [[ord::get_db] getLibs] {

@@ -1,5 +1,5 @@
 namespace eval meas {
-    variable HALF_DB [expr {10.0 * log10(0.5)}]   ;# -3.0103 dB, half power
+    variable HALF_DB [expr {10.0 * log10(0.5)}]   ;# half power, -3.0103 dB
 }
 
 proc meas::refuse {msg} {
@@ -10,7 +10,7 @@ proc meas::Finite {x} {
     expr {$x == $x && $x <= 1.7976931348623157e308 && $x >= -1.7976931348623157e308}
 }
 
-# Options parsing: defaults dict, args list -> dict.
+# options over defaults
 proc meas::Opts {defaults arglist} {
     set o $defaults
     foreach {k v} $arglist {
@@ -23,8 +23,7 @@ proc meas::Opts {defaults arglist} {
     return $o
 }
 
-# Common checks and preparation: returns {x db ph2 n} with x = log10 f ascending,
-# db = 20 log10 |H|, h = the complex samples in the same order.
+# checks, log f and dB
 proc meas::Prepare {what freqs H minpoints} {
     set n [llength $freqs]
     if {[llength $H] != $n} {
@@ -78,7 +77,7 @@ proc meas::Prepare {what freqs H minpoints} {
     return [list $x $db $hh $n]
 }
 
-# Vertex of the parabola through (x0,y0) (x1,y1) (x2,y2): returns {xv yv a}, a = curvature.
+# parabola vertex through three points
 proc meas::Vertex {x0 y0 x1 y1 x2 y2} {
     set d01 [expr {($y1 - $y0) / ($x1 - $x0)}]
     set d12 [expr {($y2 - $y1) / ($x2 - $x1)}]
@@ -91,7 +90,6 @@ proc meas::Vertex {x0 y0 x1 y1 x2 y2} {
     return [list $xv $yv $a]
 }
 
-# Lagrange polynomial through points (xs, ys) at x.
 proc meas::Lagrange {xs ys x} {
     set s 0.0
     set n [llength $xs]
@@ -108,8 +106,7 @@ proc meas::Lagrange {xs ys x} {
     return $s
 }
 
-# The x where db crosses level between samples i and i+1 (which bracket it): on a cubic
-# through points i-1 .. i+2 where they exist, else on the line; bisection on the bracket.
+# level crossing on a cubic
 proc meas::Crossing {x db i level} {
     set n [llength $x]
     set lo [expr {max(0, $i - 1)}]
@@ -135,7 +132,7 @@ proc meas::Crossing {x db i level} {
     return [expr {0.5 * ($a + $b)}]
 }
 
-# Phase change (radians, in (-pi, pi]) from sample i to sample j.
+# phase step, radians
 proc meas::Dphase {h i j} {
     lassign [lindex $h $i] ar ai
     lassign [lindex $h $j] br bi
@@ -143,8 +140,7 @@ proc meas::Dphase {h i j} {
     expr {atan2($bi * $ar - $br * $ai, $br * $ar + $bi * $ai)}
 }
 
-# f0 at the parabola's vertex (dB against log f) round the largest sample, the -3 dB crossings on cubics;
-# refused: too few points, an edge extremum, a crossing outside the sweep, a rising phase (unstable pair)
+# band-pass f0, q and gain
 proc meas::bandpass {freqs H args} {
     variable HALF_DB
     set o [Opts {inband 5 minpoints 7} $args]
@@ -161,7 +157,7 @@ proc meas::bandpass {freqs H args} {
     lassign [Vertex [lindex $x [expr {$im - 1}]] [lindex $db [expr {$im - 1}]] \
         [lindex $x $im] [lindex $db $im] [lindex $x [expr {$im + 1}]] [lindex $db [expr {$im + 1}]]] xv gain
     set level [expr {$gain + $HALF_DB}]
-    # lower crossing: walk down from the peak to the first sample below the level
+    # lower crossing
     set il -1
     for {set i [expr {$im - 1}]} {$i >= 0} {incr i -1} {
         if {[lindex $db $i] < $level} { set il $i; break }
@@ -183,7 +179,7 @@ proc meas::bandpass {freqs H args} {
         refuse "bandpass: $inband points inside the -3 dB band, fewer than the\
             [dict get $o inband] needed: the sweep is too coarse"
     }
-    # stability: the phase must fall through the peak and at both crossings
+    # the phase must fall at the peak and at both crossings, as an unstable pair has the same magnitude
     set checks [list peak [Dphase $h [expr {$im - 1}] [expr {$im + 1}]] \
         lower [Dphase $h $il [expr {$il + 1}]] upper [Dphase $h [expr {$iu - 1}] $iu]]
     foreach {where dph} $checks {
@@ -201,7 +197,7 @@ proc meas::bandpass {freqs H args} {
         f_lower $fl f_upper $fu npoints $n]
 }
 
-# depth below the mean of the sweep's two ends, the zero's frequency from a parabola in |H|^2
+# notch depth, frequency and q
 proc meas::notch {freqs H args} {
     variable HALF_DB
     set o [Opts {inband 5 minpoints 7 flat 1.0} $args]
@@ -226,7 +222,7 @@ proc meas::notch {freqs H args} {
         refuse [format "notch: the deepest point is %.3f dB under the pass band, not a notch" \
             [expr {$ref - [lindex $db $im]}]]
     }
-    # lower crossing: walk down from the notch to the first sample above the level
+    # lower crossing
     set il -1
     for {set i [expr {$im - 1}]} {$i >= 0} {incr i -1} {
         if {[lindex $db $i] > $level} { set il $i; break }
@@ -255,7 +251,7 @@ proc meas::notch {freqs H args} {
                 a right-half-plane pole pair (unstable response)" [expr {$dph * 180 / acos(-1)}] $where]
         }
     }
-    # notch frequency: parabola in |H|^2 (relative to the pass band) against log f
+    # notch frequency from |H|^2
     set p2 {}
     foreach i [list [expr {$im - 1}] $im [expr {$im + 1}]] {
         lappend p2 [lindex $x $i] [expr {10 ** (([lindex $db $i] - $ref) / 10.0)}]
@@ -270,7 +266,7 @@ proc meas::notch {freqs H args} {
         q [expr {$fn / ($fu - $fl)}] f_lower $fl f_upper $fu npoints $n]
 }
 
-# Element-wise complex ratio num / den of two lists of {re im} pairs (or reals).
+# complex ratio, point by point
 proc meas::ratio {num den} {
     if {[llength $num] != [llength $den]} {
         refuse "ratio: [llength $num] values over [llength $den]"
@@ -292,8 +288,7 @@ proc meas::ratio {num den} {
     return $out
 }
 
-# |H| in dB at frequency f (Hz), interpolated linearly in dB against log f between the two sweep points
-# around it; refuses a frequency outside the sweep. Either sweep order.
+# gain at f, log interpolated
 proc meas::gain_db_at {freqs H f} {
     if {[lindex $freqs 0] > [lindex $freqs end]} { set freqs [lreverse $freqs]; set H [lreverse $H] }
     if {!($f >= [lindex $freqs 0] && $f <= [lindex $freqs end])} {

@@ -4,8 +4,7 @@ source [file join $::meas::dir raw.tcl]
 source [file join $::meas::dir bp.tcl]
 source [file join $::meas::dir thd.tcl]
 
-# The first plot of a file that holds `vector` and is of the kind asked: "ac" (a complex
-# plot) or "tran" (a real plot whose scale is time).
+# first plot holding the vector
 proc meas::FindPlot {path plots vector kind} {
     set seen {}
     foreach p $plots {
@@ -24,7 +23,7 @@ proc meas::FindPlot {path plots vector kind} {
         [join [lsort -unique [concat {*}[lmap p $plots {dict get $p names}]]] {, }])"
 }
 
-# The response VECTOR (/ DENOM) and its frequencies from the first AC plot holding it.
+# response and its frequencies
 proc meas::Response {path vector denom} {
     set plots [raw::read $path]
     set p [FindPlot $path $plots $vector ac]
@@ -65,7 +64,7 @@ proc meas::noise_file {path} {
     dict create vn_uvrms [expr {[noise_total [raw::read $path]] * 1e6}]
 }
 
-# command line: bp|notch FILE VECTOR ?DENOM?, thd FILE VECTOR F0 SETTLE NPER, noise FILE
+# command line
 proc meas::main {argv} {
     set usage "usage: measure.tcl bp|notch FILE.raw VECTOR ?DENOM? | thd FILE.raw VECTOR F0_HZ\
         SETTLE_S NPER | noise FILE.raw"

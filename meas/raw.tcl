@@ -6,7 +6,7 @@ proc raw::Fail {kind path msg} {
     return -code error -errorcode [list RAW $kind] "raw file $path: $msg"
 }
 
-# A token of an ascii raw file as a finite double, or an error.
+# token as a finite double
 proc raw::Number {path tok what} {
     if {[regexp -nocase {^[-+]?(nan|inf)} $tok]} {
         Fail NAN $path "$what is $tok (NaN or Inf)"
@@ -17,13 +17,11 @@ proc raw::Number {path tok what} {
     return [expr {double($tok)}]
 }
 
-# True when a double is neither NaN nor infinite.
 proc raw::Finite {x} {
     expr {$x == $x && $x <= 1.7976931348623157e308 && $x >= -1.7976931348623157e308}
 }
 
-# the file's plots, each a dict of title plotname date flags complex npoints nvars names types vectors
-# (complex values as {re im}); errors RAW MALFORMED, RAW SHORT, RAW NAN, RAW NOVECTOR
+# every plot, as a dict
 proc raw::read {path} {
     if {![file readable $path]} {
         Fail MALFORMED $path "can't be read"
@@ -47,7 +45,7 @@ proc raw::read {path} {
     return $plots
 }
 
-# Next line of data from pos: returns {line newpos}; the line without its newline.
+# next line from pos
 proc raw::Line {data pos} {
     set nl [string first \n $data $pos]
     if {$nl < 0} {
@@ -60,7 +58,7 @@ proc raw::ReadPlot {path data pos} {
     set len [string length $data]
     set hdr [dict create]
     set first 1
-    # header lines "Key: value" up to "Variables:"
+    # header up to Variables
     while 1 {
         if {$pos >= $len} {
             Fail MALFORMED $path "header ends before its 'Variables:' line"
@@ -98,7 +96,7 @@ proc raw::ReadPlot {path data pos} {
     } else {
         Fail MALFORMED $path "'Flags: $flags' is neither real nor complex"
     }
-    # variable lines: index name type [params]
+    # variable lines
     set names {}
     set types {}
     for {set i 0} {$i < $nvars} {incr i} {
@@ -153,7 +151,7 @@ proc raw::ReadPlot {path data pos} {
             }
         }
     } elseif {$line eq "Values:"} {
-        # the data runs to the next plot's "Title:" line or the end of the file
+        # data up to next Title
         set end $len
         if {[regexp -indices -start $pos -lineanchor {^Title:} $data m]} {
             set end [lindex $m 0]
@@ -207,8 +205,7 @@ proc raw::ReadPlot {path data pos} {
     return [list $plot $pos]
 }
 
-# The first plot whose name matches a glob pattern (case-insensitive), holding vector
-# `need` if given; error RAW NOVECTOR if none.
+# first plot matching a pattern
 proc raw::plot {plots pattern {need ""}} {
     foreach p $plots {
         if {[string match -nocase $pattern [dict get $p plotname]]} {
@@ -223,7 +220,7 @@ proc raw::plot {plots pattern {need ""}} {
         "no plot matching '$pattern'[expr {$need ne {} ? " with vector $need" : {}}]; the file holds [join $have {; }]"
 }
 
-# A vector's stored name: exact (case-insensitive), else v(name) for a bare node name.
+# stored name of a vector
 proc raw::Resolve {plot name} {
     set n [string tolower $name]
     set names [dict get $plot names]
@@ -235,12 +232,11 @@ proc raw::Resolve {plot name} {
 
 proc raw::names {plot} { dict get $plot names }
 
-# The values of a vector as stored (reals, or {re im} pairs in a complex plot).
 proc raw::vector {plot name} {
     dict get $plot vectors [Resolve $plot $name]
 }
 
-# A vector as {re im} pairs whatever the plot.
+# always as {re im} pairs
 proc raw::complex {plot name} {
     set v [vector $plot $name]
     if {[dict get $plot complex]} { return $v }
@@ -249,7 +245,7 @@ proc raw::complex {plot name} {
     return $out
 }
 
-# The plot's scale (first variable) as reals: the real part in a complex plot.
+# scale as reals
 proc raw::scale {plot} {
     set v [dict get $plot vectors [lindex [dict get $plot names] 0]]
     if {![dict get $plot complex]} { return $v }
@@ -258,8 +254,7 @@ proc raw::scale {plot} {
     return $out
 }
 
-# Write plots (dicts as above) to a raw file, ascii or binary ("-binary"); for tests and
-# tools that build a response.  Values are written as given (NaN included).
+# values are written as given, NaN included, so that tests can build files to refuse
 proc raw::write {path plots {form -ascii}} {
     set fh [open $path wb]
     foreach p $plots {

@@ -1,6 +1,6 @@
 namespace eval meas {}
 
-# amplitude of bin k (k cycles over the window) of a coherent DFT of xs
+# amplitude of dft bin k
 proc meas::Dft {xs k} {
     set w [expr {2.0 * acos(-1) * $k / [llength $xs]}]
     set re 0.0
@@ -14,8 +14,7 @@ proc meas::Dft {xs k} {
     return [expr {2.0 * hypot($re, $im) / [llength $xs]}]
 }
 
-# coherent DFT over the last nper whole periods, resampled -spp points a period; harmonics 2 to 9;
-# -bins K adds the amplitudes of bins 1..K (bin k at k f0 / nper) as spectrum
+# thd over whole periods
 proc meas::thd {t v f0 settle nper args} {
     set o [Opts {spp 256 minstep 10 bins 0} $args]
     set n [llength $t]
@@ -44,13 +43,13 @@ proc meas::thd {t v f0 settle nper args} {
     set tend [lindex $t end]
     set tstart [expr {$tend - $nper * $period}]
     set need [expr {$settle + $nper * $period}]
-    # a relative allowance of 1e-9 for the end time's rounding
+    # end time rounding allowed
     if {$tstart < $settle - 1e-9 * $need || $tstart < [lindex $t 0] - 1e-9 * $need} {
         refuse [format "thd: the transient ends at %.6g s; it needs %.6g s (settling %.6g s plus\
             %d periods of %.6g Hz): the run stopped early or is too short" $tend $need $settle \
             $nper $f0]
     }
-    # time must increase; find the largest step over the window
+    # monotonic time, largest step
     set maxstep 0.0
     set prev [lindex $t 0]
     for {set i 1} {$i < $n} {incr i} {
@@ -67,7 +66,7 @@ proc meas::thd {t v f0 settle nper args} {
             the 9th harmonic, fewer than %d" $maxstep [expr {$maxstep > 0 ? $per9 / $maxstep : 0}] \
             [dict get $o minstep]]
     }
-    # uniform resampling by linear interpolation
+    # uniform linear resampling
     set spp [dict get $o spp]
     set N [expr {$nper * $spp}]
     set dt [expr {$period / $spp}]
@@ -86,7 +85,7 @@ proc meas::thd {t v f0 settle nper args} {
             lappend xs $vb
         }
     }
-    # coherent DFT at harmonics 1..9
+    # coherent dft at harmonics 1..9
     set amps {}
     for {set h 1} {$h <= 9} {incr h} {
         lappend amps [Dft $xs [expr {$h * $nper}]]
@@ -109,8 +108,7 @@ proc meas::thd {t v f0 settle nper args} {
     return $r
 }
 
-# onoise_total (V rms) from the integrated plot of a .noise run.
-# onoise_total (V rms) of a .noise run's integrated plot
+# integrated output noise, V rms
 proc meas::noise_total {plots {vector onoise_total}} {
     set p [raw::plot $plots "Integrated Noise" $vector]
     set v [raw::vector $p $vector]

@@ -1,13 +1,3 @@
-# all.tcl - runs every tests/*.test file, each in its own tclsh, and sums the results.
-#
-#   tclsh tests/all.tcl ?tcltest options?    (e.g. -match bp-2.*, -constraints knownMiss)
-#
-# Known misses carry the tcltest constraint `knownMiss`: they are skipped, and listed as
-# misses, unless asked for with `-constraints knownMiss`; then they run, and a listed miss
-# that fails is reported as a miss, not a failure.  A test file that stops before its
-# summary counts as one failure (a check that can't run fails).  The last line is exactly
-# `N passed, N failed`; the exit code is 1 when a test failed, else 0.
-
 set dir [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0
@@ -20,7 +10,7 @@ if {[llength $files] == 0} {
 }
 foreach file $files {
     set name [file tail $file]
-    # names of the tests marked as known misses in this file
+    # a known miss runs only with -constraints knownMiss, and then its failure counts as a miss
     set f [open $file]; set src [read $f]; close $f
     set marked [regexp -all -inline -line {^\s*test\s+(\S+)\s.*?-constraints\s+[^\n]*knownMiss} $src]
     set missnames {}

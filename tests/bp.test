@@ -1,12 +1,9 @@
-# bp.test - band-pass and notch figures on RLC netlists of known f0 and Q run through
-# ngspice, and the responses the measurement must refuse.
-
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set sweep {ac dec 100 1meg 100meg}
 set f0 12e6
 
-# series RLC (gain 0 dB) and parallel RLC (gain 20 log10 R dB), ascii and binary
+# series and parallel rlc runs
 set s1 [spice s1 "[series_rlc $f0 1][control $sweep {v(b) v(in)} ascii]"]
 set s5 [spice s5 "[series_rlc $f0 5][control $sweep {v(b) v(in)} binary]"]
 set s07 [spice s07 "[series_rlc $f0 0.7][control $sweep {v(b) v(in)} ascii]"]
@@ -20,7 +17,7 @@ proc bp_of {raw vec {denom ""}} {
     list [raw::scale $p] $h
 }
 
-# within 0.5 % of f0 and Q, gain within 0.05 dB
+# agreement with f0, q, gain
 proc agrees {r f0 q gain} {
     list [expr {[rel [dict get $r f0] $f0] < 0.005}] [expr {[rel [dict get $r q] $q] < 0.005}] \
         [expr {abs([dict get $r gain_db] - $gain) < 0.05}]
@@ -98,7 +95,7 @@ test bp-1.10 {a file of three plots (op, tran, ac): bp takes the AC plot, thd th
         [expr {[rel [dict get $r q] 1] < 0.005}] [expr {[dict get $t thd_pct] < 0.1}]
 } -result {3 1 1 1}
 
-# --- notch ------------------------------------------------------------------------------
+# notch tests
 
 set notch_sweep {ac dec 100 100k 1g}
 set n1 [spice n1 "[notch_rlc $f0 1][control $notch_sweep {v(b) v(in)} ascii]"]
@@ -127,12 +124,12 @@ test notch-1.4 {a band-pass is not a notch: refused} -body {
 
 test notch-1.5 {a notch's minimum at the sweep's edge is refused} -body {
     lassign [bp_of $n1 v(b)] f h
-    # keep 100 kHz to 12 MHz only: the deepest point is the last
+    # sweep cut at the notch
     set n [expr {[lsearch -real -bisect $f 11.5e6] + 1}]
     refusal {meas::notch [lrange $f 0 $n-1] [lrange $h 0 $n-1] -flat 100}
 } -match glob -result {{MEAS REFUSED} {*minimum |H| at the sweep's upper edge*}}
 
-# --- refusals ---------------------------------------------------------------------------
+# band-pass refusals
 
 test bp-2.1 {a peak at the sweep's edge is refused} -body {
     set raw [spice edge "[series_rlc $f0 5][control {ac dec 100 1meg 10meg} {v(b)} binary]"]
@@ -256,7 +253,7 @@ test bp-2.16 {command line with a missing vector: exit 1} -body {
 } -result {1 {} 1}
 
 
-# gain at a frequency: a series RLC of Q 1 is -3.01 dB at its -3 dB crossings and 0 dB at f0
+# gain at a frequency
 test bp-9.1 {gain at f0 and at a -3 dB frequency, either sweep order} -body {
     set r [meas::bandpass {*}[bp_of $s1 v(b) v(in)]]
     lassign [bp_of $s1 v(b) v(in)] fs hs

@@ -1,7 +1,3 @@
-# raw.test - the raw-file reader: ascii and binary, real and complex, several plots, and
-# the files it must refuse (malformed header, truncated, fewer points than the header,
-# NaN or Inf).
-
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set deck "[series_rlc 12e6 1]"
@@ -68,7 +64,7 @@ test raw-1.7 {a missing vector is an error naming what the plot holds} -body {
     refusal {raw::vector [lindex [raw::read $ac_a] 0] v(nothere)}
 } -match glob -result {{RAW NOVECTOR} {*no vector 'v(nothere)'*frequency, v(b), v(in)*}}
 
-# --- refusals ---------------------------------------------------------------------------
+# reader refusals
 
 test raw-2.1 {truncated binary file (a real one cut short) is refused} -body {
     set size [file size $ac_b]
@@ -101,7 +97,7 @@ test raw-2.5 {a cut in the first plot of a two-plot binary file is refused} -bod
 
 test raw-2.6 {NaN inside an ascii file is refused} -body {
     rewrite $ac_a $::tmp/nan_a.raw [list apply {{d} {
-        # the value of v(b) at point 7
+        # v(b) at point 7
         regsub {(\n 7\t[^\n]*\n\t)[^\n]*} $d {\1nan,0.000000000000000e+00} d
         return $d}}]
     refusal {raw::read $::tmp/nan_a.raw}

@@ -1,9 +1,6 @@
-# thd.test - THD from a transient (coherent DFT over whole periods after settling), and
-# the integrated noise of a .noise run.
-
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# 1 V at 1 MHz, 0.5 % second and 1 % third harmonic: THD = sqrt(0.5^2 + 1^2) = 1.1180 %
+# known thd, 1.1180 %
 set thd_true [expr {hypot(0.5, 1.0)}]
 set wave "sum of sines\nV1 a 0 dc 0.9 sin(0 1 1meg)\nV2 b a sin(0 5m 2meg 0 0 30)\nV3 c b sin(0 10m 3meg 0 0 60)\nR1 c 0 1k\n"
 set tr [spice wave "$wave[control {tran 2n 20u 0 2n} {v(c)} binary]"]
@@ -61,7 +58,7 @@ test thd-1.6 {-bins at or beyond half the samples is refused} -body {
     refusal {meas::thd {*}[tv $tr v(c)] 1e6 5e-6 10 -spp 64 -bins 320}
 } -match glob -result {{MEAS REFUSED} {*-bins 320 is not a whole number from 0 to 319*}}
 
-# --- refusals ---------------------------------------------------------------------------
+# thd refusals
 
 test thd-2.1 {a transient that stopped early (ngspice run shorter than asked) is refused} -body {
     set raw [spice short "$wave[control {tran 2n 12u 0 2n} {v(c)} binary]"]
@@ -109,10 +106,7 @@ test thd-2.7 {an AC plot is not a transient: refused} -body {
     list $rc $out [string match {*no transient plot holds v(b)*} $err]
 } -result {1 {} 1}
 
-# --- integrated noise -------------------------------------------------------------------
-
-# An RC's output noise integrates to sqrt(kT/C): R 1 kOhm, C 1 pF at 27 C: 64.37 uV rms;
-# 1 kHz to 100 GHz holds all but 0.1 % of it (corner 159 MHz).
+# integrated noise of an rc
 set ktc [expr {sqrt(1.380649e-23 * 300.15 / 1e-12) * 1e6}]
 set rc_deck "RC kT/C\nV1 in 0 dc 0 ac 1\nR1 in out 1k\nC1 out 0 1p\n.options sparse\n.control\nset num_threads=1\nset filetype=FT\nnoise v(out) V1 dec 50 1k 100g\nsetplot\nwrite RAW noise1.all noise2.all\n.endc\n.end"
 set nz [spice nz [string map {FT binary} $rc_deck]]

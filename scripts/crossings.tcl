@@ -1,4 +1,3 @@
-# not part of the sign-off; writes doc/crossings.md
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set config signoff/crossings.toml
@@ -12,6 +11,7 @@ if {[string trim [exec git status --porcelain -- spice netlist benches scripts s
 }
 set stamp [clock format [clock seconds] -format "%Y-%m-%d %H:%M" -gmt 1]
 
+# each bench at each crossing
 foreach b $benches {
     foreach c $corners {
         puts stderr "crossings: $b at $c"
@@ -32,11 +32,12 @@ foreach b $benches {
                 if {![info exists rowbench($row)]} { set rowbench($row) $b }
             }
         }
-        # a bench that printed its figures ran, whatever rows it missed; one that printed none stopped
+        # no figures means stopped
         if {$status($b,$c) eq "stopped"} { set err($b,$c) [lindex [split [string trim $out] \n] end] }
     }
 }
 
+# markdown report
 set md "# PENMIX at the crossings\n\n"
 append md "Each block's shortest bench and the filter's ac_mid and modes (mid codes 16/8), once at each crossing of\n"
 append md "`signoff/crossings.toml`: `tclsh scripts/crossings.tcl`, which runs `signoff sim signoff/crossings.toml BENCH\n"

@@ -1,5 +1,3 @@
-# The datasheet's tables of figures, from one sign-off run's values.csv (signoff run signoff/penmix.toml), written
-# into doc/datasheet.md between its markers. Usage: tclsh scripts/datasheet.tcl RUN-NAME [SRC]
 set root [file normalize [file join [file dirname [info script]] ..]]
 lassign $argv run src
 if {$run eq ""} { puts stderr "usage: tclsh scripts/datasheet.tcl RUN-NAME \[build/signoff/penmix/spec\]"; exit 2 }
@@ -12,7 +10,7 @@ proc slurp {f} {
     set fh [open $f]; set t [read $fh]; close $fh; return $t
 }
 
-# the rows, in the order of the limits file and then the project's configuration: name -> dict
+# rows in file order
 set order {}
 foreach f {signoff/penmix.limits.toml signoff/penmix.toml} {
     foreach block [lrange [split [regsub -all {\n\[\[spec\]\]\n} "\n[slurp [file join $root $f]]" "\x01"] "\x01"] 1 end] {
@@ -37,15 +35,15 @@ foreach f {signoff/penmix.limits.toml signoff/penmix.toml} {
     }
 }
 
-# the run's figures: row,where,value,unit,netlist
+# figures of the run
 set vals [dict create]
 package require csv
 set notes [dict create]
 foreach line [lrange [split [string trim [slurp [file join $src values.csv]]] \n] 1 end] {
     lassign [csv::split $line] row where value unit netlist
-    # a statistic over samples is kept at its corner, with what it is
+    # statistic over samples
     if {[regexp {^(\w+), (.*)$} $where -> c what]} { set where $c; dict set notes $row $what }
-    # every sample must hold: the worst one stands for the row
+    # worst sample for the row
     if {[regexp {^(\w+) sample (\d+)$} $where -> c k]} { dict lappend samples $row,$c [list $k $value]; continue }
     dict set vals $row $where $value
 }
@@ -61,7 +59,7 @@ if {[info exists samples]} {
 }
 if {![dict size $vals]} { fail "$src/values.csv holds no figure" }
 
-# where a figure comes from, by bench
+# origin of a figure
 proc origin {figure} {
     set bench [lindex [split $figure .] 0]
     switch -glob $bench {

@@ -1,11 +1,10 @@
-# klayout -zz -r scripts/layout_shapes.py -rd gds=GDS -rd out=DAT: a block a layer of merged polygons (x y, um)
 import pya
 
 layers = [("diff", 65, 20), ("poly", 66, 20), ("li1", 67, 20), ("met1", 68, 20), ("met2", 69, 20),
           ("met3", 70, 20), ("met4", 71, 20), ("mim", 89, 44)]
 
 
-# klayout -zz exits 0 on SystemExit; an exception ends it with status 1
+# klayout -zz exits 0 on SystemExit, so a failure raises an exception (status 1)
 def fail(msg):
     raise RuntimeError(f"layout_shapes: {msg}")
 
@@ -22,6 +21,7 @@ top = tops[0]
 bbox = top.dbbox()
 if bbox.empty():
     fail(f"{gds} is empty")
+# one block a layer
 blocks = []
 for name, num, dt in layers:
     idx = ly.find_layer(num, dt)

@@ -1,5 +1,3 @@
-# The MCCTA's model: its parameters fitted to the block measurements (scripts/blocks.tcl), the non-ideal pole
-# and Q equations, and the filter around the Verilog-A model (model/mccta.va) on the kit's passives.
 source [file join [file dirname [info script]] penmix.tcl]
 source [file join [file dirname [info script]] blocks.tcl]
 namespace eval model {
@@ -22,7 +20,7 @@ proc model::cneg {a} { lmap x $a {expr {-$x}} }
 proc model::cabs {a} { lassign $a r i; expr {hypot($r, $i)} }
 proc model::carg {a} { lassign $a r i; expr {atan2($i, $r)} }
 
-# Excess phase at the high frequency as a pole (lag) or a zero (lead): {tp tz} in seconds.
+# excess phase as tp, tz
 proc model::delay {h} {
     variable pi
     set ph [carg $h]
@@ -31,22 +29,21 @@ proc model::delay {h} {
     return [list 0 $t]
 }
 
-# Indices of the low and high frequency in a measurement's vectors (ac lin 12 from f_lo to f_hi).
+# value at f_lo or f_hi
 proc model::at {m exc vec which} {
     set v [dict get $m $exc $vec]
     lindex $v [expr {$which eq "lo" ? 0 : [llength $v] - 1}]
 }
 
-# The core's parameters at the mid codes (excitations y x z1 z2 rt out r1).
+# core at the mid codes
 proc model::fit_core {m ops} {
     variable pi
     set w [expr {2 * $pi * $blocks::f_hi}]
     set p [dict create]
     foreach f {lo hi} {
-        # copies: the Z current against X's with X held (y driven), the copy ratio itself
+        # copy ratios, y driven
         foreach k {1 2} { set alpha${k}($f) [cdiv [at $m y i(vpz$k) $f] [at $m y i(vpx) $f]] }
-        # the follower's device current with y held and x driven, seen through the Z1 copy; X's own node
-        # admittance (what the copies don't carry) is the rest of X's current
+        # the follower's device current is seen through the z1 copy; x's own node admittance is the rest
         set idev [cdiv [at $m x i(vpz1) $f] $alpha1($f)]
         set zx($f) [cneg [cdiv {1 0} $idev]]
         set yd($f) [list [expr {[lindex $idev 0] - [lindex [at $m x i(vpx) $f] 0]}] \
@@ -65,7 +62,7 @@ proc model::fit_core {m ops} {
     dict set p alpha3 [cabs $alpha2(lo)]
     lassign [delay [cdiv $alpha1(hi) $alpha1(lo)]] tp tz
     dict set p tp_a $tp; dict set p tz_a $tz
-    # port parasitics: Y's capacitance with X following it; its conductance from the tables; Z1 and Z2
+    # port parasitics
     set yy [cneg [at $m y i(vpy) hi]]
     set yyx [cmul [cneg [at $m x i(vpy) hi]] $beta(hi)]
     dict set p cy [expr {max(0.0, ([lindex $yy 1] + [lindex $yyx 1]) / $w)}]
@@ -76,21 +73,21 @@ proc model::fit_core {m ops} {
         dict set p gz$k [expr {max(0.0, [lindex $lo 0])}]
         dict set p cz$k [expr {max(0.0, [lindex $hi 1] / $w)}]
     }
-    # around the core: the router's feet and vcm's source impedance (band-pass), ref1's level
+    # router feet and vcm source
     dict set p ron1 [lindex [at $m rt v(u1) hi] 0]
     dict set p ron2 [lindex [at $m rt v(u2) hi] 0]
     dict set p ron3 [lindex [at $m rt v(u3) hi] 0]
     dict set p zo [lindex [at $m rt v(vcm) hi] 0]
-    # ref1's source (vcmbuf's level shift with the core's ref1 gates on it): a conductance and a capacitance to vcm
+    # ref1 source admittance
     set yr1 [cdiv {1 0} [at $m r1 v(ref1v) hi]]
     dict set p gr1 [lindex [cdiv {1 0} [at $m r1 v(ref1v) lo]] 0]
     dict set p cr1 [expr {[lindex $yr1 1] / $w}]
-    # the output path (outsel, outbuf into 2 pF): its gain and the one pole its droop at f_hi gives
+    # output path gain and pole
     set hlo [at $m out v(out) lo]
     set r [expr {[cabs [at $m out v(out) hi]] / [cabs $hlo]}]
     dict set p out_gain [cabs $hlo]
     dict set p out_tau [expr {$r < 1 ? sqrt(1.0 / ($r * $r) - 1) / $w : 0.0}]
-    # excess phase added to each transconductor's path by the calibration (model::calibrate)
+    # calibration terms, set later
     dict set p d1 0.0
     dict set p d2 0.0
     dict set p ops $ops
@@ -105,8 +102,7 @@ proc model::fit_core {m ops} {
     return $p
 }
 
-# The core's parameters and the tables: at each IS1 code (IS2 at 8) and each IS2 code (IS1 at 16), the
-# transconductor's gm at the low frequency, its gamma and excess phase at the high one, and y's conductance.
+# core fit and code tables
 proc model::fit {m tab1 tab2 ops} {
     variable pi
     set w [expr {2 * $pi * $blocks::f_hi}]
@@ -115,7 +111,7 @@ proc model::fit {m tab1 tab2 ops} {
     foreach {k tab exc vec} [list 1 $tab1 z1 i(vso1) 2 $tab2 z2 i(vso2)] {
         set t [dict create]
         dict for {c mc} $tab {
-            # gm1 against z1 - ref1: ref1 moves by k of z1 through gm1's own coupling
+            # gm1 is taken against z1 - ref1, because ref1 follows z1 through gm1's own coupling
             foreach f {lo hi} {
                 set g($f) [at $mc $exc $vec $f]
                 if {$k == 1} {
@@ -142,8 +138,7 @@ proc model::fit {m tab1 tab2 ops} {
     return $p
 }
 
-# The code-dependent parameters at codes c1, c2: gm, gamma and the excess phase of each transconductor from its
-# table, and y's conductance (each ota's output conductance moves with its own code, added to the mid codes').
+# parameters at codes c1, c2
 proc model::at_codes {p c1 c2} {
     variable mid
     lassign $mid m1 m2
@@ -157,8 +152,7 @@ proc model::at_codes {p c1 c2} {
         gy [expr {max(0.0, $gy)}]
 }
 
-# The block measurements at this corner and the fit: filter operating points at every code, the tables at
-# each IS1 code (IS2 at 8) and each IS2 code (IS1 at 16), the whole core at the mid codes.
+# block measurements and fit
 proc model::measure_and_fit {} {
     variable mid
     set pairs [list $mid]
@@ -179,7 +173,7 @@ proc model::measure_and_fit {} {
     return [fit [dict get $m [join $mid ,]] $tab1 $tab2 [dict get $ops [join $mid ,]]]
 }
 
-# The core's parameters alone: the filter's operating point at the mid codes, then one fixture run.
+# core parameters alone
 proc model::measure_core {} {
     variable mid
     set ops [blocks::ops [list $mid]]
@@ -188,7 +182,7 @@ proc model::measure_core {} {
     return [fit_core [dict get $m [join $mid ,]] $op]
 }
 
-# The parameters for the Verilog-A model card (all but the tables and the surroundings).
+# verilog-a model card
 proc model::card {p} {
     set out {}
     foreach k {beta tp_b tz_b rx lx gx cx alpha1 alpha2 alpha3 tp_a tz_a cy gz1 cz1 gz2 cz2} {
@@ -197,7 +191,7 @@ proc model::card {p} {
     return [join $out " "]
 }
 
-# The kit's passives and the wire estimates on the filter's nets, as penmix.spice and wires.spice have them.
+# kit passives and wire loads
 proc model::passives {} {
     set out ""
     foreach {file re} [list spice/penmix.spice {^X(C1|C2|R1|R2) } spice/wires.spice {^Cw_(y|x|z1|z2|v1|v2|v3|vcm|ref1|in) }] {
@@ -212,7 +206,7 @@ proc model::passives {} {
     return $out
 }
 
-# The compiled model (OpenVAF), once a bench.
+# compiled model, once a bench
 proc model::osdi {} {
     set out [file join $penmix::workdir mccta.osdi]
     if {![file exists $out]} {
@@ -224,8 +218,7 @@ proc model::osdi {} {
     return $out
 }
 
-# Band-pass f0 (Hz) and Q of the model at each code pair of the list: one ngspice run. A pair whose response
-# has no f0 or no Q gets "none" for it, with the reason in the dict's why.
+# model f0 and q
 proc model::bp {p pairs {tag model}} {
     set d "PENMIX model: the MCCTA in Verilog-A on the kit's passives\n"
     append d ".include $::env(SIGNOFF_HEADER)\n"
@@ -258,7 +251,7 @@ proc model::bp {p pairs {tag model}} {
     foreach pr $pairs {
         set f [file join $penmix::workdir ${tag}_$i.raw]
         if {[catch {meas::bp_file $f v(out) v(in)} r]} {
-            # a pair with no f0 or Q: marked, with the reason
+            # no f0 or q, marked
             if {[catch {meas::Response $f v(out) v(in)} resp]} { penmix::fail $resp }
             lappend out [dict create f0 none q none why [lindex [split $r \n] 0]]
         } else {
@@ -269,8 +262,7 @@ proc model::bp {p pairs {tag model}} {
     return $out
 }
 
-# The loaded blocks (blocks::loaded) of one code pair at w: each path's excess phase (a lag positive), phi1
-# on the loop y -> z1 -> gm1 -> y, phi2 on y -> z2 -> gm2 -> y, and n = |y -> z2| |gm1|, the band-pass's numerator.
+# loaded excess phases at w
 proc model::loaded_at {lt fs w} {
     variable pi
     set f [expr {$w / (2 * $pi)}]
@@ -293,7 +285,7 @@ proc model::loaded_at {lt fs w} {
         dict set out $name [expr {$a + $t * ($b - $a)}]
         dict set out |$name| [expr {[lindex $mag 0] + $t * ([lindex $mag 1] - [lindex $mag 0])}]
     }
-    # against the ideal paths' phases
+    # against the ideal phases
     set wrap {{x} { expr {atan2(sin($x), cos($x))} }}
     dict set out yx [expr {-[dict get $out yx]}]
     dict set out yz1 [expr {-[apply $wrap [expr {[dict get $out yz1] + $pi / 2}]]}]
@@ -310,15 +302,12 @@ proc model::loaded_at {lt fs w} {
     return $out
 }
 
-# The non-ideal pole and Q equations at codes c1, c2: y's admittance, each loop's gain from the tracking
-# errors and port parasitics, its excess phase from the loaded blocks (model::loaded_at),
+# pole and q equations
 #   Y(jw) = jw C1' + gy + K2 exp(-j phi2) + K1 exp(-j phi1) / (jw)
-#   K1 = alpha1 beta gamma1 gm1 |1 - k| / (C2' R2'),  K2 = alpha2 beta gamma2 gm2 R1' / R2'
-# (ref1 follows z1 by k = s cc1 / (gr1 + s cr1)). The pole lies where the susceptance
-#   B(w) = w C1' - K2 sin phi2 - K1 cos phi1 / w
-# is zero, with Q = w B'(w) / (2 G(w)), G(w) = gy + K2 cos phi2 - K1 sin phi1 / w; the band-pass maximum lies
-# off the pole by the slopes (d ln / d ln w) of the numerator's gain and of G: f0 = w exp((sN - sG) / (4 Q^2)).
-# on the kit's C1, C2, R1, R2 at this corner (model::passive_values). No calibration term enters.
+#   K1 = alpha1 beta gamma1 gm1 |1 - k| / (C2' R2'),  K2 = alpha2 beta gamma2 gm2 R1' / R2',  k = s cc1 / (gr1 + s cr1)
+#   B(w) = w C1' - K2 sin phi2 - K1 cos phi1 / w = 0 at the pole,  G(w) = gy + K2 cos phi2 - K1 sin phi1 / w
+#   Q = w B'(w) / (2 G(w)),  f0 = w exp((sN - sG) / (4 Q^2)) with sN, sG the slopes of ln N and ln G in ln w
+#   phi1 on y -> z1 -> gm1 -> y, phi2 on y -> z2 -> gm2 -> y, N = |y -> z2| |gm1|
 proc model::equations {p pv lt fs c1 c2} {
     variable pi
     set v [at_codes [dict replace $p d1 0.0 d2 0.0] $c1 $c2]
@@ -342,7 +331,7 @@ proc model::equations {p pv lt fs c1 c2} {
              [expr {$gy + $k2 * cos($p2) - $k1 * sin($p1) / $w}] \
              [expr {log([dict get $l n]) - 0.5 * log(1 + pow($w * [dict get $p out_tau], 2))}] $l
     }}
-    # the pole: B = 0 by the secant method from the ideal w0
+    # pole by the secant method
     set w [expr {sqrt($ab1 * $gm1 / ($c1p * $c2p * $r2p))}]
     set wa [expr {$w * 0.98}]
     set ba [lindex [apply $parts $wa] 0]
@@ -366,8 +355,7 @@ proc model::equations {p pv lt fs c1 c2} {
     return [dict merge $l [dict create f0 [expr {$w * exp(($sn - $sg) / (4 * $q * $q)) / (2 * $pi)}] q $q fp [expr {$w / (2 * $pi)}]]]
 }
 
-# C1, C2 (F) and R1, R2 (ohm) at this corner, from the kit's models: one AC run on the passives alone; the
-# wire estimates on y and z1 from wires.spice.
+# passive values at this corner
 proc model::passive_values {} {
     variable pi
     set d "PENMIX model: the filter's passives at this corner\n.include $::env(SIGNOFF_HEADER)\n"
@@ -390,9 +378,7 @@ proc model::passive_values {} {
     return $pv
 }
 
-# The calibration: the two excess phases the block benches can't see in place (d1 on gm1's path, d2 on gm2's),
-# fitted so that the model's f0 and Q at the mid codes equal the transistors'; Newton's method on finite
-# differences, at most six steps. A fit that does not converge to 0.1 % ends the bench.
+# the excess phases that the block benches can't see in place (d1, d2) are fitted to the transistors' f0 and Q
 proc model::calibrate {p f0t qt} {
     variable mid
     set h 50e-12

@@ -12,7 +12,7 @@ if {$task eq "tune"} {
     set qt [expr {double($::env(PENMIX_Q))}]
 }
 
-# block measurements, the fit, and the calibration at the mid codes
+# fit and calibration
 set p [model::measure_and_fit]
 set pv [model::passive_values]
 set ref [penmix::bp {*}$model::mid]
@@ -20,13 +20,13 @@ set p [model::calibrate $p [dict get $ref f0] [dict get $ref q]]
 foreach k {beta rx lx gx cx alpha1 alpha2 tp_b tz_b tp_a tz_a gyx cy gz1 cz1 gz2 cz2 gr1 cr1 ron1 ron2 ron3 zo out_gain out_tau d1 d2} {
     puts [format "%s = %.6g" $k [dict get $p $k]]
 }
-# gm1 against IS1 (IS2 at 8) and gm2 against IS2 (IS1 at 16), in uS
+# gm tables in uS
 dict for {c r} [dict get $p tab1] { puts [format "gm1_us_c%d = %.2f" $c [expr {[dict get $r gm] * 1e6}]] }
 dict for {c r} [dict get $p tab2] { puts [format "gm2_us_c%d = %.2f" $c [expr {[dict get $r gm] * 1e6}]] }
 dict for {k v} $pv { puts [format "kit_%s = %.6g" $k $v] }
 set fh [open [file join $penmix::workdir model.params] w]; puts $fh [list $p $pv]; close $fh
 
-# the code in 0..n-1 whose figure (a list by code) lies nearest the target by ratio; "" where none exists
+# nearest code by ratio
 proc nearest {vals target} {
     set best ""; set err Inf
     set c 0
@@ -43,8 +43,7 @@ proc column {p pairs key tag} { lmap m [model::bp $p $pairs $tag] {dict get $m $
 
 switch $task {
     bench {
-        # the transistors' trim, and the model against them at the tuned codes and the code ends; a trim that
-        # rails (the tuned bench's failure) still gives the model a code pair to be judged at
+        # the trim keeps a railed code pair, so that the model is still judged there
         lassign [penmix::trim 12e6 1.0 16 8 keep] t1 t2
         puts "trim_railed = [expr {$penmix::railed > 0}]"
         set pairs [list [list $t1 $t2] {0 0} {0 15} {31 0} {31 15}]
@@ -74,7 +73,7 @@ switch $task {
         puts "f0_err_is1 = [lindex $where 0]"
         puts "f0_err_is2 = [lindex $where 1]"
         puts [format "q_err_tuned_pct = %.3f" $mq]
-        # the non-ideal pole and Q equations at the tuned codes against the transistors, on the loaded phases
+        # equations at the tuned codes
         foreach k {yx yz1 g1 phi1 yz2 g2 phi2} {
             puts [format "%s_deg = %.3f" $k [expr {[dict get $eqt $k] * 180 / $model::pi}]]
         }
@@ -82,13 +81,13 @@ switch $task {
         puts [format "eq_q_err_pct = %.3f" $eqq]
     }
     tune {
-        # IS1 for f0 first (IS2 at 8, then at the IS2 code found), then IS2 for Q, on the model
+        # f0 first, then q
         set c2 8
         for {set pass 1} {$pass <= 2} {incr pass} {
             set f0s [column $p [lmap c [lsearch -all [lrepeat 32 x] x] {list $c $c2}] f0 tune_f0_$pass]
             set known [lsearch -all -inline -not $f0s none]
             set lo [tcl::mathfunc::min {*}$known]; set hi [tcl::mathfunc::max {*}$known]
-            # reachable: within half the end steps beyond the range the codes span
+            # reach plus 2 %
             if {$f0t < $lo * 0.98 || $f0t > $hi * 1.02} {
                 penmix::fail [format "F0 = %.4g MHz lies outside the range this corner reaches on the model (IS2 %d): %.3f to %.3f MHz" \
                     [expr {$f0t / 1e6}] $c2 [expr {$lo / 1e6}] [expr {$hi / 1e6}]]

@@ -1,11 +1,11 @@
-# each response joins a decade sweep with a fine one (0.025 % steps) over +-15 % of the band-pass f0
 source [file join [file dirname [info script]] penmix.tcl]
 
 proc notch_at {c1 c2} {
     set f0 [dict get [penmix::bp $c1 $c2] f0]
     set name "notch_${c1}_${c2}"
-    # upper pass band at 60 MHz, or 5 f0 where the mid codes put f0 higher (ff_cold)
+    # the upper pass band is read at 60 MHz or 5 f0, the higher, because ff_cold's mid codes put f0 high
     set top [expr {max(60e6, 5 * $f0)}]
+    # decade and fine sweeps
     set ctl "ac dec 200 1e6 $top\nwrite ${name}_dec.raw v(out) v(in)\n"
     append ctl "ac lin 1201 [expr {0.85 * $f0}] [expr {1.15 * $f0}]\nwrite ${name}_fine.raw v(out) v(in)"
     penmix::run $name [penmix::deck "notch AC at IS1 $c1, IS2 $c2" $c1 $c2 3 $ctl]

@@ -27,7 +27,7 @@ proc dat {name lines} {
 # a gnuplot string constant
 proc gpstr {s} { return "'[string map {' ''} $s]'" }
 
-# meas refusals and raw reader errors name the file; anything else is a fault of this script
+# refusals end the run
 proc measured {script} {
     if {[catch {uplevel 1 $script} r opts]} {
         if {[lindex [dict get $opts -errorcode] 0] in {RAW MEAS}} { fail $r }
@@ -45,7 +45,7 @@ lassign $argv src corner tuning out
 file mkdir $out
 set labels {}
 
-# responses
+# mode responses
 set dir [file join $src modes $corner]
 if {![file isdirectory $dir]} { fail "$dir is missing: SRC holds no modes run at $corner" }
 if {![regexp -line {^\.param c1=(\d+) c2=(\d+)} [slurp [need $dir/run.sp "the modes deck"]] -> c1 c2]} {
@@ -89,7 +89,7 @@ lassign [dict get $found noise] noiseraw n1 n2
 if {"$t1 $t2" ne "$n1 $n2"} { fail "$dir: the THD run is at codes $t1/$t2, the noise run at $n1/$n2" }
 lappend labels "tuned_codes = [gpstr "IS1 $t1, IS2 $t2"]"
 
-# thd spectrum (penmix::thd: 1.5 us to settle, then 12 periods)
+# thd spectrum, settled as in penmix::thd (18 periods, 1.5 us at 12 MHz), which it must match
 set p [measured {meas::FindPlot $thdraw [raw::read [need $thdraw "band-pass transient"]] v(out) tran}]
 if {![regexp {([0-9.e+-]+) v pk at ([0-9.e+-]+) hz} [dict get $p title] -> vpk fin]} {
     fail "$thdraw: its title '[dict get $p title]' names no amplitude and frequency"

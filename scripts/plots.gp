@@ -1,4 +1,3 @@
-# gnuplot -c scripts/plots.gp RUN DATADIR PNGDIR
 if (ARGC != 3) { print "usage: gnuplot -c scripts/plots.gp RUN DATADIR PNGDIR"; exit status 2 }
 run = ARG1
 d(f) = ARG2 . '/' . f
@@ -11,7 +10,7 @@ set grid lc rgb '#dddddd'
 set key opaque box lc rgb '#bbbbbb'
 set datafile commentschars '#'
 
-# responses
+# mode responses
 set output png('responses.png')
 set title sprintf("Responses of the four modes at %s, %s\n%s", corner, modes_codes, run)
 set logscale x
@@ -28,7 +27,7 @@ plot d('responses.dat') using 1:2 with lines lw 2 title 'low-pass', \
      '' using 1:5 with lines lw 2 title 'notch'
 unset arrow 1
 
-# output spectrum of the tuned band-pass
+# tuned band-pass spectrum
 set output png('thd_spectrum.png')
 set title sprintf("Band-pass output spectrum at %s, tuned codes %s\n%s", corner, tuned_codes, run)
 unset logscale x

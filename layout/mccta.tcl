@@ -1,9 +1,3 @@
-# MCCTA core, drawn with the kit's device generators: rows of devices, each row in its own tap ring, with a
-# metal2 channel under it (sources, drains, resistor feet) and over it (gates, resistor heads); every net then
-# runs on one metal3 spine between the two columns. Sizes follow netlist/ccii.spice, ota_gm1.spice and
-# ota_gm2.spice; each device is split into the units listed, which the extraction merges again.
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mccta.tcl
-# (the Makefile's `make layout` sets OUT, the build folder).
 drc off
 snap internal
 cd $::env(OUT)
@@ -16,7 +10,7 @@ proc via1 {x y} { bx [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$
 proc via2 {x y} { bx [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]; sky130::via2_draw }
 proc mcon {x y} { bx [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]; sky130::mcon_draw }
 
-# a generated device's rectangles, read back from its saved file, in its own coordinates (um)
+# device rectangles from its file
 proc shapes {def} {
     writeall force $def
     set fh [open $def.mag]; set text [read $fh]; close $fh
@@ -32,7 +26,7 @@ proc shapes {def} {
 
 set ::n 0
 set ::pins {}
-# one device, the lower-left corner of its drawing at x y; its pins join ::pins as {net side x y}
+# one device at x y
 proc device {model params nets x y} {
     incr ::n
     bx $x $y $x $y
@@ -74,7 +68,7 @@ proc device {model params nets x y} {
     return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
 }
 
-# spines: one vertical metal3 line a net, side by side from ::spine_x0; supplies wider
+# metal3 spines, one a net
 set ::spine_x0 0
 set ::spine_next 0
 set ::spines [dict create]
@@ -92,9 +86,7 @@ proc spine_touch {net y} {
     dict set ::spines $net [list $x $w [expr {min($lo,$y)}] [expr {max($hi,$y)}]]
 }
 
-# a band: parts side by side, each {well body x0 units} with units {model params {d g s} | {a b}}, in a ring
-# of its well: n (p-tap ring), p (n-well, n-tap ring) or iso (p-tap ring in a deep n-well whose n-ring goes to
-# vdd); one track a net across the band, its lowest at y; returns the height its upper channel reaches
+# band of parts in rings
 proc band {y parts} {
     set low {}
     set deep 0.9
@@ -119,7 +111,7 @@ proc band {y parts} {
     set spans {}
     foreach part $parts {
         lassign $part well body x0 units
-        # a part given as {end X} ends at X: drawn from 0, then moved there
+        # part given by its end
         set at [expr {[llength $x0] == 2 ? 0 : $x0}]
         set x $at
         set first [expr {$::n + 1}]
@@ -192,8 +184,7 @@ proc band {y parts} {
     return [expr {$ry1 + 0.9 + 0.6 * ($k - 1) + 1.5}]
 }
 
-# a MIM capacitor over the devices, its top plate and its bottom plate's metal4 strip each strapped on metal4
-# to its net's spine
+# mim capacitor strapped to spines
 proc mim {w l top bot x y} {
     incr ::n
     bx $x $y $x $y
@@ -233,7 +224,7 @@ proc spines_draw {ports} {
     }
 }
 
-# unit shorthands: total width, length, fingers
+# each device is split into these units, which the extraction merges again
 proc mos {model w l nf nets} {
     list sky130_fd_pr__$model [list w [expr {$w / double($nf)}] l $l nf $nf m 1 guard 0 topc 1 botc 0 full_metal 1] $nets
 }
@@ -263,11 +254,10 @@ set kx [n 15 1 1 {ax g snx}]; set k1 [n 15 1 1 {a1 g sn1}]; set k2 [n 15 1 1 {a2
 set dc [n 12 0.35 1 {vss vss vss}]
 set cx [n 12 0.35 1 {x vcn ax}]; set c1 [n 12 0.35 1 {z1 vcn a1}]; set c2 [n 12 0.35 1 {z2 vcn a2}]; set c3 [n 12 0.35 1 {z3 vcn a3}]
 
-# ccii: tail and bias sinks beside the Z and X sources; the follower pair beside its load and the cascodes;
-# the X sink interdigitated with the Z sinks, and their cascodes
-# nets that a MIM capacitor reaches on metal4 get spines wide enough for a via3
+# via3-wide spines for mim nets
 foreach net {vss g snx sn1 sn2 sn3 gc} { spine $net 0.5 }
 
+# ccii rows
 set y 0
 set y [band $y [list [list n vss $left [list $dn {*}[times 5 $t] [n 40 1 4 {vcp2 nb vss}] [n 40 1 4 {pbl nb vss}] {*}[times 5 $t] $dn]] \
     [list p vdd $right [list $dp {*}[times 5 $sx $s1 $s2 $s3] $dp]]]]
@@ -278,8 +268,7 @@ set y [band $y [list [list n vss $left [list $ds $kx $k1 $k2 $k3 $k3 $k2 $k1 $kx
 set y [band $y [list [list n vss $left [list $dc $cx $c1 $c2 $c3 $c3 $c2 $c1 $cx $dc [n 1 4 1 {vcn vcn sbn}] [n 20 10 2 {vss vcn vss}]]] \
     [list p vdd $right [list $dp [p 40 1 4 {br pbl sr}] [p 20 1 2 {vcn pb vdd}] [p 20 10 2 {vdd vcp2 vdd}] $dp]]]]
 
-# gm1: the slices in four rows, two each side of the spines, each row mirror-symmetric about its middle and
-# padded with dummies to one length; a slice is a pair, drawn P N left of the middle and N P right of it
+# gm1 slices, mirrored rows
 set gw 0.9; set gl 2
 proc slice {tail side} {
     global gw gl
@@ -305,7 +294,7 @@ foreach {half mid} {
 set y [band $y [list [list n vss $left [lindex $rows 1]] [list n vss $right [lindex $rows 0]]]]
 set y [band $y [list [list n vss $left [lindex $rows 3]] [list n vss $right [lindex $rows 2]]]]
 
-# the ccii's resistors beside the otas' loads; gm2 in its deep n-well
+# resistors, ota loads, gm2
 set rn {2.85 6.96}; set rp {2.85 16.3}
 set dl [pl 6 1 1 {vdd vdd vdd}]
 set ha [pl 7 0.5 1 {g1n g1n vdd}]; set hb [pl 7 0.5 1 {o1 g1n vdd}]
@@ -319,7 +308,7 @@ set di [nl 9.5 2 1 {is2 is2 is2}]
 set ia [nl 9.5 2 1 {g2n ref2 is2}]; set ib [nl 9.5 2 1 {o2 z2 is2}]
 set y [band [expr {$y + 1}] [list [list iso is2 [expr {$right + 2}] [list $di $ia $ib $ib $ia $di]]]]
 
-# the sinks' degeneration bypasses and g's capacitors, over the Z and X sources
+# mim capacitors over the sources
 set yc 4
 foreach {net w} {snx 12 sn1 12 sn2 12 sn3 12 g 4.2 gc 10} {
     mim $w $w $net vss [expr {$right + 50}] $yc

@@ -22,49 +22,49 @@ C {lab_pin.sym} 220 -30 0 0 {name=l_MNI1_D lab=v1}
 C {lab_pin.sym} 180 0 0 1 {name=l_MNI1_G lab=s1}
 C {lab_pin.sym} 220 30 0 0 {name=l_MNI1_S lab=in}
 C {lab_pin.sym} 220 0 0 0 {name=l_MNI1_B lab=pw1}
-T {in side, foot v1: lvt W=33 L=0.15 (Ron <= 50 ohm at ss over 0.9 +- 0.15 V); p-well pw1 in deep n-well on vdd} 270 -45 0 0 0.2 0.2 {}
+T {in-side nfet: Ron <= 50 ohm at ss over the swing} 270 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 0 0 0 {name=MPI1 W=250.0 L=0.35 nf=50 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 30 0 0 {name=l_MPI1_D lab=v1}
 C {lab_pin.sym} 700 0 0 1 {name=l_MPI1_G lab=s1b}
 C {lab_pin.sym} 740 -30 0 0 {name=l_MPI1_S lab=in}
 C {lab_pin.sym} 740 0 0 0 {name=l_MPI1_B lab=nw1}
-T {pfet 250 um: its Ron falls as in rises, flattening the nfet's rise; own n-well nw1} 790 -45 0 0 0.2 0.2 {}
+T {in-side pfet flattens Ron} 790 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 0 0 0 {name=MNC1 W=100.0 L=0.15 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 0 {name=l_MNC1_D lab=v1}
 C {lab_pin.sym} 1220 0 0 1 {name=l_MNC1_G lab=s1b}
 C {lab_pin.sym} 1260 30 0 0 {name=l_MNC1_S lab=vl1}
 C {lab_pin.sym} 1260 0 0 0 {name=l_MNC1_B lab=vl1}
-T {vcm side: the foot sits at vcm and does not swing, so an nfet lvt 100/0.15 alone gives Ron 23 ohm at tt, 43 at ss; ~0.7 pF on vcm (the 250 um pfets put 2.2 pF there and raised the vcmbuf Zo)} 1310 -45 0 0 0.2 0.2 {}
+T {vcm-side nfet alone, as the foot does not swing: Ron 43 ohm at ss, ~0.7 pF on vcm} 1310 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 0 0 0 {name=MPC1 W=5.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1780 30 0 0 {name=l_MPC1_D lab=v1}
 C {lab_pin.sym} 1740 0 0 1 {name=l_MPC1_G lab=s1}
 C {lab_pin.sym} 1780 -30 0 0 {name=l_MPC1_S lab=vl1}
 C {lab_pin.sym} 1780 0 0 0 {name=l_MPC1_B lab=vl1}
-T {vcm side pfet lvt 5/0.35: a token complement; it adds little conductance at 0.9 V} 1830 -45 0 0 0.2 0.2 {}
+T {vcm-side pfet, a token complement} 1830 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 0 0 0 {name=MBN1 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 0 {name=l_MBN1_D lab=pw1}
 C {lab_pin.sym} 2780 0 0 1 {name=l_MBN1_G lab=s1}
 C {lab_pin.sym} 2820 30 0 0 {name=l_MBN1_S lab=in}
 C {lab_pin.sym} 2820 0 0 0 {name=l_MBN1_B lab=pw1}
-T {well to in while on: lvt 2/0.15 in the same p-well; it carries only junction charge} 2870 -45 0 0 0.2 0.2 {}
+T {p-well to in while on} 2870 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=MBG1 W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 -30 0 0 {name=l_MBG1_D lab=pw1}
 C {lab_pin.sym} 3180 0 0 1 {name=l_MBG1_G lab=s1b}
 C {lab_pin.sym} 3220 30 0 0 {name=l_MBG1_S lab=vss}
 C {lab_pin.sym} 3220 0 0 0 {name=l_MBG1_B lab=vss}
-T {well to vss while off: 4/0.15 at full gate drive, far under the junctions' impedance at 400 MHz} 3270 -45 0 0 0.2 0.2 {}
+T {p-well to vss while off} 3270 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 0 0 0 {name=MBP1 W=5.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3620 30 0 0 {name=l_MBP1_D lab=nw1}
 C {lab_pin.sym} 3580 0 0 1 {name=l_MBP1_G lab=s1b}
 C {lab_pin.sym} 3620 -30 0 0 {name=l_MBP1_S lab=in}
 C {lab_pin.sym} 3620 0 0 0 {name=l_MBP1_B lab=nw1}
-T {well to in while on: lvt 5/0.35 (shortest lvt pfet) in the same n-well} 3670 -45 0 0 0.2 0.2 {}
+T {n-well to in while on} 3670 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=MBV1 W=10.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 30 0 0 {name=l_MBV1_D lab=nw1}
 C {lab_pin.sym} 3980 0 0 1 {name=l_MBV1_G lab=s1}
 C {lab_pin.sym} 4020 -30 0 0 {name=l_MBV1_S lab=vdd}
 C {lab_pin.sym} 4020 0 0 0 {name=l_MBV1_B lab=vdd}
-T {well to vdd while off: 10/0.15 at full gate drive against the 250 um pfet's source junction} 4070 -45 0 0 0.2 0.2 {}
+T {n-well to vdd while off} 4070 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2200 0 0 0 {name=RL1a
 L=0.5
 mult=1
@@ -83,9 +83,7 @@ spiceprefix=X
 C {lab_pin.sym} 2400 -30 0 0 {name=l_RL1b_P lab=vl1}
 C {lab_pin.sym} 2400 30 0 0 {name=l_RL1b_M lab=vcm}
 C {lab_pin.sym} 2380 0 0 1 {name=l_RL1b_B lab=vss}
-T {C2's foot to vcm through 2 x 101 ohm of res_high_po (5.73 x 0.5 um each, apart for matching): 50 ohm, as the
-band-pass input's 50 ohm source is there, so every mode has the same lead in the z1 integrator; it offsets part
-of the loop's excess phase at the notch} 2250 -75 0 0 0.2 0.2 {}
+T {C2's foot to vcm, 2 x 101 ohm in parallel: the band-pass source's 50 ohm in every mode} 2250 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 260 0 0 {name=MNI2 W=33.0 L=0.15 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l_MNI2_D lab=v2}
 C {lab_pin.sym} 180 260 0 1 {name=l_MNI2_G lab=s2}
@@ -166,7 +164,6 @@ C {lab_pin.sym} 3420 550 0 0 {name=l_MBV3_D lab=nw3}
 C {lab_pin.sym} 3380 520 0 1 {name=l_MBV3_G lab=s3}
 C {lab_pin.sym} 3420 490 0 0 {name=l_MBV3_S lab=vdd}
 C {lab_pin.sym} 3420 520 0 0 {name=l_MBV3_B lab=vdd}
-T {Input router: three SPDT lvt transmission gates; foot vk = in when sk = 1, else vcm.} -400 820 0 0 0.25 0.25 {}
-T {An in-side switch's wells follow in while it is on (no body effect) and sit on vss and vdd while it is off, so an off switch's junctions} -400 850 0 0 0.25 0.25 {}
-T {go to AC ground and do not couple in into its foot (C2's foot in low-pass). The vcm-side devices keep their bodies on vcm.} -400 880 0 0 0.25 0.25 {}
-T {Fingers of 5 um. pfet lvt has no model under L 0.35 um; on the in side W 33 / 250 flatten Ron over the swing at ss.} -400 910 0 0 0.25 0.25 {}
+T {input router, three spdt switches} -400 820 0 0 0.25 0.25 {}
+T {an on switch's wells follow in (no body effect); an off switch's sit on vss and vdd, so its junctions don't couple in} -400 850 0 0 0.25 0.25 {}
+T {the lvt pfet has no model under L 0.35 um} -400 880 0 0 0.25 0.25 {}

@@ -4,9 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {gm1: segmented lvt transconductor. Unit slices (a small pair each) share one PMOS mirror load; each group of slices has its own
-tail, one DAC group of 9 uA units, so a code switches width and current together and every slice keeps its overdrive:
-gm1 = N g_u, N = 8 + code (a: 8 slices always on; g0..g4: 1, 2, 4, 8, 16). z1 on inn, ref1 on inp, out into y.} 0 -300 0 0 0.4 0.4 {}
+T {gm1 = N g_u with N = 8 + code; each slice group has its own DAC tail, so a code switches width and current
+together and every slice keeps its overdrive; each slice is its own pair of instances, for its own mismatch draws} 0 -300 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p0 lab=inp}
 C {devices/ipin.sym} -400 40 0 0 {name=p1 lab=inn}
 C {devices/opin.sym} -400 80 0 0 {name=p2 lab=out}
@@ -23,25 +22,25 @@ C {lab_pin.sym} 220 30 0 0 {name=l_M3_D lab=n1}
 C {lab_pin.sym} 180 0 0 1 {name=l_M3_G lab=n1}
 C {lab_pin.sym} 220 -30 0 0 {name=l_M3_S lab=vdd}
 C {lab_pin.sym} 220 0 0 0 {name=l_M3_B lab=vdd}
-T {shared lvt mirror load, diode: one large pair for all slices (low flicker and offset); W/L 14/0.5 keeps n1 near 0.9 V at 100 uA and its pole near 1 GHz} 270 -45 0 0 0.2 0.2 {}
+T {shared mirror load: n1 near 0.9 V, pole near 1 GHz} 270 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 0 0 0 {name=M4 W=14 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 30 0 0 {name=l_M4_D lab=out}
 C {lab_pin.sym} 700 0 0 1 {name=l_M4_G lab=n1}
 C {lab_pin.sym} 740 -30 0 0 {name=l_M4_S lab=vdd}
 C {lab_pin.sym} 740 0 0 0 {name=l_M4_B lab=vdd}
-T {mirror output, matched to M3} 790 -45 0 0 0.2 0.2 {}
+T {mirror output} 790 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 0 0 0 {name=MPa_0 W=0.9 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 0 {name=l_MPa_0_D lab=n1}
 C {lab_pin.sym} 1220 0 0 1 {name=l_MPa_0_G lab=inp}
 C {lab_pin.sym} 1260 30 0 0 {name=l_MPa_0_S lab=tla}
 C {lab_pin.sym} 1260 0 0 0 {name=l_MPa_0_B lab=vss}
-T {always-on group a: N0 = 8 slices on tail tla, each slice its own pair of instances (own mismatch draws); W/L 0.9/2: Vov ~0.3 V at 4.5 uA a side, g_u ~29 uS (tt); W 0.84 not 0.42: the narrowest lvt loses 10 % of gm at ss} 1310 -45 0 0 0.2 0.2 {}
+T {group a, 8 slices always on: Vov ~0.3 V; W 0.9, as the narrowest lvt loses 10 % of gm at ss} 1310 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 0 0 0 {name=MNa_0 W=0.9 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1780 -30 0 0 {name=l_MNa_0_D lab=out}
 C {lab_pin.sym} 1740 0 0 1 {name=l_MNa_0_G lab=inn}
 C {lab_pin.sym} 1780 30 0 0 {name=l_MNa_0_S lab=tla}
 C {lab_pin.sym} 1780 0 0 0 {name=l_MNa_0_B lab=vss}
-T {inn side of slice a_0, matched to its inp side} 1830 -45 0 0 0.2 0.2 {}
+T {inn side of slice a_0} 1830 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 260 0 0 {name=MPa_1 W=0.9 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l_MPa_1_D lab=n1}
 C {lab_pin.sym} 180 260 0 1 {name=l_MPa_1_G lab=inp}
@@ -117,25 +116,25 @@ C {lab_pin.sym} 1260 1010 0 0 {name=l_MP0_0_D lab=n1}
 C {lab_pin.sym} 1220 1040 0 1 {name=l_MP0_0_G lab=inp}
 C {lab_pin.sym} 1260 1070 0 0 {name=l_MP0_0_S lab=tl0}
 C {lab_pin.sym} 1260 1040 0 0 {name=l_MP0_0_B lab=vss}
-T {group 0: 1 slice on tail tl0, each slice its own pair of instances (own mismatch draws); W/L 0.9/2: Vov ~0.3 V at 4.5 uA a side, g_u ~29 uS (tt); W 0.84 not 0.42: the narrowest lvt loses 10 % of gm at ss} 1310 995 0 0 0.2 0.2 {}
+T {group 0, 1 slice} 1310 995 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 1040 0 0 {name=MN0_0 W=0.9 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1780 1010 0 0 {name=l_MN0_0_D lab=out}
 C {lab_pin.sym} 1740 1040 0 1 {name=l_MN0_0_G lab=inn}
 C {lab_pin.sym} 1780 1070 0 0 {name=l_MN0_0_S lab=tl0}
 C {lab_pin.sym} 1780 1040 0 0 {name=l_MN0_0_B lab=vss}
-T {inn side of slice 0_0, matched to its inp side} 1830 995 0 0 0.2 0.2 {}
+T {inn side of slice 0_0} 1830 995 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1300 0 0 {name=MP1_0 W=0.9 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 1270 0 0 {name=l_MP1_0_D lab=n1}
 C {lab_pin.sym} 180 1300 0 1 {name=l_MP1_0_G lab=inp}
 C {lab_pin.sym} 220 1330 0 0 {name=l_MP1_0_S lab=tl1}
 C {lab_pin.sym} 220 1300 0 0 {name=l_MP1_0_B lab=vss}
-T {group 1: 2 slices on tail tl1, each slice its own pair of instances (own mismatch draws); W/L 0.9/2: Vov ~0.3 V at 4.5 uA a side, g_u ~29 uS (tt); W 0.84 not 0.42: the narrowest lvt loses 10 % of gm at ss} 270 1255 0 0 0.2 0.2 {}
+T {group 1, 2 slices} 270 1255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1300 0 0 {name=MN1_0 W=0.9 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 1270 0 0 {name=l_MN1_0_D lab=out}
 C {lab_pin.sym} 700 1300 0 1 {name=l_MN1_0_G lab=inn}
 C {lab_pin.sym} 740 1330 0 0 {name=l_MN1_0_S lab=tl1}
 C {lab_pin.sym} 740 1300 0 0 {name=l_MN1_0_B lab=vss}
-T {inn side of slice 1_0, matched to its inp side} 790 1255 0 0 0.2 0.2 {}
+T {inn side of slice 1_0} 790 1255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 1300 0 0 {name=MP1_1 W=0.9 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 1270 0 0 {name=l_MP1_1_D lab=n1}
 C {lab_pin.sym} 1220 1300 0 1 {name=l_MP1_1_G lab=inp}
@@ -151,13 +150,13 @@ C {lab_pin.sym} 220 1530 0 0 {name=l_MP2_0_D lab=n1}
 C {lab_pin.sym} 180 1560 0 1 {name=l_MP2_0_G lab=inp}
 C {lab_pin.sym} 220 1590 0 0 {name=l_MP2_0_S lab=tl2}
 C {lab_pin.sym} 220 1560 0 0 {name=l_MP2_0_B lab=vss}
-T {group 2: 4 slices on tail tl2, each slice its own pair of instances (own mismatch draws); W/L 0.9/2: Vov ~0.3 V at 4.5 uA a side, g_u ~29 uS (tt); W 0.84 not 0.42: the narrowest lvt loses 10 % of gm at ss} 270 1515 0 0 0.2 0.2 {}
+T {group 2, 4 slices} 270 1515 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1560 0 0 {name=MN2_0 W=0.9 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 1530 0 0 {name=l_MN2_0_D lab=out}
 C {lab_pin.sym} 700 1560 0 1 {name=l_MN2_0_G lab=inn}
 C {lab_pin.sym} 740 1590 0 0 {name=l_MN2_0_S lab=tl2}
 C {lab_pin.sym} 740 1560 0 0 {name=l_MN2_0_B lab=vss}
-T {inn side of slice 2_0, matched to its inp side} 790 1515 0 0 0.2 0.2 {}
+T {inn side of slice 2_0} 790 1515 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 1560 0 0 {name=MP2_1 W=0.9 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 1530 0 0 {name=l_MP2_1_D lab=n1}
 C {lab_pin.sym} 1220 1560 0 1 {name=l_MP2_1_G lab=inp}
@@ -193,13 +192,13 @@ C {lab_pin.sym} 220 2050 0 0 {name=l_MP3_0_D lab=n1}
 C {lab_pin.sym} 180 2080 0 1 {name=l_MP3_0_G lab=inp}
 C {lab_pin.sym} 220 2110 0 0 {name=l_MP3_0_S lab=tl3}
 C {lab_pin.sym} 220 2080 0 0 {name=l_MP3_0_B lab=vss}
-T {group 3: 8 slices on tail tl3, each slice its own pair of instances (own mismatch draws); W/L 0.9/2: Vov ~0.3 V at 4.5 uA a side, g_u ~29 uS (tt); W 0.84 not 0.42: the narrowest lvt loses 10 % of gm at ss} 270 2035 0 0 0.2 0.2 {}
+T {group 3, 8 slices} 270 2035 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 2080 0 0 {name=MN3_0 W=0.9 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 2050 0 0 {name=l_MN3_0_D lab=out}
 C {lab_pin.sym} 700 2080 0 1 {name=l_MN3_0_G lab=inn}
 C {lab_pin.sym} 740 2110 0 0 {name=l_MN3_0_S lab=tl3}
 C {lab_pin.sym} 740 2080 0 0 {name=l_MN3_0_B lab=vss}
-T {inn side of slice 3_0, matched to its inp side} 790 2035 0 0 0.2 0.2 {}
+T {inn side of slice 3_0} 790 2035 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 2080 0 0 {name=MP3_1 W=0.9 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 2050 0 0 {name=l_MP3_1_D lab=n1}
 C {lab_pin.sym} 1220 2080 0 1 {name=l_MP3_1_G lab=inp}
@@ -275,13 +274,13 @@ C {lab_pin.sym} 220 3090 0 0 {name=l_MP4_0_D lab=n1}
 C {lab_pin.sym} 180 3120 0 1 {name=l_MP4_0_G lab=inp}
 C {lab_pin.sym} 220 3150 0 0 {name=l_MP4_0_S lab=tl4}
 C {lab_pin.sym} 220 3120 0 0 {name=l_MP4_0_B lab=vss}
-T {group 4: 16 slices on tail tl4, each slice its own pair of instances (own mismatch draws); W/L 0.9/2: Vov ~0.3 V at 4.5 uA a side, g_u ~29 uS (tt); W 0.84 not 0.42: the narrowest lvt loses 10 % of gm at ss} 270 3075 0 0 0.2 0.2 {}
+T {group 4, 16 slices} 270 3075 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 3120 0 0 {name=MN4_0 W=0.9 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 3090 0 0 {name=l_MN4_0_D lab=out}
 C {lab_pin.sym} 700 3120 0 1 {name=l_MN4_0_G lab=inn}
 C {lab_pin.sym} 740 3150 0 0 {name=l_MN4_0_S lab=tl4}
 C {lab_pin.sym} 740 3120 0 0 {name=l_MN4_0_B lab=vss}
-T {inn side of slice 4_0, matched to its inp side} 790 3075 0 0 0.2 0.2 {}
+T {inn side of slice 4_0} 790 3075 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 3120 0 0 {name=MP4_1 W=0.9 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 3090 0 0 {name=l_MP4_1_D lab=n1}
 C {lab_pin.sym} 1220 3120 0 1 {name=l_MP4_1_G lab=inp}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {gm2: lvt pair in deep n-well, inputs at 0.9 V; gm 500 uS at IS2 ~117 uA (tt); tail current from the DAC} 0 -200 0 0 0.4 0.4 {}
+T {gm2: 500 uS at IS2 ~117 uA (tt); current flows into out when inp > inn} 0 -200 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p0 lab=inp}
 C {devices/ipin.sym} -300 40 0 0 {name=p1 lab=inn}
 C {devices/opin.sym} -300 80 0 0 {name=p2 lab=out}
@@ -29,13 +29,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=tail}
-T {lvt pair side: W/L = 19/2, body on the tail (deep n-well,
-no body effect) and L = 2 (lower lvt Vt) raise the tail
-~50 mV over 10/1 with body on vss; spent on W/L 9.5: gm
-500 uS at IS2 ~117 uA (tt, code ~11), HD3 at 124 mV pk,
-80 uA 1.8/2.4/1.4 % (tt/ss/ff) where 10/1 gave 2.0/2.5/1.6;
-tail >= 0.16 V at ss's signal peaks in the filter
-(inp side, diode side of the load)} 70 45 0 0 0.2 0.2 {}
+T {inp side, body on the tail: 19/2 for HD3 and tail room at ss} 70 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M2
 L=2
 W=19
@@ -54,8 +48,7 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=l5 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l6 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l7 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l8 sig_type=std_logic lab=tail}
-T {matched to M1, body on the tail too (inn side, output side):
-current flows into out when inp > inn} 870 45 0 0 0.2 0.2 {}
+T {inn side, as m1} 870 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M3
 L=1
 W=12
@@ -74,8 +67,7 @@ C {devices/lab_pin.sym} 1620 30 0 1 {name=l9 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l11 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {lvt PMOS mirror load: diode near the 0.9 V output at 60 uA;
-L = 1 keeps its pole well above 12 MHz (diode)} 1670 45 0 0 0.2 0.2 {}
+T {mirror load diode, pole well above 12 MHz} 1670 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=M4
 L=1
 W=12
@@ -94,4 +86,4 @@ C {devices/lab_pin.sym} 2420 30 0 1 {name=l13 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2420 -30 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l15 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {mirror output, matched to M3} 2470 45 0 0 0.2 0.2 {}
+T {mirror output} 2470 45 0 0 0.2 0.2 {}

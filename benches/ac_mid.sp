@@ -1,4 +1,4 @@
-PENMIX ac_mid: band-pass AC response at the mid codes (IS1 16, IS2 8), before any tuning
+PENMIX ac_mid: band-pass at the mid codes
 .param c1=16 c2=8 mode=1 vin_pk=0 fin=0
 .include spice/mccta.spice
 .include spice/penmix.spice

@@ -1,4 +1,4 @@
-* blk_ccii: CCII block bench (beta, Rx, alpha of Z1..Z3, excess phase of alpha*beta, Rz, Z current noise, idle current, headroom)
+* blk_ccii: CCII block bench
 .param vyo=0 vz1dc=1.1 vz2dc={vcm}
 Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}
@@ -7,12 +7,12 @@ Inb vdd nb 10u
 XDn nb nb 0 0 sky130_fd_pr__nfet_01v8 L=1 W=40 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 Ipb pb 0 10u
 XDp pb pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-* Y at 0.9 V (plus a static offset for the headroom cases); X into 2 kohm to vcm through a 0 V sense source
+* y drive, x load
 Vy y 0 dc {vcm+vyo} ac 1
 Vix x xr 0
 R2 xr vcm 2k noisy=0
 Iinj 0 x dc 0 ac 0
-* each Z held at its DC level by a source that also senses its current (current out of Z flows into the source)
+* z ports held and sensed
 Vz1 z1 0 dc {vz1dc} ac 0
 Vz2 z2 0 dc {vz2dc} ac 0
 Vz3 z3 0 dc {vcm} ac 0
@@ -22,13 +22,13 @@ X1 y x x z1 z2 z3 nb pb vddc 0 ccii
 .control
 set num_threads=1
 set noaskquit
-* --- idle operating point ---
+* idle operating point
 op
 let idd_ua = -i(vddc)*1e6
 echo "idd_ua = $&idd_ua"
 let vx_mv = (v(x)-v(y))*1000
 echo "x_offset_mv = $&vx_mv"
-* --- headroom: Vds - Vdsat of every signal-path device and of the bias units that must stay saturated, at the DC point and at the swing ends (y +-0.13 V, z1 1.1 +-0.18 V, z2 0.9 +-0.13 V) ---
+* headroom at the swing ends
 set wv = 10
 set worstdev = none
 foreach case 0 1 2
@@ -181,7 +181,7 @@ alterparam vyo=0
 alterparam vz1dc=1.1
 alterparam vz2dc={vcm}
 reset
-* --- Y -> X and X -> Z transfer ---
+* y to x and z
 ac dec 40 100k 2G
 let beta_v = v(x)/v(y)
 let ab = (i(vz1)/i(vix))*beta_v
@@ -194,33 +194,33 @@ meas ac beta find mb at=1e6
 meas ac alpha_z1 find ma1 at=1e6
 meas ac alpha_z2 find ma2 at=1e6
 meas ac alpha_z3 find ma3 at=1e6
-* excess_deg: phase of alpha_z1 * beta at 12 MHz in degrees, negative = lag
+* excess phase, negative is lag
 meas ac excess_deg find pab at=12e6
-* excess_z2_deg: the same for Z2's copy (the Q path: its lag moves f0 as IS2 steps)
+* same on the z2 copy
 let ab2 = (i(vz2)/i(vix))*beta_v
 let pab2 = 180/pi*cph(ab2)
 meas ac excess_z2_deg find pab2 at=12e6
 meas ac beta_peak max mb from=10e6 to=2e9
-* --- Rx: a current injected into X, loop closed, 2 kohm load removed from the reading ---
+* rx by injection into x
 alter @vy[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 40 100k 2G
 let rxv = mag(1/(1/v(x) - 1/2000))
 meas ac rx_ohm find rxv at=12e6
 meas ac rx_1mhz_ohm find rxv at=1e6
-* --- Rz of Z2 ---
+* rz of z2
 alter @iinj[acmag] = 0
 alter @vz2[acmag] = 1
 ac dec 40 100k 2G
 let rzv = mag(1/i(vz2))/1000
-* current out of Z2 into Vz2 is -Y v: Cz from the imaginary part of the admittance
+* cz from the admittance
 let czv = -imag(i(vz2))/(2*pi*frequency)*1e15
 meas ac cz2_ff find czv at=12e6
 meas ac rz_kohm find rzv at=1e6
 meas ac rz_12mhz_kohm find rzv at=12e6
-* --- current noise out of Z2 (Z2 held by Vz2; Hn2 reads its current as volts) ---
+* z2 current noise
 alter @vz2[acmag] = 0
-* 20 points a decade from 10 kHz: index 20 is 100 kHz, 40 is 1 MHz, 60 is 10 MHz
+* indices 20, 40 and 60 are 100 kHz, 1 MHz and 10 MHz at 20 points a decade from 10 kHz
 noise v(nz2) vy dec 20 10k 100MEG
 setplot previous
 let inz = onoise_spectrum*1e12

@@ -1,4 +1,4 @@
-blk_inroute: switch resistance over the input swing and off isolation of the input router
+blk_inroute: input router switches
 Vdd vdd 0 {vdd}
 Vmid mid 0 {vcm}
 Vsw in mid 0 ac 1

@@ -1,4 +1,4 @@
-PENMIX blk_mccta: the drawn core alone, follower and Z copies at 1 MHz
+PENMIX blk_mccta: the drawn core alone
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 Inb vdd nb 10u

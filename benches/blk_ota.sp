@@ -1,9 +1,9 @@
-* blk_ota: gm1 and gm2 transconductors with ideal tail sinks (gm1 at the mid code, gm2 table and law, ro, tail
+* blk_ota: gm1 and gm2 transconductors
 .param ref1=1.12 vd=1m
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 Vr1 r1 0 {ref1}
-* gm1 at ref1, N = 24
+* gm1 at N = 24
 Vi1 i1n 0 dc {ref1} ac 1
 Ia1 t1a 0 72u
 I41 t14 0 144u
@@ -19,13 +19,12 @@ Vo2a o2a 0 {vcm}
 Vo2b o2b 0 {vcm}
 XG2A a2p vcm o2a t2a vdd 0 ota_gm2
 XG2B a2n vcm o2b t2b vdd 0 ota_gm2
-* gm2 for HD3: inn driven by a 12 MHz sine, inp at vcm, tail at the mid code's 144 uA, output held at 0.9 V
+* gm2 hd3, 144 uA tail
 It3 t3 0 144u
 Vin3 i3n 0 dc {vcm} sin({vcm} 0.124 12e6)
 Vo3 o3 0 {vcm}
 XG2H vcm i3n o3 t3 vdd 0 ota_gm2
-* gm1 for HD3: inn driven by a 12 MHz sine of 145 mV pk at ref1 (z1's swing at ff), inp at ref1, N = 14
-* slices (ff's tuned code 6: groups a, 2 and 1), output held at 0.9 V
+* gm1's HD3 is taken at ff's z1 swing (145 mV pk) and tuned code 6 (N = 14)
 Ia4 t4 0 72u
 I24 t42 0 36u
 I14 t41 0 18u
@@ -35,7 +34,7 @@ XG1H r1 i4n o4 t4 u44 u43 t42 t41 u40 vdd 0 ota_gm1
 .control
 set num_threads=1
 set noaskquit
-* --- operating point at the design currents ---
+* operating point
 op
 let vt1 = v(t1a)
 let vt2 = v(t2a)
@@ -48,7 +47,7 @@ let g1 = mag(i(vo1a))*1e6
 let gu = g1/24
 echo "gm1_us = $&g1"
 echo "gm1_unit_us = $&gu"
-* --- gm2 table, IS2 = 48 ... 228 uA ---
+* gm2 table over IS2
 dc It2 48u 228u 12u
 let gm2 = (i(vo2a) - i(vo2b))/1e-3*1e6
 let is2 = i(vs2)*1e6
@@ -87,12 +86,12 @@ let gtab = gm2[15]
 echo "gm2_is228_us = $&gtab"
 let t2top = tl2[15]
 echo "tail2_top_v = $&t2top"
-* exponent of gm2 against IS2 over the whole range
+* gm2 law exponent
 let lx = ln(is2)
 let ly = ln(gm2)
 let k2 = (mean(lx*ly) - mean(lx)*mean(ly))/(mean(lx*lx) - mean(lx)*mean(lx))
 echo "gm2_law_exp = $&k2"
-* --- output resistance at the design currents: output swept 0.85 ... 0.95 V ---
+* output resistance
 dc Vo1a 0.85 0.95 0.1
 let ro1 = 0.1/(i(vo1a)[0] - i(vo1a)[1])/1000
 echo "ro1_kohm = $&ro1"
@@ -106,12 +105,12 @@ if ro2 > $ro1v
   let rmin = $ro1v
 end
 echo "ro_kohm = $&rmin"
-* --- HD3 of gm2's output current, 124 mV pk at 12 MHz on inn, 144 uA tail; of gm1's, 145 mV pk, N = 14 ---
+* hd3 of both outputs
 tran 0.05n 500n 0 0.05n
 linearize i(vo3) i(vo4) v(t3) v(t4)
 let t = time
 let w = 2*pi*12e6
-* window: the last four periods (166.67 ... 500 ns), a whole number of periods
+* last four periods
 let win = t ge 166.67e-9
 let fwin = mean(win)
 let io = i(vo3) - mean(i(vo3))
@@ -127,7 +126,7 @@ let i1pk = 2*sqrt(c1*c1 + s1*s1)/fwin*1e6
 echo "gm2_i1_pk_ua = $&i1pk"
 echo "gm2_hd3_pct = $&hd3"
 echo "gm2_hd2_pct = $&hd2"
-* the tail's lowest voltage over the sine (the DAC output stays saturated at the peaks)
+* lowest tail voltage
 let t3w = v(t3) + (1 - win)*10
 let t3min = vecmin(t3w)
 echo "gm2_tail_min_v = $&t3min"

@@ -1,4 +1,4 @@
-PENMIX codestep: band-pass, no signal, code steps at the carries and through the states that would oscillate or latch
+PENMIX codestep: code steps at the carries
 .param vin_pk=0 fin=0 mode=1
 .include spice/mccta.spice
 .include spice/penmix.spice
@@ -26,7 +26,7 @@ let i1 = -i(v.xdut.vs1)
 let i0 = -i(v.xdut.vs0)
 let iq = -i(v.xdut.vsq)
 let nbv = v(xdut.nb)
-* on: a settled group current above 1 uA (a unit is 9 uA)
+* a group is on above 1 uA
 let gmin = 10
 let qmin = 10
 let dipmax = 0

@@ -1,4 +1,4 @@
-PENMIX f0law: band-pass f0 at every IS1 code, IS2 at code 8
+PENMIX f0law: f0 at every IS1 code
 .param c1=0 c2=8 mode=1 vin_pk=0 fin=0
 .include spice/mccta.spice
 .include spice/penmix.spice

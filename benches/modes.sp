@@ -1,4 +1,4 @@
-PENMIX modes: AC response of all four modes to 2 GHz at the mid codes (IS1 16, IS2 8)
+PENMIX modes: the four responses to 2 GHz
 .param c1=16 c2=8 mode=1 vin_pk=0 fin=0
 .include spice/mccta.spice
 .include spice/penmix.spice

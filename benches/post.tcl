@@ -12,12 +12,12 @@ proc bp {name} {
     if {[catch {meas::bp_file [path $name] v(out) v(in)} r]} { fail "$name: $r" }
     return $r
 }
-# The operating point the AC figures rely on: printed, and refused outside its window (oppoint.tcl).
+# operating point, printed and checked
 proc oppoint {name} {
     if {[catch {oppoint::read [path $name]} op]} { fail $op }
     dict for {node v} $op { puts [format "op_%s_v = %.4f" $node $v] }
 }
-# Least-squares line y = b + n x: returns {n b}.
+# least-squares line
 proc fit {xs ys} {
     set k [llength $xs]
     set mx [expr {[tcl::mathop::+ {*}$xs] / $k}]; set my [expr {[tcl::mathop::+ {*}$ys] / $k}]
@@ -69,8 +69,7 @@ switch -- [lindex $argv 0] {
             puts [format "lp_att_%s_db = %.4g" $tag $att]
             puts [format "lp_att_%s_ideal_db = %.4g" $tag [expr {[ideal_db lp 1e6 $f0 $q] - [ideal_db lp $f $f0 $q]}]]
         }
-        # stop band to 2 GHz. A second-order low-pass at 12 MHz attenuates only ~24 dB at 48 MHz, so
-        # the mask is 30 dB where the ideal biquad gives more than 33 dB, and the ideal less 3 dB below that.
+        # a second-order low-pass gives only ~24 dB at 48 MHz, so the mask is 30 dB or the ideal less 3 dB
         lassign [meas::Response $lp v(out) v(in)] fs hs
         set amin 1e9; set fmin 0; set margin 1e9; set fmar 0
         foreach f $fs h $hs {
@@ -87,7 +86,7 @@ switch -- [lindex $argv 0] {
         puts [format "lp_stop_min_f_mhz = %.5g" [expr {$fmin / 1e6}]]
         puts [format "lp_stop_margin_db = %.4g" $margin]
         puts [format "lp_stop_margin_f_mhz = %.5g" [expr {$fmar / 1e6}]]
-        # vcm over the input above 100 MHz, the largest over the four modes
+        # vcm peak above 100 MHz
         set vpk -1e9; set fpk 0; set mpk ""
         foreach m {0 1 2 3} {
             lassign [meas::Response [path modes_$m.raw] v(xdut.vcm) v(in)] fs hs
@@ -106,8 +105,7 @@ switch -- [lindex $argv 0] {
         set att [expr {[meas::gain_at_file $hp v(out) v(in) 200e6] - [meas::gain_at_file $hp v(out) v(in) 1e6]}]
         puts [format "hp_att_1m_db = %.4g" $att]
         puts [format "hp_att_1m_ideal_db = %.4g" [expr {[ideal_db hp 200e6 $f0 $q] - [ideal_db hp 1e6 $f0 $q]}]]
-        # The notch is measured between its pass bands at 1 MHz and 60 MHz or 5 f0, the higher; above, the
-        # output buffer and the mirror poles roll the response off, which is no part of the notch.
+        # the notch is read up to 60 MHz or 5 f0, the higher, because the buffer and mirror poles roll off above
         lassign [meas::Response [path modes_3.raw] v(out) v(in)] fs hs
         set nf {}; set nh {}
         foreach f $fs h $hs { if {$f <= max(60e6, 5 * $f0)} { lappend nf $f; lappend nh $h } }
@@ -116,8 +114,7 @@ switch -- [lindex $argv 0] {
         puts [format "notch_depth_db = %.4g" [dict get $n depth_db]]
     }
     f0law {
-        # gm1 = N g_u with N = 8 + code, so f0 ~ N^(1/2); the trim lands on the two codes that bracket 12 MHz,
-        # and, with IS2 moving f0 by up to 3 % (the f0_vs_is2 limit), on any pair within 3 % of it: the largest step of those.
+        # the tuned step is the largest over code pairs within 3 % of 12 MHz, since IS2 moves f0 by up to 3 %
         set xs {}; set ys {}; set f0s {}; set step 0
         for {set c 0} {$c <= 31} {incr c} {
             set f [dict get [bp f0law_$c.raw] f0_mhz]
@@ -139,7 +136,7 @@ switch -- [lindex $argv 0] {
         puts [format "f0_step_tuned_pct = %.4g" $land]
     }
     otadac {
-        # gm1 against N = 8 + code (slices), gm2 against IS2 = (4 + code) x 12 uA, each over every code.
+        # gm laws over every code
         set fh [open [path run.log]]; set log [read $fh]; close $fh
         foreach g {1 2} top {31 15} base {8 4} unit {1.0 12e-6} {
             set xs {}; set ys {}; set gms {}

@@ -1,4 +1,4 @@
-PENMIX power: supply power at the mid codes (IS1 16, IS2 8), band-pass, no signal
+PENMIX power: idle supply power
 .param c1=16 c2=8 mode=1 vin_pk=0 fin=0
 .include spice/mccta.spice
 .include spice/penmix.spice

@@ -1,4 +1,4 @@
-PENMIX psrr: vdd to out at 1 and 12 MHz in every mode at the mid codes (IS1 16, IS2 8), AC on the supply alone
+PENMIX psrr: supply to output in every mode
 .param c1=16 c2=8 mode=1 vin_pk=0 fin=0
 .include spice/mccta.spice
 .include spice/penmix.spice

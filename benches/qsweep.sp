@@ -1,4 +1,4 @@
-PENMIX qsweep: band-pass AC at IS1 code 16 while IS2 steps over codes 1 to 15
+PENMIX qsweep: band-pass over the IS2 codes
 .param c1=16 c2=8 mode=1 vin_pk=0 fin=0
 .include spice/mccta.spice
 .include spice/penmix.spice

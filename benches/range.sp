@@ -1,4 +1,4 @@
-PENMIX range: band-pass f0 at the IS1 code extremes (0 and 31), IS2 at code 8
+PENMIX range: f0 at the IS1 code ends
 .param c1=0 c2=8 mode=1 vin_pk=0 fin=0
 .include spice/mccta.spice
 .include spice/penmix.spice

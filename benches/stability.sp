@@ -1,4 +1,4 @@
-PENMIX stability: loop gains of the CCII follower and of vcmbuf's two loops, by double injection, filter running
+PENMIX stability: loop gains by double injection
 .param c1=16 c2=8 mode=1 vin_pk=0 fin=0
 .include spice/mccta.spice
 .include spice/penmix.spice
@@ -15,7 +15,7 @@ let fc_cc = 0
 let pm_vcm = 1000
 foreach m 0 1 2 3
   alterparam mode = $m
-  * follower loop at the xf probe: x drives, xf is M1's gate
+  * follower loop at xf
   foreach code 16 0 31
     alterparam c1 = $code
     reset
@@ -56,7 +56,7 @@ foreach m 0 1 2 3
   alterparam c1 = 16
   reset
   alter vsrc acmag = 0
-  * vcmbuf's fvf loop: probe VPF, current into g2
+  * vcmbuf fvf loop at vpf
   alter v.xdut.xvcm.vpf acmag = 1
   ac dec 40 1 1e10
   let tv = -v(xdut.xvcm.g2) / v(xdut.xvcm.g2m)
@@ -79,7 +79,7 @@ foreach m 0 1 2 3
   if pm lt pm_vcm
     let pm_vcm = pm
   end
-  * vcmbuf's servo loop: probe VPS, current into g1
+  * vcmbuf servo loop at vps
   alter v.xdut.xvcm.vps acmag = 1
   ac dec 40 1 1e10
   let tv = -v(xdut.xvcm.g1) / v(xdut.xvcm.g1m)

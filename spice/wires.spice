@@ -1,5 +1,6 @@
-* route length at 0.1 fF/um to substrate, 5 fF at least; the drawn core's own wiring comes with its extraction
-*
+* each load is its route length at 0.1 fF/um to substrate, 5 fF at least; the drawn core's own
+* wiring comes with its extraction
+
 * floorplan (um, origin at the core's lower-left corner, x to the right, y up)
 *   mccta core    0..200 x 0..200    ccii in x 0..100 (Y in the middle, X and the Z copies along its
 *                                     lower edge), gm1 array x 100..200 y 0..130, gm2 x 100..200 y 130..200
@@ -11,56 +12,42 @@
 *   biasdac       -130..-10 x 0..200  left of the ccii
 *   modedec       -130..-60 x -180..-120
 *   outsel, outbuf 290..340 x 60..140 right of C1, C2; pads beyond them
-*
-*        -130     -10  0             100           200  215    272   290     340
-*    200  +--------+   +--------------+-------------+
-*         |        |   |              |    gm2      |   +------+
-*    130  | biasdac|   |     ccii     +-------------+   |  C1  |   +--------+
-*         |        |   |  (Y middle)  |             |   +------+   | outsel |
-*         |        |   |              |  gm1 array  |   +------+   | outbuf |-- out
-*      0  +--------+   +--X-Z1-Z2-Z3--+-------------+   |  C2  |   +--------+
-*    -14                 R1  R2                         +------+
-*    -40  +--------+   +----------------------------+
-*         | vcmbuf |   |          inroute           |
-*   -110  +--------+   +----------------------------+
-*   -120  | modedec|
-*   -180  +--------+
 
-* y: core's right edge to C1's top plate, 40 um
+* y to C1, 40 um
 Cw_y      y      vss  5f
-* x: core's lower edge to R2's head, 20 um
+* x to R2, 20 um
 Cw_x      x      vss  5f
-* z1: core's right edge to C2's top plate 20 um, on to outsel 40 um
+* z1 to outsel, 60 um
 Cw_z1     z1     vss  6f
-* z2: core's lower edge to R1's head 20 um; core's right edge past C2 to outsel 100 um
+* z2 to outsel, 120 um
 Cw_z2     z2     vss  12f
-* iz3: core's lower edge to its pad, 150 um
+* iz3 to pad, 150 um
 Cw_iz3    iz3    vss  15f
-* ref1: vcmbuf round the core's lower-right corner to gm1's inputs, 300 um
+* ref1 to gm1, 300 um
 Cw_ref1   ref1   vss  30f
-* vcm: vcmbuf along inroute's three vcm switches 200 um, to the R1 and R2 bodies' row, and up to gm2's ref2, 250 um
+* vcm to inroute, gm2: 450 um
 Cw_vcm    vcm    vss  45f
-* is1a, is1g4..is1g0: biasdac under the ccii to the gm1 array's six tail lines, 200 um each
+* gm1 tails: 200 um each
 Cw_is1a   is1a   vss  20f
 Cw_is1g4  is1g4  vss  20f
 Cw_is1g3  is1g3  vss  20f
 Cw_is1g2  is1g2  vss  20f
 Cw_is1g1  is1g1  vss  20f
 Cw_is1g0  is1g0  vss  20f
-* is2: biasdac over the ccii to gm2's tail, 250 um
+* is2 to gm2, 250 um
 Cw_is2    is2    vss  25f
-* nb: biasdac to the ccii 30 um, vcmbuf 100 um, outbuf round the core 350 um
+* nb to three blocks, 480 um
 Cw_nb     nb     vss  48f
-* pb: biasdac to the ccii, 50 um
+* pb to ccii, 50 um
 Cw_pb     pb     vss  5f
-* v1: inroute's right end up to C2's bottom plate, 120 um
+* v1 to C2, 120 um
 Cw_v1     v1     vss  12f
-* v2, v3: inroute to the feet of R1 and R2, 30 um each
+* v2, v3: 30 um each
 Cw_v2     v2     vss  5f
 Cw_v3     v3     vss  5f
-* in: pad to inroute's three in switches, 150 um along inroute and 100 um to it
+* in to inroute, 250 um
 Cw_in     in     vss  25f
-* mode lines: modedec to inroute, 150 um each; sz1, sz1b to outsel on the far side, 500 um each
+* mode lines 150 um, sz1 500 um
 Cw_s1     s1     vss  15f
 Cw_s1b    s1b    vss  15f
 Cw_s2     s2     vss  15f
@@ -69,13 +56,13 @@ Cw_s3     s3     vss  15f
 Cw_s3b    s3b    vss  15f
 Cw_sz1    sz1    vss  50f
 Cw_sz1b   sz1b   vss  50f
-* ybuf: outsel to outbuf, 20 um; out: outbuf to its pad, 100 um
+* ybuf 20 um, out 100 um
 Cw_ybuf   ybuf   vss  5f
 Cw_out    out    vss  10f
-* vref, iref: pads to vcmbuf and biasdac, 100 um each
+* vref, iref: 100 um each
 Cw_vref   vref   vss  10f
 Cw_iref   iref   vss  10f
-* m1, m0, code pins: pads to modedec and biasdac, 50 um or less each
+* mode, code pins: 50 um
 Cw_m1     m1     vss  5f
 Cw_m0     m0     vss  5f
 Cw_is1b4  is1b4  vss  5f

@@ -29,12 +29,12 @@ netlist/%.spice build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 ## logic              the decoder's self-checking Icarus bench on the RTL and on the gate netlist (failures = N)
 logic:
-	tclsh scripts/logic.tcl
+	tclsh benches/logic.tcl
 
 ## flow               the decoder through ORFS on sky130hd in build/flow; worst slack of the slow and fast
 ##                    Liberty (5 % derate), routing DRC and antenna violations
 flow:
-	tclsh scripts/flow.tcl
+	tclsh benches/flow.tcl
 
 ## gates              netlist/modedec.v and netlist/modedec.spice (the filter's decoder) from the last make flow
 gates:
@@ -47,7 +47,7 @@ build/netlist/modedec.spice: netlist/modedec.v scripts/gates.tcl
 
 # simulation
 CORNERS := tt ss ff ss_hot ff_cold
-MODES := lp bp hp notch
+MODES := lp bp hp notch ap
 CORNER ?= tt
 MODE ?= bp
 IS1 ?= 16
@@ -61,7 +61,7 @@ check-args:
 	@[[ "$(IS2)" =~ ^[0-9]+$$ ]] && (( $(IS2) <= 15 )) || { echo "IS2=$(IS2) is not a code; choose 0 to 15" >&2; exit 2; }
 
 ## sim                the whole filter at transistor level: AC, .noise and transient, printing f0, Q,
-##                    gain at f0, noise and THD (CORNER=tt|ss|ff|ss_hot|ff_cold MODE=lp|bp|hp|notch IS1=0..31 IS2=0..15)
+##                    gain at f0, noise and THD (CORNER=tt|ss|ff|ss_hot|ff_cold MODE=lp|bp|hp|notch|ap IS1=0..31 IS2=0..15)
 # each figure is shown from the bench's log as it is measured; signoff's summary follows
 SIMOUT = build/signoff/sim-$(CORNER)
 sim: check-args layout
@@ -149,7 +149,8 @@ model: check-args layout
 	signoff sim signoff/penmix.toml model --corner $(CORNER) --samples 0 --out build/signoff/$@-$(CORNER)
 
 ## tune               F0=12e6 Q=1 [CORNER=]: IS1 for f0, then IS2 for Q, predicted by the model; checked on
-##                    the transistors (f0 within 3 %, Q within 10 %)
+##                    the transistors (f0 within 3 %, Q within 10 %); MODE=ap: IS1 by the band-pass trim,
+##                    then IS2 on its all-pass law for the flattest magnitude, on the transistors
 # signoff sim ends non-zero here whatever the outcome, as the model_f0 row gets no figure from these tasks: the
 # outcome is the task's own line in the bench's log
 TASKLOG = build/signoff/$@-$(CORNER)/spec/model/$(CORNER)/command.log
@@ -161,9 +162,18 @@ F0_REACH_MAX := 22.01e6
 check-reach: check-tune
 	@awk 'BEGIN{exit !($(F0) >= $(F0_REACH_MIN) && $(F0) <= $(F0_REACH_MAX))}' || { echo "F0=$(F0) is out of reach: f0 spans $(F0_REACH_MIN) to $(F0_REACH_MAX) Hz over the corners (range bench, run R6)" >&2; exit 2; }
 tune: check-args check-reach layout
+ifeq ($(MODE),ap)
+	@rm -rf build/signoff/$@-$(CORNER)
+	@PENMIX_F0=$(F0) signoff sim signoff/penmix.toml allpass --corner $(CORNER) --samples 0 -j 1 --out build/signoff/$@-$(CORNER) >/dev/null 2>&1; \
+	  log=build/signoff/$@-$(CORNER)/spec/allpass/$(CORNER)/command.log; \
+	  test -s $$log || { echo "make tune: no log at $$log" >&2; exit 1; }; \
+	  grep -h '^penmix: ' $$log >&2; grep -h ' = ' $$log; \
+	  grep -q '^ap_phase_deg = ' $$log || { echo "make tune: the all-pass trim did not finish; see $$log" >&2; exit 1; }
+else
 	-PENMIX_TASK=tune PENMIX_F0=$(F0) PENMIX_Q=$(Q) signoff sim signoff/penmix.toml model --corner $(CORNER) --samples 0 --out build/signoff/$@-$(CORNER)
 	@grep -h '^tune: \|^penmix: ' $(TASKLOG) >&2 || { echo "make tune: no log at $(TASKLOG)" >&2; exit 1; }
 	@grep -q '^tune: the model predicts .*: met$$' $(TASKLOG)
+endif
 
 ## sweep-tuning       the f0 and Q map of the model over all 32 x 16 code pairs at CORNER, into
 ##                    doc/tuning/sweep_CORNER.txt (pairs with no f0 or Q marked)

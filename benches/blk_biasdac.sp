@@ -18,13 +18,23 @@ Vc3 c3 0 pwl(0u 0 2u 0 2.01u 0 4u 0 4.01u 0 6u 0 6.01u 0 8u 0 8.01u 0 10u 0 10.0
 Vc2 c2 0 pwl(0u 0 2u 0 2.01u 0 4u 0 4.01u 0 6u 0 6.01u 0 8u 0 8.01u {vdd} 10u {vdd} 10.01u {vdd} 12u {vdd} 12.01u {vdd} 14u {vdd} 14.01u {vdd} 16u {vdd} 16.01u 0 18u 0 18.01u 0 20u 0 20.01u 0 22u 0 22.01u 0 24u 0 24.01u {vdd} 26u {vdd} 26.01u {vdd} 28u {vdd} 28.01u {vdd} 30u {vdd} 30.01u {vdd} 32u {vdd} 32.01u 0 34u 0 34.01u 0 36u 0 36.01u 0 38u 0 38.01u 0 40u 0 40.01u {vdd} 42u {vdd} 42.01u {vdd} 44u {vdd} 44.01u {vdd} 46u {vdd} 46.01u {vdd} 48u {vdd} 48.01u 0 50u 0 50.01u 0 52u 0 52.01u 0 54u 0 54.01u 0 56u 0 56.01u {vdd} 58u {vdd} 58.01u {vdd} 60u {vdd} 60.01u {vdd} 62u {vdd} 62.01u {vdd} 64u {vdd})
 Vc1 c1 0 pwl(0u 0 2u 0 2.01u 0 4u 0 4.01u {vdd} 6u {vdd} 6.01u {vdd} 8u {vdd} 8.01u 0 10u 0 10.01u 0 12u 0 12.01u {vdd} 14u {vdd} 14.01u {vdd} 16u {vdd} 16.01u 0 18u 0 18.01u 0 20u 0 20.01u {vdd} 22u {vdd} 22.01u {vdd} 24u {vdd} 24.01u 0 26u 0 26.01u 0 28u 0 28.01u {vdd} 30u {vdd} 30.01u {vdd} 32u {vdd} 32.01u 0 34u 0 34.01u 0 36u 0 36.01u {vdd} 38u {vdd} 38.01u {vdd} 40u {vdd} 40.01u 0 42u 0 42.01u 0 44u 0 44.01u {vdd} 46u {vdd} 46.01u {vdd} 48u {vdd} 48.01u 0 50u 0 50.01u 0 52u 0 52.01u {vdd} 54u {vdd} 54.01u {vdd} 56u {vdd} 56.01u 0 58u 0 58.01u 0 60u 0 60.01u {vdd} 62u {vdd} 62.01u {vdd} 64u {vdd})
 Vc0 c0 0 pwl(0u 0 2u 0 2.01u {vdd} 4u {vdd} 4.01u 0 6u 0 6.01u {vdd} 8u {vdd} 8.01u 0 10u 0 10.01u {vdd} 12u {vdd} 12.01u 0 14u 0 14.01u {vdd} 16u {vdd} 16.01u 0 18u 0 18.01u {vdd} 20u {vdd} 20.01u 0 22u 0 22.01u {vdd} 24u {vdd} 24.01u 0 26u 0 26.01u {vdd} 28u {vdd} 28.01u 0 30u 0 30.01u {vdd} 32u {vdd} 32.01u 0 34u 0 34.01u {vdd} 36u {vdd} 36.01u 0 38u 0 38.01u {vdd} 40u {vdd} 40.01u 0 42u 0 42.01u {vdd} 44u {vdd} 44.01u 0 46u 0 46.01u {vdd} 48u {vdd} 48.01u 0 50u 0 50.01u {vdd} 52u {vdd} 52.01u 0 54u 0 54.01u {vdd} 56u {vdd} 56.01u 0 58u 0 58.01u {vdd} 60u {vdd} 60.01u 0 62u 0 62.01u {vdd} 64u {vdd})
-X1 iref a4 a3 a2 a1 a0 c3 c2 c1 c0 oa o4 o3 o2 o1 o0 oq nb pb vdd 0 biasdac
+X1 iref a4 a3 a2 a1 a0 c3 c2 c1 c0 0 vdd 0 vdd oa o4 o3 o2 o1 o0 oq nb pb vdd 0 biasdac
+* all-pass law on its own instance
+Iref3 vdd iref3 10u
+Voq3 oq3 0 {vo}
+X3 iref3 a4 a3 a2 a1 a0 c3 c2 c1 c0 vdd 0 0 vdd oa3 oa3 oa3 oa3 oa3 oa3 oq3 nb3 pb3 vdd 0 biasdac
+Voa3 oa3 0 {vo}
+* standby on its own supply, iref's 10 uA from that supply too
+Vdd4 vdd4 0 {vdd}
+Iref4 vdd4 iref4 10u
+Vo4s o4s 0 {vo}
+X4 iref4 vdd4 vdd4 vdd4 vdd4 vdd4 vdd4 vdd4 vdd4 vdd4 0 vdd4 vdd4 0 o4s o4s o4s o4s o4s o4s o4s nb4 pb4 vdd4 0 biasdac
 * a second instance at codes 31 and 15, all six IS1 tails on one source, for the compliance check
 Iref2 vdd iref2 10u
 Vlo lo 0 0.3
 Vl1 lo l1 0
 Vl2 lo l2 0
-X2 iref2 vdd vdd vdd vdd vdd vdd vdd vdd vdd l1 l1 l1 l1 l1 l1 l2 nb2 pb2 vdd 0 biasdac
+X2 iref2 vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 vdd 0 vdd l1 l1 l1 l1 l1 l1 l2 nb2 pb2 vdd 0 biasdac
 * gear: the trapezoidal rule at a 5 ns step rings point to point on the output currents after a code edge
 .options method=gear
 .control
@@ -34,7 +44,7 @@ let nb_v = v(nb)
 let pb_vsg_v = v(vdd) - v(pb)
 let iref_v = v(iref)
 * reference and bias legs, iref included: the supply feeds those of both instances alone (the outputs draw from their own sources)
-let idd_bias_ua = -i(vdd) * 1e6 / 2
+let idd_bias_ua = -i(vdd) * 1e6 / 3
 echo "nb_v = $&nb_v"
 echo "pb_vsg_v = $&pb_vsg_v"
 echo "iref_v = $&iref_v"
@@ -167,6 +177,61 @@ echo "is2_offset_lsb = $&is2_offset_lsb"
 echo "is1_dnl_lsb = $&is1_dnl_lsb"
 echo "is2_dnl_lsb = $&is2_dnl_lsb"
 echo "monotonic = $&monotonic"
+* all-pass law
+let i3 = -i(voq3) * 1e6
+let is2ap = vector(16) * 0 - 1
+let c = 0
+while c lt 16
+  let ts = (c + 1) * 2u - 10n
+  meas tran m3 find i3 at=ts
+  let is2ap[c] = m3
+  let c = c + 1
+end
+let x = is2ap[0]
+echo "is2ap_c00_ua = $&x"
+let x = is2ap[1]
+echo "is2ap_c01_ua = $&x"
+let x = is2ap[2]
+echo "is2ap_c02_ua = $&x"
+let x = is2ap[3]
+echo "is2ap_c03_ua = $&x"
+let x = is2ap[4]
+echo "is2ap_c04_ua = $&x"
+let x = is2ap[5]
+echo "is2ap_c05_ua = $&x"
+let x = is2ap[6]
+echo "is2ap_c06_ua = $&x"
+let x = is2ap[7]
+echo "is2ap_c07_ua = $&x"
+let x = is2ap[8]
+echo "is2ap_c08_ua = $&x"
+let x = is2ap[9]
+echo "is2ap_c09_ua = $&x"
+let x = is2ap[10]
+echo "is2ap_c10_ua = $&x"
+let x = is2ap[11]
+echo "is2ap_c11_ua = $&x"
+let x = is2ap[12]
+echo "is2ap_c12_ua = $&x"
+let x = is2ap[13]
+echo "is2ap_c13_ua = $&x"
+let x = is2ap[14]
+echo "is2ap_c14_ua = $&x"
+let x = is2ap[15]
+echo "is2ap_c15_ua = $&x"
+let is2ap_lsb_ua = (is2ap[15] - is2ap[0]) / 15
+let is2ap_offset_lsb = is2ap[0] / is2ap_lsb_ua
+let st3 = is2ap[1,15] - is2ap[0,14]
+let is2ap_dnl_lsb = vecmax(abs(st3 / is2ap_lsb_ua - 1))
+let monotonic_ap = vecmin(st3) gt 0
+echo "is2ap_lsb_ua = $&is2ap_lsb_ua"
+echo "is2ap_offset_lsb = $&is2ap_offset_lsb"
+echo "is2ap_dnl_lsb = $&is2ap_dnl_lsb"
+echo "monotonic_ap = $&monotonic_ap"
+* standby: the fourth instance's supply current, late in the run
+meas tran i4avg avg i(vdd4) from=60u to=64u
+let standby_na = -i4avg * 1e9
+echo "standby_na = $&standby_na"
 * IS1 15 -> 16 at 32 us; IS2 7 -> 8 at 16 us
 let ifin = is1[16]
 meas tran is1_step_min_ua min i1 from=32u to=33.99u

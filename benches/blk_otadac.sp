@@ -3,7 +3,7 @@ PENMIX blk_otadac: gm of each transconductor at every DAC code, tail from the re
 .include benches/codes.spice
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
-Xdac iref is1b4 is1b3 is1b2 is1b1 is1b0 is2b3 is2b2 is2b1 is2b0 ta t4 t3 t2 t1 t0 is2 nb pb vdd 0 biasdac
+Xdac iref is1b4 is1b3 is1b2 is1b1 is1b0 is2b3 is2b2 is2b1 is2b0 0 vdd 0 vdd ta t4 t3 t2 t1 t0 is2 nb pb vdd 0 biasdac
 Vr1 ref1 0 {vcm + 0.22}
 Vi1 in1 0 dc {vcm + 0.22} ac 1
 Xg1 ref1 in1 o1 ta t4 t3 t2 t1 t0 vdd 0 ota_gm1

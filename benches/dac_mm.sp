@@ -16,7 +16,7 @@ Ba3 a3 0 v = {vdd} * (floor((v(cd) + 0.5) / 8) - 2 * floor((v(cd) + 0.5) / 16))
 Ba2 a2 0 v = {vdd} * (floor((v(cd) + 0.5) / 4) - 2 * floor((v(cd) + 0.5) / 8))
 Ba1 a1 0 v = {vdd} * (floor((v(cd) + 0.5) / 2) - 2 * floor((v(cd) + 0.5) / 4))
 Ba0 a0 0 v = {vdd} * (floor(v(cd) + 0.5) - 2 * floor((v(cd) + 0.5) / 2))
-X1 iref a4 a3 a2 a1 a0 a3 a2 a1 a0 oa o4 o3 o2 o1 o0 oq nb pb vdd 0 biasdac
+X1 iref a4 a3 a2 a1 a0 a3 a2 a1 a0 0 vdd 0 vdd oa o4 o3 o2 o1 o0 oq nb pb vdd 0 biasdac
 .control
 set num_threads=1
 dc Vcd 0 31 1

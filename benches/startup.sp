@@ -9,6 +9,8 @@ Rrefsys vrefsys vref 10k
 Iref vdd iref pwl(0 0 1u 10u)
 Vz3 iz3 0 {vcm}
 Vsrc in 0 pwl(0 0 1u {vcm})
+Em2 m2 0 vdd 0 0
+Epd pd 0 vdd 0 0
 Em1 m1 0 vdd 0 0
 Em0 m0 0 vdd 0 1
 Ec14 is1b4 0 vdd 0 1
@@ -20,7 +22,7 @@ Ec23 is2b3 0 vdd 0 1
 Ec22 is2b2 0 vdd 0 0
 Ec21 is2b1 0 vdd 0 0
 Ec20 is2b0 0 vdd 0 0
-Xdut vdd 0 in out vref iref m1 m0 is1b4 is1b3 is1b2 is1b1 is1b0 is2b3 is2b2 is2b1 is2b0 iz3 penmix
+Xdut vdd 0 in out vref iref m2 m1 m0 pd is1b4 is1b3 is1b2 is1b1 is1b0 is2b3 is2b2 is2b1 is2b0 iz3 penmix
 Cload out 0 2p
 .save v(xdut.vcm) v(xdut.y) v(xdut.x) v(out) v(xdut.z1) v(xdut.z2) v(xdut.ref1)
 .control

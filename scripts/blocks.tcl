@@ -42,7 +42,7 @@ proc blocks::fixture {control} {
     append d ".include [file join $penmix::root benches codes.spice]\n"
     append d [string map [list @FLO@ $f_lo @FHI@ $f_hi] {Vdd vdd 0 {vdd}
 Iref vdd iref 10u
-Xdac iref is1b4 is1b3 is1b2 is1b1 is1b0 is2b3 is2b2 is2b1 is2b0 ia i4 i3 i2 i1 i0 i2t nb pb vdd 0 biasdac
+Xdac iref is1b4 is1b3 is1b2 is1b1 is1b0 is2b3 is2b2 is2b1 is2b0 0 vdd 0 vdd ia i4 i3 i2 i1 i0 i2t nb pb vdd 0 biasdac
 Vpy y 0 dc {vy} ac 0
 Vso1 y o1 0
 Vso2 y o2 0
@@ -54,7 +54,7 @@ Xcore y x x z1 z2 z3 o1 o2 ref1v vcm ia i4 i3 i2 i1 i0 i2t nb pb vdd 0 mccta
 * vcm's source impedance with the router on it; the router's feet in band-pass (s1 on, s2 and s3 off)
 Vrefsys vrefsys 0 {vcm}
 Rrefsys vrefsys vref 10k
-Xvcm vref vcm ref1v nb vdd 0 vcmbuf
+Xvcm vref vcm ref1v nb 0 vdd vdd 0 vcmbuf
 Xr0 in0 vcm w1 w2 w3 vdd 0 0 vdd 0 vdd vdd 0 inroute
 Vin0 in0 0 {vcm}
 Izo 0 vcm dc 0 ac 0
@@ -67,8 +67,8 @@ Ir2 0 u2 dc 0 ac 0
 Ir3 0 u3 dc 0 ac 0
 * the output path in band-pass (z2 through outsel to outbuf, 2 pF)
 Vzo zo 0 dc {vz2} ac 0
-Xsel zo zo ybuf 0 vdd vdd 0 outsel
-Xbuf ybuf out nb vdd 0 outbuf
+Xsel zo zo ybuf 0 vdd 0 vdd vdd 0 outsel
+Xbuf ybuf out nb 0 vdd vdd 0 outbuf
 Cload out 0 2p
 }]
     append d ".control\nset filetype=binary\n$control\n.endc\n.end\n"

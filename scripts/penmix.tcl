@@ -1,7 +1,7 @@
 namespace eval penmix {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable workdir
-    variable modes {lp 0 bp 1 hp 2 notch 3}
+    variable modes {lp 0 bp 1 hp 2 notch 3 ap 4}
     variable railed 0
     # thd transient in tone periods
     variable thd_steps 100
@@ -214,4 +214,43 @@ proc penmix::trim {f0_target q_target c1 c2 {onrail fail}} {
         set c1 $n1; set c2 $n2
     }
     return [list $c1 $c2]
+}
+
+# all-pass at codes c1, c2: dict ripple_db (max - min of |out/in| from f0 / 12 to 4 f0) and phase_deg at f0
+proc penmix::ap {c1 c2 {f0 12e6}} {
+    variable ap_cache
+    set key "$c1,$c2,$f0"
+    if {[info exists ap_cache($key)]} { return $ap_cache($key) }
+    set name "ap_${c1}_${c2}"
+    set lo [expr {$f0 / 12.0}]; set hi [expr {$f0 * 4.0}]
+    set ctl "ac dec 100 $lo $hi\nlet g = db(v(out) / v(in))\nmeas ac gmax max g\nmeas ac gmin min g\n"
+    append ctl "let ph = 180 / pi * cph(v(out) / v(in))\nmeas ac phf find ph at=$f0\necho \"ap_fig \$&gmax \$&gmin \$&phf\""
+    set log [penmix::run $name [penmix::deck "all-pass AC at IS1 $c1, IS2 $c2" $c1 $c2 4 $ctl]]
+    if {![regexp -line {^ap_fig (\S+) (\S+) (\S+)\s*$} $log -> gmax gmin ph]} { penmix::fail "$name: no all-pass figures in its log" }
+    foreach v [list $gmax $gmin $ph] {
+        if {![string is double -strict $v]} { penmix::fail "$name: all-pass figure '$v' is not a number" }
+    }
+    set ap_cache($key) [dict create ripple_db [expr {$gmax - $gmin}] phase_deg $ph]
+    return $ap_cache($key)
+}
+
+# IS2 for the flattest all-pass at IS1 code c1: downhill from code `from` over 0..15
+proc penmix::ap_trim {c1 {from 7} {f0 12e6}} {
+    set r {}
+    set c $from
+    set best [dict get [penmix::ap $c1 $c $f0] ripple_db]
+    while 1 {
+        set moved 0
+        foreach n [list [expr {$c - 1}] [expr {$c + 1}]] {
+            if {$n < 0 || $n > 15} { continue }
+            set v [dict get [penmix::ap $c1 $n $f0] ripple_db]
+            if {$v < $best} { set best $v; set c $n; set moved 1; break }
+        }
+        if {!$moved} { break }
+    }
+    puts stderr "penmix: all-pass IS2 search at IS1 $c1: code $c, ripple [format %.3f $best] dB"
+    if {$c == 0 || $c == 15} {
+        puts stderr "penmix: railed: the all-pass IS2 trim's flattest code is $c, an end of its range 0..15"
+    }
+    return $c
 }

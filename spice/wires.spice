@@ -56,6 +56,12 @@ Cw_s3     s3     vss  15f
 Cw_s3b    s3b    vss  15f
 Cw_sz1    sz1    vss  50f
 Cw_sz1b   sz1b   vss  50f
+* all-pass law to biasdac, 150 um
+Cw_ap     ap     vss  15f
+Cw_apb    apb    vss  15f
+* standby lines to four blocks, 500 um
+Cw_pdo    pdo    vss  50f
+Cw_pdob   pdob   vss  50f
 * ybuf 20 um, out 100 um
 Cw_ybuf   ybuf   vss  5f
 Cw_out    out    vss  10f
@@ -65,6 +71,8 @@ Cw_iref   iref   vss  10f
 * mode, code pins: 50 um
 Cw_m1     m1     vss  5f
 Cw_m0     m0     vss  5f
+Cw_m2     m2     vss  5f
+Cw_pd     pd     vss  5f
 Cw_is1b4  is1b4  vss  5f
 Cw_is1b3  is1b3  vss  5f
 Cw_is1b2  is1b2  vss  5f

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 250 80 250 {}
-L 4 -80 -10 -80 250 {}
-L 4 80 -10 80 250 {}
+L 4 -80 270 80 270 {}
+L 4 -80 -10 -80 270 {}
+L 4 80 -10 80 270 {}
 L 4 80 10 100 10 {}
 T {iref} 75 5 0 1 0.15 0.15 {}
 B 5 97.5 7.5 102.5 12.5 {name=iref dir=inout}
@@ -41,6 +41,18 @@ B 5 -102.5 147.5 -97.5 152.5 {name=is2b1 dir=in}
 L 4 -100 170 -80 170 {}
 T {is2b0} -75 165 0 0 0.15 0.15 {}
 B 5 -102.5 167.5 -97.5 172.5 {name=is2b0 dir=in}
+L 4 -100 190 -80 190 {}
+T {ap} -75 185 0 0 0.15 0.15 {}
+B 5 -102.5 187.5 -97.5 192.5 {name=ap dir=in}
+L 4 -100 210 -80 210 {}
+T {apb} -75 205 0 0 0.15 0.15 {}
+B 5 -102.5 207.5 -97.5 212.5 {name=apb dir=in}
+L 4 -100 230 -80 230 {}
+T {pd} -75 225 0 0 0.15 0.15 {}
+B 5 -102.5 227.5 -97.5 232.5 {name=pd dir=in}
+L 4 -100 250 -80 250 {}
+T {pdb} -75 245 0 0 0.15 0.15 {}
+B 5 -102.5 247.5 -97.5 252.5 {name=pdb dir=in}
 L 4 80 30 100 30 {}
 T {is1a} 75 25 0 1 0.15 0.15 {}
 B 5 97.5 27.5 102.5 32.5 {name=is1a dir=inout}
@@ -74,5 +86,5 @@ B 5 97.5 207.5 102.5 212.5 {name=vdd dir=inout}
 L 4 80 230 100 230 {}
 T {vss} 75 225 0 1 0.15 0.15 {}
 B 5 97.5 227.5 102.5 232.5 {name=vss dir=inout}
-T {@symname} -40 255 0 0 0.2 0.2 {}
+T {@symname} -40 275 0 0 0.2 0.2 {}
 T {@name} -40 -30 0 0 0.2 0.2 {}

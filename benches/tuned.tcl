@@ -1,5 +1,5 @@
 # headroom devices found by walking the netlist under test
-source [file join [file dirname [info script]] penmix.tcl]
+source [file join [file dirname [info script]] .. scripts penmix.tcl]
 
 namespace eval headroom {}
 

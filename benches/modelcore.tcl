@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] model.tcl]
+source [file join [file dirname [info script]] .. scripts model.tcl]
 
 penmix::setup
 set p [model::measure_core]

@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] penmix.tcl]
+source [file join [file dirname [info script]] .. scripts penmix.tcl]
 
 proc notch_at {c1 c2} {
     set f0 [dict get [penmix::bp $c1 $c2] f0]

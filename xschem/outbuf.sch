@@ -7,19 +7,31 @@ E {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {opin.sym} -400 40 0 0 {name=p2 lab=out}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=nb}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=vss}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=pd}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=pdb}
+C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MSF W=80.0 L=0.25 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l_MSF_D lab=vdd}
 C {lab_pin.sym} 180 0 0 1 {name=l_MSF_G lab=inp}
 C {lab_pin.sym} 220 30 0 0 {name=l_MSF_S lab=out}
 C {lab_pin.sym} 220 0 0 0 {name=l_MSF_B lab=out}
-T {follower: lvt 80/0.25, body to source (deep n-well); L 0.18 lowered the gain at ff below 0.9 (short-channel ro), W kept for < 100 fF on z1/z2} 270 -45 0 0 0.2 0.2 {}
+T {follower, lvt in deep n-well; L 0.25 for gain at ff} 270 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MSK W=40 L=1 nf=4 mult=30 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 0 {name=l_MSK_D lab=out}
+C {lab_pin.sym} 740 -30 0 0 {name=l_MSK_D lab=sk}
 C {lab_pin.sym} 700 0 0 1 {name=l_MSK_G lab=nb}
 C {lab_pin.sym} 740 30 0 0 {name=l_MSK_S lab=vss}
 C {lab_pin.sym} 740 0 0 0 {name=l_MSK_B lab=vss}
-T {sink: 30 x the nb unit (W 40 L 1 nf 4), 300 uA: more gm for the follower noise and the sink noise / gm; 40 units met 30 uV but pushed HD3 at ss over 0.3 %; m: its ratio needs no matching} 790 -45 0 0 0.2 0.2 {}
-T {Output buffer: lvt NMOS source follower with its body tied to its source (no body effect; gain 0.925 at 12 MHz into 2 pF, blk_outbuf at tt),} -400 300 0 0 0.25 0.25 {}
-T {a 300 uA sink mirrored from nb, driving 2 pF at `out`.} -400 330 0 0 0.25 0.25 {}
+T {sink, 30 nb units (300 uA)} 790 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 0 0 0 {name=MSKX W=80 L=0.15 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 -30 0 0 {name=l_MSKX_D lab=out}
+C {lab_pin.sym} 1220 0 0 1 {name=l_MSKX_G lab=pdb}
+C {lab_pin.sym} 1260 30 0 0 {name=l_MSKX_S lab=sk}
+C {lab_pin.sym} 1260 0 0 0 {name=l_MSKX_B lab=vss}
+T {standby cut, ~5 mV drop} 1310 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 0 0 0 {name=MPO W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 -30 0 0 {name=l_MPO_D lab=out}
+C {lab_pin.sym} 1740 0 0 1 {name=l_MPO_G lab=pd}
+C {lab_pin.sym} 1780 30 0 0 {name=l_MPO_S lab=vss}
+C {lab_pin.sym} 1780 0 0 0 {name=l_MPO_B lab=vss}
+T {out low in standby} 1830 -45 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 120 80 120 {}
-L 4 -80 -10 -80 120 {}
-L 4 80 -10 80 120 {}
+L 4 -80 110 80 110 {}
+L 4 -80 -10 -80 110 {}
+L 4 80 -10 80 110 {}
 L 4 80 10 100 10 {}
 T {z1} 75 5 0 1 0.15 0.15 {}
 B 5 97.5 7.5 102.5 12.5 {name=z1 dir=inout}
@@ -26,11 +26,17 @@ B 5 -102.5 7.5 -97.5 12.5 {name=sz1 dir=in}
 L 4 -100 30 -80 30 {}
 T {sz1b} -75 25 0 0 0.15 0.15 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=sz1b dir=in}
+L 4 -100 50 -80 50 {}
+T {pd} -75 45 0 0 0.15 0.15 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=pd dir=in}
+L 4 -100 70 -80 70 {}
+T {pdb} -75 65 0 0 0.15 0.15 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=pdb dir=in}
 L 4 80 70 100 70 {}
 T {vdd} 75 65 0 1 0.15 0.15 {}
 B 5 97.5 67.5 102.5 72.5 {name=vdd dir=inout}
 L 4 80 90 100 90 {}
 T {vss} 75 85 0 1 0.15 0.15 {}
 B 5 97.5 87.5 102.5 92.5 {name=vss dir=inout}
-T {@symname} -40 125 0 0 0.2 0.2 {}
+T {@symname} -40 115 0 0 0.2 0.2 {}
 T {@name} -40 -30 0 0 0.2 0.2 {}

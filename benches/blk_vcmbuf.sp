@@ -11,7 +11,7 @@ Vpd pd 0 pwl(0 0 5u 0 5.001u {vdd} 35u {vdd} 35.001u 0)
 Vpdb pdb 0 pwl(0 {vdd} 5u {vdd} 5.001u 0 35u 0 35.001u {vdd})
 Vsrc vsys 0 {vcm} ac 1
 R10k vsys vref 10k
-X1 vref vcm ref1 nb pd pdb vdd 0 vcmbuf
+X1 vref vcm ref1 nb pdb vdd 0 vcmbuf
 Iload 0 vcm dc 0 ac 1 pulse(0 100u 100n 1n 1n 200n 1)
 * the vcm-side switches of inroute: ~0.7 pF at its vcm pin at every corner (c_vcm_pf of blk_inroute); 1 pF
 Cload vcm 0 1p

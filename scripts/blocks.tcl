@@ -54,7 +54,7 @@ Xcore y x x z1 z2 z3 o1 o2 ref1v vcm ia i4 i3 i2 i1 i0 i2t nb pb vdd 0 mccta
 * vcm's source impedance with the router on it; the router's feet in band-pass (s1 on, s2 and s3 off)
 Vrefsys vrefsys 0 {vcm}
 Rrefsys vrefsys vref 10k
-Xvcm vref vcm ref1v nb 0 vdd vdd 0 vcmbuf
+Xvcm vref vcm ref1v nb vdd vdd 0 vcmbuf
 Xr0 in0 vcm w1 w2 w3 vdd 0 0 vdd 0 vdd vdd 0 inroute
 Vin0 in0 0 {vcm}
 Izo 0 vcm dc 0 ac 0

@@ -1,7 +1,7 @@
 .subckt penmix vdd vss in out vref iref m2 m1 m0 pd is1b4 is1b3 is1b2 is1b1 is1b0 is2b3 is2b2 is2b1 is2b0 iz3
 Xdec   m2 m1 m0 pd s1 s1b s2 s2b s3 s3b sz1 sz1b ap apb pdo pdob vdd vss modedec
 Xroute in vcm v1 v2 v3 s1 s1b s2 s2b s3 s3b vdd vss inroute
-Xvcm   vref vcm ref1 nb pdo pdob vdd vss vcmbuf
+Xvcm   vref vcm ref1 nb pdob vdd vss vcmbuf
 Xdac   iref is1b4 is1b3 is1b2 is1b1 is1b0 is2b3 is2b2 is2b1 is2b0 ap apb pdo pdob ia i4 i3 i2 i1 i0 i2t nb pb vdd vss biasdac
 Xcore  y x xf z1 z2 iz3 y y ref1 vcm is1a is1g4 is1g3 is1g2 is1g1 is1g0 is2 nb pb vdd vss mccta
 * follower loop break (the stability bench injects here)

@@ -8,7 +8,6 @@ C {ipin.sym} -400 0 0 0 {name=p1 lab=vref}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vcm}
 C {opin.sym} -400 80 0 0 {name=p3 lab=ref1}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=nb}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=pd}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=pdb}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vss}

@@ -500,3 +500,37 @@ Fix: the pole where the y node's susceptance is zero, each loop's phase taken at
 susceptance's slope over the conductance, and the maximum moved by (sN - sG) / (4 Q^2) with both slopes from
 the loaded blocks. Run A2: f0 within 1.32 % and Q within 3.93 % at the tuned codes, every corner; after
 the merge of main's xf port (commit d2d38b0, the same command) 1.27 % and 3.37 %.
+
+## Power-down
+
+Runs: the `pd` bench at the five corners on the working tree before commit d2f05c0 (with the first cut of the
+standby cells), and `blk_vcmbuf`, `blk_outbuf`, `blk_outsel` at the five corners on the working tree before
+commit 4ea4e67 (runs B1, then B2 after the fix below).
+
+**The pd bench's supply current rang point to point** (first pd deck, trapezoidal integration), so the
+wake-up's 1 % window on it did not read the circuit. Cause: the trapezoidal rule's undamped mode on the
+switched nodes' steps. Fix: the bench and the block benches' standby transients run on Gear integration.
+
+**vcmbuf's operating point failed at ss and ss_hot** (B1: "Transient op failed, timestep too small"; tt, ff
+and ff_cold ran). The delayed release had its pull-down nfet, W 0.42 L 20, on pdb. Fix: that nfet's gate on nb
+(L 4), so the cuts close only once the bias DAC's reference is back; B2: every corner runs, standby 0.0002 to
+0.13 uA and wake-up 0.44 to 0.63 us in the block bench, vcm_zo 4.5 to 10.8 ohm (at most 12).
+
+**A standby cut's drop was written as ~10 mV where B2 read 57 to 90 mV** (the follower's drain cut, M1X; the
+ref1 cut read 12 to 23 mV where "<1 mV" stood). The device texts now give B2's spans; vcm_zo and vcm_noise hold.
+
+## The all-pass response
+
+Runs: the `allpass` bench at the five corners on the working tree before commit d2f05c0 (AP1); scratch decks
+made from its deck with IS2 as an ideal tail current (AP2) and with IS1 one and two codes up (AP3), at tt
+unless a corner is named.
+
+**Ripple 2.19 / 1.86 / 2.63 / 2.14 / 2.24 dB, phase at 12 MHz -197.4 / -194.1 / -200.0 / -195.1 / -201.8 deg**
+(AP1, all-pass IS2 law 9 + 20 x code uA, flattest code 4 / 6 / 4 / 13 / 2 (in range); at most 2 dB, -180 +- 15
+deg). Attempt 1 was that law and trim. Attempt 2 (AP2) swept IS2 continuously at each corner's band-pass IS1:
+the flattest figures were 2.07 dB (tt, 100 to 105 uA), 1.88 (ss), 2.56 (ff), 2.22 (ss_hot), 2.18 (ff_cold), so
+the DAC's step is not what binds. Attempt 3 (AP3) moved the poles onto the zeros: IS1 12 / IS2 5 gave 2.13 dB
+and -191.5 deg, IS1 13 / IS2 5 2.19 dB and -186.2 deg; not kept, since IS1 keeps the band-pass trim's code.
+Cause: the zeros sit about 4.5 % under the poles (11.50 MHz against the band-pass peak's 12.04 MHz at tt),
+moved by the loops' net excess phase, the notch's cause too; the buffer and outsel add only -2.6 deg at 12 MHz
+(z2 to in reads -194.5 deg). The rows stand pending until the loops' excess phase is met.

@@ -1,46 +1,18 @@
 # PENMIX
 
-PENMIX is a tunable continuous-time biquad IP for SKY130 (sky130A, 1.8 V devices): the baseband channel
-filter of a battery-powered receiver, with low-pass, band-pass, high-pass and notch responses at a 12 MHz
-pole with Q = 1. It is a single-MCCTA mixed-mode biquad (one modified current-conveyor transconductance
-amplifier, two grounded MIM capacitors, two poly resistors) on one supply of 1.71 to 1.89 V, -20 to 85 C.
-f0 is trimmed by a 5-bit code that switches slices of a segmented gm1 (N = 8 + code slices, each on its own
-9 uA DAC unit, so f0 ~ N^(1/2)), then Q by a 4-bit current DAC into gm2 (IS2 = (4 + code) x 12 uA), from a
-10 uA reference. The MCCTA core is drawn (Magic Tcl) and the filter is signed off on its extraction.
-
-```
- in ──[inroute]── v1 ─ C2 ─ z1 ──────────┐                vref (0.9 V behind 10 kohm)
-           │  └── v2 ─ R1 ─ z2 ──────────┼─[outsel]─[outbuf]── out (2 pF)   │
-           │  └── v3 ─ R2 ─ x            │  z1 in low-pass,             [vcmbuf]── vcm: feet of R1, R2, C2;
-   m1,m0 ─[modedec]  (s1..s3, sz1)       │  z2 otherwise                   │       gm2's reference
-                                         │                                 └────── ref1 (vcm + 0.2 V): gm1's
-   mccta: [ccii] y → x, CCII+ copies to z1 z2 z3 ── [gm1] z1 → y, [gm2] z2 → y ── y ── C1 ── vss
-   iref 10 uA ─[biasdac]─ is1b[4:0] → six gm1 slice-group tails, is2b[3:0] → IS2 (gm2 tail), nb, pb  z3 → iz3
-```
-
-| m1 m0 | response | input on | read at |
-|---|---|---|---|
-| 0 0 | low-pass | R1's foot (v2) | z1 |
-| 0 1 | band-pass | C2's foot (v1) | z2 |
-| 1 0 | high-pass | R2's foot (v3) | z2 |
-| 1 1 | notch | R1's foot (v2) | z2 |
-
-w0 = sqrt(alpha beta gamma1 gm1 / (C1 C2 R2)); Q = sqrt(gamma1 gm1 C1 R2 / (alpha beta C2)) / (gamma2 gm2 R1);
-the band-pass bandwidth w0/Q does not depend on gm1, so IS1 trims f0 and then IS2 trims Q.
+PENMIX is a tunable continuous-time biquad IP for SKY130 (sky130A, 1.8 V devices), the baseband channel
+filter of a receiver: low-pass, band-pass, high-pass, notch and all-pass at a 12 MHz pole with Q = 1, one
+MCCTA trimmed by two current DACs, with a power-down pin. Its datasheet,
+[`doc/datasheet.md`](doc/datasheet.md), is the reference: the design, pins and modes, every row at every
+corner with the run that made it, the trim, the model, standby and wake-up, and what is not met.
+`doc/design_review.rst` names every run.
 
 ## Results
 
-The datasheet, [`doc/datasheet.md`](doc/datasheet.md), gives every row of the specification and of the
-project's own at each corner, from run R7 (`bash .ci/run` on a clean clone of commit 6473947;
-`doc/design_review.rst` names every run), with where each figure comes from, the tuning law and map, the
-model, the output's DC level in each mode, the noise and supply rejection at every corner, how to use PENMIX
-in a deck of one's own, and what is not met.
-
-In R7 `signoff run signoff/mccta.toml` ends SIGNOFF PASS and `signoff run signoff/penmix.toml` SIGNOFF OPEN:
-every locked row that binds is met at every corner it names, and the rows it misses are the project's own on
-`signoff/pending`, each with its best figure and three or more recorded attempts. Every corner trims to
-12 MHz; the range that every corner reaches at IS2 code 8 is 10.74 to 12.41 MHz (at tt alone 7.95 to 16.46
-MHz). The whole of CI took 12 min 50 s on 8 cores in R7.
+In run R10 (`bash .ci/run` on a clean clone of commit R10COMMIT) `signoff run signoff/mccta.toml` ends
+SIGNOFF PASS and `signoff run signoff/penmix.toml` SIGNOFF OPEN: the rows it misses stand on
+`signoff/pending`, each with its best figure and its recorded attempts. The whole of CI took R10TIME on 8
+cores.
 
 ## Set-up
 
@@ -54,7 +26,7 @@ On a fresh machine of this project's kind (ngspice 45, xschem, Magic, netgen, KL
 
 | target | what it does |
 |---|---|
-| `make sim CORNER=tt\|ss\|ff\|ss_hot\|ff_cold MODE=lp\|bp\|hp\|notch [IS1=0..31 IS2=0..15]` | the whole filter at one corner, on the drawn core's extraction: AC (f0, Q, gain at f0), `.noise` (100 kHz to 100 MHz) and a transient (THD of 200 mV peak-to-peak from 50 ohm at 12 MHz, at 1.2 MHz in notch mode, whose f0 is notched out; 18 periods to settle, 12 measured, 100 steps a period); mid codes 16/8 unless given; each figure is printed as it is measured; 36 s (notch) to 45 s (lp, hp) a mode at ss_hot on one core (`make sim CORNER=ss_hot MODE=...` at commit 5311f9b) |
+| `make sim CORNER=tt\|ss\|ff\|ss_hot\|ff_cold MODE=lp\|bp\|hp\|notch\|ap [IS1=0..31 IS2=0..15]` | the whole filter at one corner, on the drawn core's extraction: AC (f0, Q, gain at f0; in all-pass the magnitude's ripple from 1 to 48 MHz and the phase at 12 MHz), `.noise` (100 kHz to 100 MHz) and a transient (THD of 200 mV peak-to-peak from 50 ohm at 12 MHz, at 1.2 MHz in notch mode, whose f0 is notched out; 18 periods to settle, 12 measured, 100 steps a period); mid codes 16/8 unless given; each figure is printed as it is measured; 36 s (notch) to 45 s (lp, hp) a mode at ss_hot on one core (`make sim CORNER=ss_hot MODE=...` at commit 5311f9b), 81 s in all-pass (`make sim CORNER=ss_hot MODE=ap IS1=28 IS2=13` at commit 769eee8) |
 | `make layout` | draws the MCCTA core: `layout/mccta.tcl` in Magic, into `build/layout/mccta.mag` |
 | `make lvs` | DRC (Magic and KLayout) and netgen LVS of the drawn core (`signoff run signoff/mccta.toml --only drc,lvs`) |
 | `make pex CORNER=` | extracts the core (C only, `signoff extract`) and runs the band-pass at the mid codes on it |
@@ -68,6 +40,7 @@ On a fresh machine of this project's kind (ngspice 45, xschem, Magic, netgen, KL
 | `make signoff` | both sign-offs alone |
 | `make model CORNER=` | the `model` bench at one corner: block measurements on the extracted core, the Verilog-A model's fit and calibration, its parameters, and its f0 against the transistors' at the tuned codes and the code ends |
 | `make tune F0=12e6 Q=1 [CORNER=]` | IS1 for f0, then IS2 for Q, predicted by the model; the transistors then give f0 and Q at those codes, with their errors (it fails beyond 3 % in f0 or 10 % in Q); an F0 outside 5.986 to 22.01 MHz, the lowest and highest f0 of the `range` bench over the corners (run R6), stops it at once with one message, before any simulation; an F0 or Q out of the model's reach at the corner, Q <= 0 or an unknown corner stops it with a message |
+| `make tune MODE=ap F0=12e6 [CORNER=]` | all-pass: IS1 by the band-pass trim on the transistors, then IS2 on its all-pass law for the flattest magnitude; prints the codes, `ap_ripple_db` and `ap_phase_deg` (2 min 22 s at tt on one core, at commit 769eee8) |
 | `make sweep-tuning [CORNER=]` | the model's f0 and Q over all 32 x 16 code pairs into `doc/tuning/sweep_CORNER.txt` (its header names the commit; pairs with no f0 or Q marked `none`) |
 | `tclsh scripts/datasheet.tcl RUN` | the datasheet's tables of figures from a whole sign-off run's `values.csv` |
 
@@ -99,8 +72,8 @@ where the core is extracted, because the cells around it (DAC, router, buffers) 
 | `flow/` | the decoder's ORFS configuration and SDC (sky130hd) |
 | `spice/` | the levels above, by hand: `mccta.spice` (the core), `penmix.spice` (the filter), `wires.spice` (estimated wiring between the blocks) |
 | `layout/` | `mccta.tcl`, the Magic script that draws the core with the kit's device generators |
-| `benches/` | ngspice decks of the filter and of each block, and `post.tcl`, which turns their raw files into figures |
-| `scripts/` | the trim search and the runs behind the `tuned`, `sim` and `notch` benches; the decoder's bench, flow report and gate-netlist generator (`logic`, `flow`, `flow_sta`, `gates`); the block fixture, model fit and the `model` and `model_core` benches (`blocks`, `model`, `modelbench`, `modelcore`); the datasheet's tables; the crossings run; the layout PNG and the datasheet's plots (Tcl, gnuplot, two Python scripts for KLayout) |
+| `benches/` | every bench: ngspice decks of the filter and of each block, the Tcl benches that run several decks (`tuned`, `sim`, `allpass`, `notch`, `model`, `model_core`, `logic`, `flow`) and `post.tcl`, which turns raw files into figures |
+| `scripts/` | the tools: the trim search (`penmix.tcl`), the block fixture and model fit (`blocks`, `model`), the flow report and gate-netlist generator (`flow_sta`, `gates`), the datasheet's tables, the crossings run, the layout PNG and the datasheet's plots (Tcl, gnuplot, two Python scripts for KLayout) |
 | `meas/` | the measurements as product code (Tcl): raw-file reader, band-pass f0 and Q, notch, THD, noise |
 | `tests/` | tcltests of `meas/` on RLC netlists run through ngspice and on files that must be refused; the planted faults |
 | `doc/` | `datasheet.md`, `design_review.rst` (every review finding with its run, figure and status), `failures.md` (design failures met), `crossings.md`, `plots/`, `tuning/` (the model's maps) |

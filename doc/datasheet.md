@@ -1,22 +1,34 @@
 # PENMIX datasheet
 
-Tunable continuous-time biquad for SKY130 (sky130A, 1.8 V devices): low-pass, band-pass, high-pass and notch
-at a 12 MHz pole with Q = 1, for a receiver's baseband channel filter.
+Tunable continuous-time biquad for SKY130 (sky130A, 1.8 V devices): low-pass, band-pass, high-pass, notch
+and all-pass at a 12 MHz pole with Q = 1, for a receiver's baseband channel filter, with a power-down pin.
 
 ## The design
 
 PENMIX is a single-MCCTA mixed-mode biquad: one modified current-conveyor transconductance amplifier (a CCII
 whose follower copies Y to X and whose CCII+ copies carry X's current to Z1, Z2 and Z3, with two
 transconductors gm1 from Z1 and gm2 from Z2 back into Y), two grounded MIM capacitors and two poly resistors,
-on one 1.71 to 1.89 V supply from -20 to 85 C. Two mode pins put the input on the foot of C2, R1 or R2 and
+on one 1.71 to 1.89 V supply from -20 to 85 C. Three mode pins put the input on the feet of C2, R1 or R2 and
 read z1 or z2 through a source-follower buffer. f0 is trimmed first, by a 5-bit code that switches slices of
 a segmented gm1 (N = 8 + code slices, each on its own 9 uA DAC unit, so f0 goes as N^(1/2)); then Q, by a
 4-bit current DAC into gm2 (IS2 = (4 + code) x 12 uA), which leaves f0 where it is. The MCCTA core is drawn
 in Magic Tcl and the filter is signed off on its extraction; a Verilog-A model of the MCCTA, fitted to block
 measurements of that extraction, predicts the trim codes.
 
+```
+ in ──[inroute]── v1 ─ C2 ─ z1 ──────────┐                vref (0.9 V behind 10 kohm)
+           │  └── v2 ─ R1 ─ z2 ──────────┼─[outsel]─[outbuf]── out (2 pF)   │
+           │  └── v3 ─ R2 ─ x            │  z1 in low-pass,             [vcmbuf]── vcm: feet of R1, R2, C2;
+ m2,m1,m0,pd ─[modedec] (s1..s3, sz1,    │  z2 otherwise                   │       gm2's reference
+                         ap, pd)         │                                 └────── ref1 (vcm + 0.2 V): gm1's
+   mccta: [ccii] y → x, CCII+ copies to z1 z2 z3 ── [gm1] z1 → y, [gm2] z2 → y ── y ── C1 ── vss
+   iref 10 uA ─[biasdac]─ is1b[4:0] → six gm1 slice-group tails, is2b[3:0] → IS2 (gm2 tail), nb, pb  z3 → iz3
+```
+
     D(s) = s^2 C1 C2 R2 + s alpha2 beta gamma2 gm2 R1 C2 + alpha1 beta gamma1 gm1
     w0 = sqrt(alpha1 beta gamma1 gm1 / (C1 C2 R2)),   Q = sqrt(alpha1 beta gamma1 gm1 C1 R2 / C2) / (alpha2 beta gamma2 gm2 R1)
+
+The band-pass bandwidth w0/Q does not depend on gm1, so IS1 trims f0 and then IS2 trims Q.
 
 ## Pins and operating conditions
 
@@ -27,15 +39,25 @@ measurements of that extraction, predicts the trim codes.
 | out | output | the selected response through the output buffer, into up to 2 pF |
 | vref | input | the system's 0.9 V behind 10 kohm; filtered on chip by vcmbuf |
 | iref | input | 10 uA into the chip |
-| m1, m0 | static logic | 00 low-pass (read at z1), 01 band-pass, 10 high-pass, 11 notch (read at z2) |
+| m2, m1, m0 | static logic | the response (table below) |
+| pd | static logic | 1: standby; 0: running |
 | is1b4..is1b0 | static logic | f0 trim, code 0 to 31: N = 8 + code gm1 slices |
-| is2b3..is2b0 | static logic | Q trim, code 0 to 15: IS2 = (4 + code) x 12 uA |
+| is2b3..is2b0 | static logic | Q trim, code 0 to 15: IS2 = (4 + code) x 12 uA; in all-pass IS2 = 9 + 20 x code uA |
 | iz3 | output | the Z3 current (the current-mode output), to be held near 0.9 V by its load |
 
+Logic pins are static levels, 0 or vdd.
+
+| m2 m1 m0 | response | input on | read at |
+|---|---|---|---|
+| 0 0 0 | low-pass | R1's foot (v2) | z1 |
+| 0 0 1 | band-pass | C2's foot (v1) | z2 |
+| 0 1 0 | high-pass | R2's foot (v3) | z2 |
+| 0 1 1 | notch | R1's foot (v2) | z2 |
+| 1 x x | all-pass | C2's and R1's feet (v1, v2) | z2 |
+
 The mode decoder is logic (rtl/modedec.sv) placed and routed by the kit's stock OpenROAD flow on sky130hd; the
-filter simulates its gate netlist on the kit's cells. Codes and modes are static levels: a code change settles
-within 1 us (dac_settle, dac2_settle) with every gm1 slice group and gm2 above half their current during the
-step (codestep rows).
+filter simulates its gate netlist on the kit's cells. A code change settles within 1 us (dac_settle,
+dac2_settle) with every gm1 slice group and gm2 above half their current during the step (codestep rows).
 
 ## Figures
 
@@ -165,6 +187,40 @@ sweep-tuning CORNER=tt` at commit 048b7b9, as its header says), with the pairs t
 
 ![f0 and Q over the trim codes](plots/tuning_map.png)
 
+## Power-down
+
+With pd = 1 the decoder opens every input switch, so each foot of C2, R1 and R2 sits on vcm through its
+switch's vcm side, and writes pd and its complement to the blocks. The bias DAC switches iref to vdd (the
+system's 10 uA returns to vdd), cuts its reference and holds nb at vss and pb at vdd, which stops every tail
+and sink mirrored from them. vcmbuf cuts its follower, level-shift and ref1 branches with series switches
+and holds vcm on vref through a switch; its filtered bias lines keep their charge. outsel opens both paths
+and pulls outbuf's input low, and outbuf holds `out` low. On release vcmbuf closes its cuts only once nb is
+back, so the servo starts from vref.
+
+The `pd` bench runs the filter in band-pass at codes 16/8, puts it in standby from 5 to 35 us, wakes it,
+then changes to low-pass at codes 11/5 during a second standby (75 to 105 us). `standby_ua` is the supply
+current from vdd late in each standby window; `wake_us` runs from pd falling until vcm, y, x and `out` stay
+within 10 mV of their final levels and the supply current within 1 % of its own; `wake_change_us` is the
+same after the change. Rows standby_tt, standby, wake and wake_change are in the tables above.
+
+PDTABLE
+
+## All-pass
+
+With m2 = 1 the input goes on the feet of C2 and R1 and `out` reads z2. The response is all-pass when the
+poles' Q equals 1/(w0 R1 C2), 1.02 with the nominal passives at 12 MHz. IS1 keeps the band-pass trim's code and m2 puts the IS2 DAC on its all-pass law, 9 + 20 x code
+uA (8.65 to 311.9 uA at tt in `blk_biasdac`), which covers the 39 to 264 uA that flatness needs from ff_cold
+to ss_hot. IS2 is then trimmed for the flattest magnitude from 1 to 48 MHz (`make tune MODE=ap`). The poles'
+Q follows the passives, as 1/(w0 R1 C2) does.
+
+APTABLE
+
+The zeros sit about 4.5 % under the poles at tt (11.50 MHz against the band-pass peak's 12.04 MHz), moved
+by the loops' net excess phase, which also limits the notch's depth; the ripple and the phase at 12 MHz miss
+their limits at most corners (What is not met). Inside the loop y and x swing about twice as far as in
+band-pass at f0, so the all-pass takes half the band-pass's input for the same distortion: THD at tt, codes
+11/4, is 10.7 % at 200 mV peak-to-peak, 1.69 % at 100 mV and 0.63 % at 50 mV (run S6).
+
 ## The model
 
 `model/mccta.va` (OpenVAF, loaded as OSDI) is the MCCTA as its equations: the follower's gain beta with X's
@@ -230,13 +286,16 @@ at an IS2 DAC unit (47.5 mV, R7; pending, three attempts).
 - gm2: an lvt pair 19/2 in deep n-well with its body on the tail (no body effect at 0.9 V in), pfet_lvt mirror
   12/1; tail IS2 = 48 to 228 uA so that ss_hot reaches Q = 1.
 - DACs: binary NMOS mirrors from the 10 uA reference, drain-switched with slow gate drivers so a code step
-  never leaves a tail without current; units 36/1 (IS1) and 48/1 (IS2).
+  never leaves a tail without current; units 36/1 (IS1) and 48/1 (IS2). In all-pass the IS2 DAC's four always-on
+  units are off, each weight gains a 9 uA unit beside each of its 12 uA units, and a 9 uA unit sets the
+  offset: 9 + 20 x code uA by design (dac_ap_dnl and dac_ap_monotonic judge it).
 - Router: lvt transmission gates (nfet 33/0.15 in deep n-well, pfet 250/0.35), each device's body on its own
   side: Ron 43.7 ohm at most at ss over 0.9 +- 0.15 V (inroute_ron, R7).
 - Output buffer: an lvt NMOS source follower 80/0.25 in deep n-well, body on its source, on a 300 uA sink.
 - vcmbuf: a flipped-voltage follower with a servo, about 110 pF of MOS capacitance by the schematic's sizes
-  for the reference's filter, the servo's pole and a snubber; vcm's impedance is 11.1 ohm at most at 12 MHz
-  (vcm_zo, R7).
+  for the reference's filter, the servo's pole and a snubber; vcm's impedance is at most 12 ohm at 12 MHz
+  (vcm_zo). Series pfet cuts in the follower, servo-shift and ref1 branches drop 57 to 90 mV, 4 to 8 mV and
+  12 to 23 mV running (the block bench at the five corners, run B2).
 
 **Output common-mode level.** `out` sits at the source follower's drop below the node it reads: z2 at 0.9 V in
 band-pass, high-pass and notch, z1 at ref1 (~1.1 V) in low-pass. At the mid codes (the `modes` bench, R7):
@@ -271,7 +330,7 @@ highest, with its larger band-pass gain at f0.
 
 The filter is the subcircuit `penmix` of `spice/penmix.spice`, with the pins of the table above in this order:
 
-    Xf vdd vss in out vref iref m1 m0 is1b4 is1b3 is1b2 is1b1 is1b0 is2b3 is2b2 is2b1 is2b0 iz3 penmix
+    Xf vdd vss in out vref iref m2 m1 m0 pd is1b4 is1b3 is1b2 is1b1 is1b0 is2b3 is2b2 is2b1 is2b0 iz3 penmix
 
 `spice/penmix.spice` includes `spice/wires.spice` (the estimated wiring between the blocks) from its own
 folder. Before it, the deck includes the kit's models and standard cells (the decoder is a gate netlist), the
@@ -294,7 +353,7 @@ ngspice needs `set ngbehavior=hsa` in a `.spiceinit` beside the deck for the kit
     .include spice/penmix.spice
 
 The system supplies vref as 0.9 V behind 10 kohm, 10 uA into iref, a load holding iz3 near 0.9 V, the input
-at a DC level of 0.9 V and static levels on the mode and code pins (0 or vdd). Such a deck, band-pass at codes
+at a DC level of 0.9 V and static levels on the mode, pd and code pins (0 or vdd). Such a deck, band-pass at codes
 11/6 with the schematic core at tt, gives its peak at 12.3 MHz (a scratch run at commit 20483bb); the tuned
 codes of the other corners are in "Tuned codes" above.
 
@@ -340,5 +399,5 @@ analysis only and not simulated: offset half-pairs at the same gm and current ra
 its tail node (2.1 % inside the filter): in a scratch run an ideal tail gave 1.65 % THD at ss where the DAC's
 tail gave 1.87 %, so a cascoded IS1 output is the next step; it is not built in this release.
 
-Power-down (the pd pin), the all-pass response (m2), the whole filter drawn as one macro and the large-signal
-model are not built yet; each stands in `signoff/pending`.
+The whole filter drawn as one macro and the large-signal model are not built yet; each stands in
+`signoff/pending`.

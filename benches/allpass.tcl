@@ -9,14 +9,14 @@ lassign [penmix::trim $f0 1.0 16 8] c1 c2bp
 puts "is1_code = $c1"
 puts "bp_is2_code = $c2bp"
 
-# the band-pass law's tuned code guides the start
+# start from the band-pass code
 set c2 [penmix::ap_trim $c1 [expr {min(13, max(2, $c2bp))}] $f0]
 set r [penmix::ap $c1 $c2 $f0]
 puts "ap_is2_code = $c2"
 puts [format "ap_ripple_db = %.3f" [dict get $r ripple_db]]
 puts [format "ap_phase_deg = %.2f" [dict get $r phase_deg]]
 
-# the poles' Q and f0 at those codes, from the band-pass response
+# pole q and f0
 set b [penmix::bp $c1 $c2]
 puts [format "ap_q = %.4f" [dict get $b q]]
 puts [format "ap_pole_mhz = %.4f" [expr {[dict get $b f0] / 1e6}]]

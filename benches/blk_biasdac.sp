@@ -1,4 +1,4 @@
-blk_biasdac: trim DAC currents at every code, DNL, monotonicity and settling after a code step
+blk_biasdac: trim DAC currents
 .param vo=0.3
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
@@ -19,23 +19,23 @@ Vc2 c2 0 pwl(0u 0 2u 0 2.01u 0 4u 0 4.01u 0 6u 0 6.01u 0 8u 0 8.01u {vdd} 10u {v
 Vc1 c1 0 pwl(0u 0 2u 0 2.01u 0 4u 0 4.01u {vdd} 6u {vdd} 6.01u {vdd} 8u {vdd} 8.01u 0 10u 0 10.01u 0 12u 0 12.01u {vdd} 14u {vdd} 14.01u {vdd} 16u {vdd} 16.01u 0 18u 0 18.01u 0 20u 0 20.01u {vdd} 22u {vdd} 22.01u {vdd} 24u {vdd} 24.01u 0 26u 0 26.01u 0 28u 0 28.01u {vdd} 30u {vdd} 30.01u {vdd} 32u {vdd} 32.01u 0 34u 0 34.01u 0 36u 0 36.01u {vdd} 38u {vdd} 38.01u {vdd} 40u {vdd} 40.01u 0 42u 0 42.01u 0 44u 0 44.01u {vdd} 46u {vdd} 46.01u {vdd} 48u {vdd} 48.01u 0 50u 0 50.01u 0 52u 0 52.01u {vdd} 54u {vdd} 54.01u {vdd} 56u {vdd} 56.01u 0 58u 0 58.01u 0 60u 0 60.01u {vdd} 62u {vdd} 62.01u {vdd} 64u {vdd})
 Vc0 c0 0 pwl(0u 0 2u 0 2.01u {vdd} 4u {vdd} 4.01u 0 6u 0 6.01u {vdd} 8u {vdd} 8.01u 0 10u 0 10.01u {vdd} 12u {vdd} 12.01u 0 14u 0 14.01u {vdd} 16u {vdd} 16.01u 0 18u 0 18.01u {vdd} 20u {vdd} 20.01u 0 22u 0 22.01u {vdd} 24u {vdd} 24.01u 0 26u 0 26.01u {vdd} 28u {vdd} 28.01u 0 30u 0 30.01u {vdd} 32u {vdd} 32.01u 0 34u 0 34.01u {vdd} 36u {vdd} 36.01u 0 38u 0 38.01u {vdd} 40u {vdd} 40.01u 0 42u 0 42.01u {vdd} 44u {vdd} 44.01u 0 46u 0 46.01u {vdd} 48u {vdd} 48.01u 0 50u 0 50.01u {vdd} 52u {vdd} 52.01u 0 54u 0 54.01u {vdd} 56u {vdd} 56.01u 0 58u 0 58.01u {vdd} 60u {vdd} 60.01u 0 62u 0 62.01u {vdd} 64u {vdd})
 X1 iref a4 a3 a2 a1 a0 c3 c2 c1 c0 0 vdd 0 vdd oa o4 o3 o2 o1 o0 oq nb pb vdd 0 biasdac
-* all-pass law on its own instance
+* all-pass law instance
 Iref3 vdd iref3 10u
 Voq3 oq3 0 {vo}
 X3 iref3 a4 a3 a2 a1 a0 c3 c2 c1 c0 vdd 0 0 vdd oa3 oa3 oa3 oa3 oa3 oa3 oq3 nb3 pb3 vdd 0 biasdac
 Voa3 oa3 0 {vo}
-* standby on its own supply, iref's 10 uA from that supply too
+* standby instance, own supply
 Vdd4 vdd4 0 {vdd}
 Iref4 vdd4 iref4 10u
 Vo4s o4s 0 {vo}
 X4 iref4 vdd4 vdd4 vdd4 vdd4 vdd4 vdd4 vdd4 vdd4 vdd4 0 vdd4 vdd4 0 o4s o4s o4s o4s o4s o4s o4s nb4 pb4 vdd4 0 biasdac
-* a second instance at codes 31 and 15, all six IS1 tails on one source, for the compliance check
+* compliance instance at top codes
 Iref2 vdd iref2 10u
 Vlo lo 0 0.3
 Vl1 lo l1 0
 Vl2 lo l2 0
 X2 iref2 vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 vdd 0 vdd l1 l1 l1 l1 l1 l1 l2 nb2 pb2 vdd 0 biasdac
-* gear: the trapezoidal rule at a 5 ns step rings point to point on the output currents after a code edge
+* use gear, as the trapezoidal rule rings point to point on the output currents after a code edge.
 .options method=gear
 .control
 set num_threads=1
@@ -43,7 +43,7 @@ op
 let nb_v = v(nb)
 let pb_vsg_v = v(vdd) - v(pb)
 let iref_v = v(iref)
-* reference and bias legs, iref included: the supply feeds those of both instances alone (the outputs draw from their own sources)
+* bias legs per instance
 let idd_bias_ua = -i(vdd) * 1e6 / 3
 echo "nb_v = $&nb_v"
 echo "pb_vsg_v = $&pb_vsg_v"
@@ -228,11 +228,11 @@ echo "is2ap_lsb_ua = $&is2ap_lsb_ua"
 echo "is2ap_offset_lsb = $&is2ap_offset_lsb"
 echo "is2ap_dnl_lsb = $&is2ap_dnl_lsb"
 echo "monotonic_ap = $&monotonic_ap"
-* standby: the fourth instance's supply current, late in the run
+* standby current, late
 meas tran i4avg avg i(vdd4) from=60u to=64u
 let standby_na = -i4avg * 1e9
 echo "standby_na = $&standby_na"
-* IS1 15 -> 16 at 32 us; IS2 7 -> 8 at 16 us
+* settling after the major carries
 let ifin = is1[16]
 meas tran is1_step_min_ua min i1 from=32u to=33.99u
 let err = abs(i1 - ifin) - 0.01 * ifin
@@ -245,7 +245,7 @@ let err2 = abs(i2 - ifin2) - 0.01 * ifin2
 meas tran tset2 when err2 = 0 cross=last from=16u to=17.99u
 let settle2_ns = (tset2 - 16u) * 1e9
 echo "settle2_ns = $&settle2_ns"
-* compliance at the top codes (the second instance): outputs at 0.1 V against 0.3 V
+* compliance at top codes
 dc Vlo 0.1 0.3 0.2
 let h1 = -i(vl1)
 let h2 = -i(vl2)

@@ -26,7 +26,7 @@ op
 let vd = v(hi)
 let bad = 0
 
-* expected levels, codes 0000 to 1111
+* expected levels per code
 compose e_s1 values 0 0 1 0 0 0 0 0 1 0 1 0 1 0 1 0
 compose e_s2 values 1 0 0 0 0 0 1 0 1 0 1 0 1 0 1 0
 compose e_s3 values 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0 0

@@ -1,16 +1,17 @@
-blk_outbuf: output buffer gain, bandwidth, third harmonic and sink headroom into 2 pF; standby current
+blk_outbuf: output buffer
 Vdd vdd 0 {vdd}
 Iref vdd nb 10u
 XMref nb nb 0 0 sky130_fd_pr__nfet_01v8 L=1 W=40 nf=4 ad=11.6 as=14.5 pd=49.16 ps=61.45 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 Vin inp 0 dc {vcm} ac 1 sin({vcm} 0.124 12e6)
 X1 inp out nb 0 vdd vdd 0 outbuf
 Cl out 0 2p
-* standby: a second buffer on its own supply; pd from 2 to 22 us, its input pulled low as outsel does,
-* nb as the bias DAC gives it (reference cut, nb held at vss)
+* standby buffer, own supply
 Vdd2 vdd2 0 {vdd}
 Vpd pd 0 pwl(0 0 2u 0 2.001u {vdd} 22u {vdd} 22.001u 0)
 Vpdb pdb 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 22u 0 22.001u {vdd})
+* input held low in standby
 Vin2 inp2 0 pwl(0 {vcm} 2u {vcm} 2.001u 0 22u 0 22.001u {vcm})
+* nb as biasdac gives it
 Iref2 vdd2 nb2 pwl(0 10u 2u 10u 2.001u 0 22u 0 22.001u 10u)
 XMref2 nb2 nb2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=40 nf=4 ad=11.6 as=14.5 pd=49.16 ps=61.45 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 XMnbo nb2 pd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
@@ -61,7 +62,7 @@ alter vin dc = 1.1
 op
 let out_z1_v = v(out)
 echo "out_z1_v = $&out_z1_v"
-* running, then standby from 2 us
+* standby from 2 us
 option method=gear
 save vdd2#branch out2
 tran 2n 22u 0 20n

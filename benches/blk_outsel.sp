@@ -1,31 +1,31 @@
-blk_outsel: load on z1 and z2, on-resistance and thermal noise of the output select into the output buffer; standby
+blk_outsel: output select
 .options sparse
 Vdd vdd 0 {vdd}
 Vdd2 vdd2 0 {vdd}
 Vbb vbb 0 {vdd}
 Vdb vdb 0 {vdd}
-* nb as the bias DAC gives it: its reference cut and nb held at vss in standby
+* nb as biasdac gives it
 Iref vdb nb pwl(0 10u 2u 10u 2.001u 0 22u 0 22.001u 10u)
 XMref nb nb 0 0 sky130_fd_pr__nfet_01v8 L=1 W=40 nf=4 ad=11.6 as=14.5 pd=49.16 ps=61.45 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 XMnbo nb pd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-* standby from 2 to 22 us, 1 ns edges
+* standby 2 to 22 us
 Vpd pd 0 pwl(0 0 2u 0 2.001u {vdd} 22u {vdd} 22.001u 0)
 Vpdb pdb 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 22u 0 22.001u {vdd})
 Vz1 z1s 0 {vcm + 0.22}
 Vz2 z2s 0 {vcm}
 Va1 z1s z1 0 ac 0
 Va2 z2s z2 0 ac 0
-* X1: z2 selected; each select on its own supply, the buffers on a third
+* z2 selected, own supply
 X1 z1 z2 y1 0 vdd pd pdb vdd 0 outsel
 XB1 y1 out1 nb pd pdb vbb 0 outbuf
 Cl1 out1 0 2p
-* X2: z1 selected, on its own copies of z1 and z2
+* z1 selected, own copies
 Vb1 z1s z1b 0 ac 0
 Vb2 z2s z2b 0 ac 0
 X2 z1b z2b y2 vdd2 0 pd pdb vdd2 0 outsel
 XB2 y2 out2 nb pd pdb vbb 0 outbuf
 Cl2 out2 0 2p
-* 1 uA through each selected path for Ron (into the buffer gate side)
+* ron test currents
 Ir1 y1 0 1u
 Ir2 y2 0 1u
 .control
@@ -61,7 +61,7 @@ setplot previous
 let vn = onoise_spectrum[1] * 1e9
 echo "vn_y_nv = $&vn"
 alter va2 ac = 0
-* running, then standby from 2 us: both paths open, y low (the Ron test currents off)
+* standby without test currents
 alter ir1 dc = 0
 alter ir2 dc = 0
 option method=gear

@@ -1,19 +1,19 @@
-blk_vcmbuf: vcm buffer DC levels, output impedance, noise, load range, supply current, standby and wake-up
+blk_vcmbuf: vcm buffer
 .options sparse
 Vdd vdd 0 {vdd}
 Vdb vdb 0 {vdd}
-* nb as the bias DAC gives it: its reference cut and nb held at vss in standby
+* nb as biasdac gives it
 Iref vdb nb pwl(0 10u 5u 10u 5.001u 0 35u 0 35.001u 10u)
 XMref nb nb 0 0 sky130_fd_pr__nfet_01v8 L=1 W=40 nf=4 ad=11.6 as=14.5 pd=49.16 ps=61.45 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 XMnbo nb pd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-* standby from 5 to 35 us, 1 ns edges
+* standby 5 to 35 us
 Vpd pd 0 pwl(0 0 5u 0 5.001u {vdd} 35u {vdd} 35.001u 0)
 Vpdb pdb 0 pwl(0 {vdd} 5u {vdd} 5.001u 0 35u 0 35.001u {vdd})
 Vsrc vsys 0 {vcm} ac 1
 R10k vsys vref 10k
 X1 vref vcm ref1 nb pdb vdd 0 vcmbuf
 Iload 0 vcm dc 0 ac 1 pulse(0 100u 100n 1n 1n 200n 1)
-* the vcm-side switches of inroute: ~0.7 pF at its vcm pin at every corner (c_vcm_pf of blk_inroute); 1 pF
+* inroute's vcm side, ~0.7 pF
 Cload vcm 0 1p
 .control
 set num_threads=1
@@ -75,7 +75,7 @@ let vn = onoise_spectrum[1] * 1e9
 echo "vn_vcm_nv = $&vn"
 let vr = onoise_r10k[1] * 1e9
 echo "vn_r10k_nv = $&vr"
-* running, standby from 5 us, wake at 35 us with nb restored
+* standby and wake-up
 option method=gear
 save vcm ref1 vref pd vdd#branch
 tran 2n 80u 0 20n

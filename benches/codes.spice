@@ -1,5 +1,3 @@
-* PENMIX bench code pins: static logic levels from the parameters c1 (IS1 code 0..31) and c2 (IS2 code
-* 0..15), bit by bit.
 Vc14 is1b4 0 {vdd*(floor(c1/16) - 2*floor(c1/32))}
 Vc13 is1b3 0 {vdd*(floor(c1/8) - 2*floor(c1/16))}
 Vc12 is1b2 0 {vdd*(floor(c1/4) - 2*floor(c1/8))}

@@ -1,4 +1,4 @@
-PENMIX dac_mm: both trim DACs at every code, DC, for DNL and monotonicity under mismatch
+PENMIX dac_mm: trim DACs under mismatch
 .param vo=0.3
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
@@ -9,7 +9,7 @@ Vo2 o2 0 {vo}
 Vo1 o1 0 {vo}
 Vo0 o0 0 {vo}
 Voq oq 0 {vo}
-* code 0 to 31 on IS1, its four low bits on IS2
+* one sweep for both dacs
 Vcd cd 0 0
 Ba4 a4 0 v = {vdd} * (floor((v(cd) + 0.5) / 16) - 2 * floor((v(cd) + 0.5) / 32))
 Ba3 a3 0 v = {vdd} * (floor((v(cd) + 0.5) / 8) - 2 * floor((v(cd) + 0.5) / 16))

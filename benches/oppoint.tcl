@@ -1,4 +1,4 @@
-# ngspice silently turns a failed operating point into a transient one, so each node has a window
+# ngspice silently turns a failed operating point into a transient one, so each node has a window.
 namespace eval oppoint {
     variable windows {vcm {0.88 0.92} ref1 {1.0 1.3} y {0.7 1.1} x {0.7 1.1} z1 {0.8 1.4} z2 {0.7 1.1}}
 }

@@ -1,4 +1,4 @@
-PENMIX pd: standby current and wake-up, then wake-up after a code and mode change made in standby
+PENMIX pd: standby and wake-up
 .include spice/mccta.spice
 .include spice/penmix.spice
 Vdd vdd 0 {vdd}
@@ -8,7 +8,8 @@ Iref vdd iref 10u
 Vz3 iz3 0 {vcm}
 Vsrc src 0 {vcm}
 Rsrc src in 50
-* standby 5 to 35 us and 75 to 105 us; band-pass at 16/8, then low-pass at 11/5 from 85 us
+* two standby windows
+* band-pass 16/8, then low-pass 11/5
 Vpd pd 0 pwl(0 0 5u 0 5.001u {vdd} 35u {vdd} 35.001u 0 75u 0 75.001u {vdd} 105u {vdd} 105.001u 0)
 Vm2 m2 0 0
 Vm1 m1 0 0
@@ -24,7 +25,7 @@ Vc21 is2b1 0 0
 Vc20 is2b0 0 pwl(0 0 85u 0 85.001u {vdd})
 Xdut vdd 0 in out vref iref m2 m1 m0 pd is1b4 is1b3 is1b2 is1b1 is1b0 is2b3 is2b2 is2b1 is2b0 iz3 penmix
 Cload out 0 2p
-* gear: the trapezoidal rule rings point to point on the supply current
+* use gear, as the trapezoidal rule rings point to point on the supply current.
 .options method=gear
 .save v(xdut.vcm) v(xdut.y) v(xdut.x) v(out) v(xdut.z1) v(xdut.z2) v(xdut.ref1) v(xdut.nb) i(vdd)
 .control
@@ -41,7 +42,7 @@ foreach n vcm y x z1 z2 ref1 nb
 end
 meas tran sb_out avg v(out) from=30u to=35u
 
-* wake-up: settled within 10 mV, supply within 1 %
+* wake-up within 10 mV and 1 %
 meas tran fv_a avg v(xdut.vcm) from=69u to=74u
 meas tran fy_a avg v(xdut.y) from=69u to=74u
 meas tran fx_a avg v(xdut.x) from=69u to=74u

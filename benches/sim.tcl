@@ -14,7 +14,7 @@ set m [dict get $penmix::modes $mode]
 proc say {line} { puts $line; flush stdout }
 
 penmix::setup
-# the notch's tone below its notch
+# notch tone below the notch
 set fin [expr {$mode eq "notch" ? 1.2e6 : 12e6}]
 set r [penmix::bp $c1 $c2]
 set f0 [dict get $r f0]

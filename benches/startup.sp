@@ -1,5 +1,4 @@
-PENMIX startup: from a 1 us supply ramp at the mid codes (IS1 16, IS2 8, band-pass), the time until vcm, y, x and out stay settled
-* latched: a final level outside the window the filter relies on prints settle_us = 1000
+PENMIX startup: settling after a supply ramp
 .param c1=16 c2=8 mode=1
 .include spice/mccta.spice
 .include spice/penmix.spice
@@ -57,6 +56,7 @@ end
 let bad = (abs(v(xdut.vcm) - f_vcm) gt 0.01) + (abs(v(xdut.y) - f_y) gt 0.01) + (abs(v(xdut.x) - f_x) gt 0.01) + (abs(v(out) - f_out) gt 0.01)
 meas tran tset when bad=0.5 cross=last
 let settle_us = tset * 1e6
+* latched start reads 1000
 if latched gt 0
   let settle_us = 1000
 end

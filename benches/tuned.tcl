@@ -1,9 +1,8 @@
-# headroom devices found by walking the netlist under test
 source [file join [file dirname [info script]] .. scripts penmix.tcl]
 
+# headroom devices from the netlist
 namespace eval headroom {}
 
-# Subcircuits of a netlist text: dict name -> {ports {..} inst {{name nodes subckt} ...}}.
 proc headroom::subckts {text} {
     regsub -all {\n\+} $text { } text
     set subs [dict create]; set cur ""
@@ -29,7 +28,7 @@ proc headroom::subckts {text} {
 
 proc headroom::readfile {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }
 
-# MOS devices under an instance of subckt `sub` at path `path`: list of {device-name block drain source}.
+# mos devices under an instance
 proc headroom::devices {subs sub path block} {
     set out {}
     foreach i [dict get $subs $sub inst] {
@@ -45,7 +44,7 @@ proc headroom::devices {subs sub path block} {
     return $out
 }
 
-# the drawn core's extraction is flat: its devices are told apart by the nets they touch
+# the core's extraction is flat, so its devices are told apart by their nets.
 proc headroom::block_of {nodes} {
     foreach n $nodes {
         if {[regexp {^xgm1_|^is1[ag]|^o1$} $n]} { return gm1 }
@@ -54,8 +53,7 @@ proc headroom::block_of {nodes} {
     return ccii
 }
 
-# ccii, gm1, gm2 and the DAC's current sources: units on nb whose drains reach an output, directly or
-# through a drain switch (the switches themselves run in triode)
+# devices held in saturation
 proc headroom::all {} {
     set subs [headroom::subckts "[headroom::readfile [file join $penmix::root spice mccta.spice]]\n[headroom::readfile $::env(SIGNOFF_NETLIST)]"]
     foreach need {mccta biasdac} {
@@ -73,6 +71,7 @@ proc headroom::all {} {
         set block [dict get {ccii ccii ota_gm1 gm1 ota_gm2 gm2} $s]
         lappend devs {*}[headroom::devices $subs $s xdut.xcore.$name $block]
     }
+    # only the dac's units on nb count, as its switches run in triode.
     foreach d [headroom::devices $subs biasdac xdut.xdac dac] {
         if {[lindex $d 4] eq "nb" && [regexp {^(is[12]([ag][0-9]*)?|d[12]_[0-9]+)$} [lindex $d 2]]} { lappend devs $d }
     }
@@ -88,10 +87,10 @@ puts "is2_code = $c2"
 puts [format "f0_mhz = %.4f" [expr {[dict get $r f0] / 1e6}]]
 puts [format "q = %.4f" [dict get $r q]]
 puts [format "gain_db = %.3f" [dict get $r gain_db]]
-# the operating point these figures rely on
+# operating point at the trim
 dict for {node v} [dict get $r op] { puts [format "op_%s_v = %.4f" $node $v] }
 
-# least Vds - Vdsat of each device and its mean current over the measured periods
+# headroom and mean current
 set fin 12e6
 set from [expr {$penmix::thd_settle / $fin}]
 set to [expr {($penmix::thd_settle + $penmix::thd_nper) / $fin}]
@@ -119,7 +118,7 @@ set seen 0
 foreach {- k h i} [regexp -all -inline -line {^hr (\d+) (\S+) (\S+)\s*$} $log] {
     incr seen
     if {![string is double -strict $h] || ![string is double -strict $i]} { penmix::fail "device [lindex $devs $k 0]: no margin read ($h, $i)" }
-    # an off DAC unit carries no current and has no saturation to keep
+    # skip off dac units
     if {$i < 1e-6} { continue }
     set b [lindex $devs $k 1]
     if {![info exists blk($b)] || $h < $blk($b)} { set blk($b) $h }
@@ -146,5 +145,5 @@ if {$seen != 4} { penmix::fail "swings read for $seen of 4 nodes" }
 
 set vn [penmix::noise $c1 $c2 1]
 puts [format "vn_uvrms = %.2f" $vn]
-# each block's share of that noise, summed in power
+# noise share per block
 dict for {b v} [penmix::noise_shares $c1 $c2 1] { puts [format "vn_%s_uvrms = %.2f" $b $v] }

@@ -30,7 +30,7 @@ module modedec (
         endcase
     end
 
-    // standby clears every switch whatever the mode pins do
+    // standby clears every switch
     assign {s1, s2, s3, sz1, ap} = mode & {5{~pd}};
     assign pdo = pd;
 

@@ -1,12 +1,10 @@
-# The block measurements the model is fitted to, on the netlist under test: the mccta with its ports held
-# by sources at the filter's own operating point, the router's switches and vcm's output impedance.
 namespace eval blocks {
     variable f_lo 1e6
     variable f_hi 12e6
     variable nodes {y x z1 z2 ref1 vcm}
 }
 
-# The filter's operating point (dict node -> V) at each code pair of the list {{c1 c2} ...}: one ngspice run.
+# operating points in one run
 proc blocks::ops {pairs} {
     variable nodes
     set control ""
@@ -30,9 +28,7 @@ proc blocks::ops {pairs} {
     return $out
 }
 
-# The fixture: the core with every signal port on a source (o1, o2 on y through 0 V sensors), its biases from a
-# biasdac of its own, ref1 and ref2 from a vcmbuf loaded by a router as in the filter; beside it three routers
-# in band-pass on ideal feet and the output path.
+# core fixture with held ports
 proc blocks::fixture {control} {
     variable f_lo
     variable f_hi
@@ -51,7 +47,7 @@ Vpz1 z1 0 dc {vz1} ac 0
 Vpz2 z2 0 dc {vz2} ac 0
 Vpz3 z3 0 {vr2}
 Xcore y x x z1 z2 z3 o1 o2 ref1v vcm ia i4 i3 i2 i1 i0 i2t nb pb vdd 0 mccta
-* vcm's source impedance with the router on it; the router's feet in band-pass (s1 on, s2 and s3 off)
+* vcm with its router, band-pass
 Vrefsys vrefsys 0 {vcm}
 Rrefsys vrefsys vref 10k
 Xvcm vref vcm ref1v nb vdd vdd 0 vcmbuf
@@ -65,7 +61,7 @@ Xr1 ini vcmi u1 u2 u3 vdd 0 0 vdd 0 vdd vdd 0 inroute
 Ir1 0 u1 dc 0 ac 0
 Ir2 0 u2 dc 0 ac 0
 Ir3 0 u3 dc 0 ac 0
-* the output path in band-pass (z2 through outsel to outbuf, 2 pF)
+* output path in band-pass
 Vzo zo 0 dc {vz2} ac 0
 Xsel zo zo ybuf 0 vdd 0 vdd vdd 0 outsel
 Xbuf ybuf out nb 0 vdd vdd 0 outbuf
@@ -75,10 +71,7 @@ Cload out 0 2p
     return $d
 }
 
-# Small-signal measurements at f_lo and f_hi for each entry {c1 c2 op excitations}; excitations are
-# among y x z1 z2 (one port's source at 1 V AC, the rest at 0), rt (router and vcm currents), out (the
-# output path) and r1 (a current into ref1).
-# Returns dict "c1,c2" -> exc -> dict of complex {re im} pairs per frequency, keyed by what they are.
+# small-signal fixture runs
 proc blocks::measure {entries} {
     set src {y vpy x vpx z1 vpz1 z2 vpz2}
     set control ""
@@ -123,9 +116,9 @@ proc blocks::measure {entries} {
     return $out
 }
 
-# The filter in band-pass with y held for AC by 1 mF (its DC left to the loop): each block on its real load.
+# filter, y held for ac
 proc blocks::loaded_deck {pairs control} {
-    # the filter's own netlist, y's branches apart
+    # y's branches apart
     set fh [open [file join $penmix::root spice penmix.spice]]; set sub [read $fh]; close $fh
     set n 0
     set out {}
@@ -151,14 +144,13 @@ proc blocks::loaded_deck {pairs control} {
     append d ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n[join $out \n]\n"
     append d ".param c1=$c1 c2=$c2 mode=1 vin_pk=0 fin=0\n$fx\n"
     append d ".include [file join $penmix::root benches codes.spice]\n"
-    # y's sensors, its hold, the currents into z1 and z2
+    # y sensors, hold, z currents
     append d "Vsy y yc 0\nVso1 y o1 0\nVso2 y o2 0\nVhy hy 0 dc 0 ac 0\nChy y hy 1m\nIjz1 0 z1 dc 0 ac 0\nIjz2 0 z2 dc 0 ac 0\n"
     append d ".control\nset filetype=binary\n$control\n.endc\n.end\n"
     return $d
 }
 
-# Three excitations a code pair: y (1 V), a current into z1, a current into z2 (y held at AC ground).
-# Returns dict "c1,c2" -> exc -> vector -> complex list, and f, 1 to 24 MHz by 0.5 MHz.
+# loaded blocks, three excitations
 proc blocks::loaded {pairs} {
     set control ""
     set i 0

@@ -12,7 +12,7 @@ proc spit {path text} {
     set fh [open $path w]; puts -nonewline $fh $text; close $fh
 }
 
-# pin order of every cell in the kit's SPICE
+# kit cell pin orders
 proc kit_pins {path} {
     regsub -all {\n\+} [slurp $path] { } text
     set pins [dict create]
@@ -24,7 +24,7 @@ proc kit_pins {path} {
     return $pins
 }
 
-# port names in the order of a module's header
+# module header port order
 proc header_ports {text} {
     regsub -all {//[^\n]*} $text {} text
     if {![regexp {module\s+modedec\s*\(([^)]*)\)} $text -> header]} { fail "no module modedec" }
@@ -33,7 +33,7 @@ proc header_ports {text} {
     return $ports
 }
 
-# instances of the one module in a structural netlist: {cell name {pin net ...}} ...
+# instances of the gate netlist
 proc instances {text} {
     regsub -all {//[^\n]*} $text {} text
     if {![regexp {module\s+modedec\s*\(([^)]*)\)\s*;(.*)endmodule} $text -> portlist body]} {
@@ -68,7 +68,7 @@ switch -- $what {
         set pins [kit_pins $kit_spice]
         set text [slurp $src]
 
-        # the subcircuit takes the RTL's port order; the flow writes its own
+        # take the rtl's port order, as the flow writes its own.
         set ports [header_ports [slurp $rtl]]
         if {[lsort $ports] ne [lsort [header_ports $text]]} {
             fail "the ports of $src are not those of $rtl"

@@ -30,12 +30,11 @@ proc penmix::setup {} {
     foreach f [list [penmix::env SIGNOFF_HEADER] [penmix::env SIGNOFF_NETLIST]] {
         if {![file readable $f]} { penmix::fail "can't read $f" }
     }
-    # ngspice writes its raw files where it runs: in the bench's own folder.
+    # ngspice writes its raw files where it runs, so run in the bench's own folder.
     cd $workdir
 }
 
-# A deck at codes c1 (IS1) and c2 (IS2) in a mode (0..3) with a control body; a sine of vin_pk (V) at fin
-# (Hz) for a transient, and extra lines (options) before the fixture.
+# deck at given codes
 proc penmix::deck {title c1 c2 mode control {vin_pk 0} {fin 0} {extra ""}} {
     variable root
     set d "PENMIX $title\n"
@@ -47,8 +46,7 @@ proc penmix::deck {title c1 c2 mode control {vin_pk 0} {fin 0} {extra ""}} {
     return $d
 }
 
-# Runs one deck in the work folder; returns the log text. A non-zero exit, an ngspice error or a
-# convergence failure ends the bench.
+# run a deck, check log
 proc penmix::run {name deck} {
     variable workdir
     set sp [file join $workdir $name.sp]
@@ -66,14 +64,13 @@ proc penmix::run {name deck} {
     return $text
 }
 
-# The controls for one analysis each; the raw files land in the work folder.
+# ac control with op
 proc penmix::ac_control {raw} {
     return "op\nwrite [penmix::op_raw $raw] v(xdut.vcm) v(xdut.ref1) v(xdut.y) v(xdut.x) v(xdut.z1) v(xdut.z2) v(out)\nac dec 200 1e6 200e6\nwrite $raw v(out) v(in)"
 }
 proc penmix::op_raw {raw} { return "[file rootname $raw]_op.raw" }
 
-# f0 (Hz), Q, gain (dB) and the operating point (dict op) of the band-pass at codes c1, c2; each code
-# pair runs once. An operating point outside its window ends the bench.
+# band-pass f0, q and gain
 proc penmix::bp {c1 c2} {
     variable workdir
     variable bp_cache
@@ -88,7 +85,7 @@ proc penmix::bp {c1 c2} {
     return $bp_cache($key)
 }
 
-# The AC response of a mode at codes c1, c2: the raw file's path.
+# ac response of one mode
 proc penmix::ac {c1 c2 mode} {
     variable workdir
     set name "ac_${mode}_${c1}_${c2}"
@@ -96,9 +93,7 @@ proc penmix::ac {c1 c2 mode} {
     return [file join $workdir $name.raw]
 }
 
-# THD (%) at `out` for a sine of vin_pk at fin from the 50 ohm source, thd_settle periods to settle, then
-# thd_nper periods measured (2.5 us in all at 12 MHz), thd_steps steps a period (PENMIX_THD_STEPS for a
-# convergence run). saves and control ride the same transient; logvar names the caller's variable for its log.
+# thd at out
 proc penmix::thd {c1 c2 mode vin_pk fin {saves ""} {control ""} {logvar ""}} {
     variable workdir
     variable thd_steps
@@ -121,8 +116,8 @@ proc penmix::thd {c1 c2 mode vin_pk fin {saves ""} {control ""} {logvar ""}} {
     return [dict get [meas::thd_file [file join $workdir $name.raw] v(out) $fin $settle $thd_nper] thd_pct]
 }
 
-# Integrated output noise (uV rms) from 100 kHz to 100 MHz at `out`. SPARSE, not KLU, which breaks .noise.
-# The raw file holds the integrated plot, then the output density for the datasheet's plot.
+# integrated output noise
+# use sparse, as klu breaks .noise.
 proc penmix::noise {c1 c2 mode} {
     variable workdir
     set name "noise_${mode}_${c1}_${c2}"
@@ -132,9 +127,7 @@ proc penmix::noise {c1 c2 mode} {
     return [dict get [meas::noise_file [file join $workdir $name.raw]] vn_uvrms]
 }
 
-# Each block's share (uV rms) of the integrated output noise of the last penmix::noise run at these codes:
-# the device totals of ngspice's noise summary, summed in power by the instance they sit in. A device total is an entry whose name, less its last part, is no entry of its own (that last part
-# names a component of the device's noise: .id, .1overf, _thermal ...).
+# noise share per block
 proc penmix::noise_shares {c1 c2 mode} {
     variable workdir
     set p [raw::plot [raw::read [file join $workdir noise_${mode}_${c1}_${c2}.raw]] * onoise_total]
@@ -149,6 +142,7 @@ proc penmix::noise_shares {c1 c2 mode} {
         xroute inroute xsel outsel xdac biasdac xdec modedec}
     set shares [dict create]
     dict for {dev v} $entries {
+        # skip parts of device totals
         if {[regexp {^(.*)[._][^._]+$} $dev -> parent] && [dict exists $entries $parent]} { continue }
         set block bench
         if {[regexp {xdut\.(.*)$} $dev -> path]} {
@@ -164,10 +158,7 @@ proc penmix::noise_shares {c1 c2 mode} {
     return $shares
 }
 
-# The code in lo..hi whose figure lies nearest the target (by ratio), for a figure that rises (dir 1) or
-# falls (dir -1) with the code; by bisection on the measured figures. `figure` is a command prefix taking
-# the code. Fails with 'railed' when the nearest code is an end of the range, unless onrail is "keep": then
-# the end is returned and penmix::railed counts it.
+# nearest code by bisection
 proc penmix::search {what figure lo hi target dir {onrail fail}} {
     set vals [dict create]
     set get {{c} {
@@ -175,7 +166,7 @@ proc penmix::search {what figure lo hi target dir {onrail fail}} {
         if {![dict exists $vals $c]} { dict set vals $c [{*}$figure $c] }
         return [dict get $vals $c]
     }}
-    # smallest code whose figure is at or beyond the target in the rising sense
+    # first code past the target
     set a $lo; set b [expr {$hi + 1}]
     while {$a < $b} {
         set m [expr {($a + $b) / 2}]
@@ -204,8 +195,7 @@ proc penmix::search {what figure lo hi target dir {onrail fail}} {
 proc penmix::f0_at {c2 c1} { return [dict get [penmix::bp $c1 $c2] f0] }
 proc penmix::q_at {c1 c2} { return [dict get [penmix::bp $c1 $c2] q] }
 
-# IS1 for f0 first, then IS2 for Q, at the codes' own f0 and Q; a second pass if the Q trim moved f0 to
-# another IS1 code.
+# trim f0, then q
 proc penmix::trim {f0_target q_target c1 c2 {onrail fail}} {
     for {set pass 1} {$pass <= 2} {incr pass} {
         set n1 [penmix::search "IS1 (f0)" [list penmix::f0_at $c2] 0 31 $f0_target 1 $onrail]
@@ -216,7 +206,7 @@ proc penmix::trim {f0_target q_target c1 c2 {onrail fail}} {
     return [list $c1 $c2]
 }
 
-# all-pass at codes c1, c2: dict ripple_db (max - min of |out/in| from f0 / 12 to 4 f0) and phase_deg at f0
+# all-pass ripple and phase
 proc penmix::ap {c1 c2 {f0 12e6}} {
     variable ap_cache
     set key "$c1,$c2,$f0"
@@ -234,7 +224,7 @@ proc penmix::ap {c1 c2 {f0 12e6}} {
     return $ap_cache($key)
 }
 
-# IS2 for the flattest all-pass at IS1 code c1: downhill from code `from` over 0..15
+# flattest all-pass by descent
 proc penmix::ap_trim {c1 {from 7} {f0 12e6}} {
     set r {}
     set c $from

@@ -4,9 +4,9 @@ Xroute in vcm v1 v2 v3 s1 s1b s2 s2b s3 s3b vdd vss inroute
 Xvcm   vref vcm ref1 nb pdob vdd vss vcmbuf
 Xdac   iref is1b4 is1b3 is1b2 is1b1 is1b0 is2b3 is2b2 is2b1 is2b0 ap apb pdo pdob ia i4 i3 i2 i1 i0 i2t nb pb vdd vss biasdac
 Xcore  y x xf z1 z2 iz3 y y ref1 vcm is1a is1g4 is1g3 is1g2 is1g1 is1g0 is2 nb pb vdd vss mccta
-* follower loop break (the stability bench injects here)
+* follower loop break
 Vxf x xf 0
-* tail current sense (0 V, read by the code-step bench)
+* tail current sensors
 Vsa ia is1a 0
 Vs4 i4 is1g4 0
 Vs3 i3 is1g3 0
@@ -14,14 +14,14 @@ Vs2 i2 is1g2 0
 Vs1 i1 is1g1 0
 Vs0 i0 is1g0 0
 Vsq i2t is2 0
-* C1, C2: 6.5 pF, four 28.3 um squares each; with the drawn core's ~0.2 pF on y and z1 the pole is 12 MHz
-* at R = 2 kohm. top plate on the filter node, the bottom plate (more substrate capacitance) on the driven side
+* 6.5 pF and the core's ~0.2 pF, 12 MHz at 2 kohm
+* bottom plates on the driven side
 XC1 y vss sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3 MF=4 m=4
 XC2 z1 v1 sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3 MF=4 m=4
-* R1, R2: 2.0 kohm, 2.85 x 16.3 um (46 um2: ~0.3 % of sigma(f0) from the sheet's mismatch)
+* 2.0 kohm, 46 um2 for ~0.3 % sigma(f0)
 XR1 z2 v2 vss sky130_fd_pr__res_high_po_2p85 L=16.3 mult=1 m=1
 XR2 x v3 vss sky130_fd_pr__res_high_po_2p85 L=16.3 mult=1 m=1
-* output: z1 in low-pass, z2 otherwise
+* z1 in low-pass, else z2
 Xsel   z1 z2 ybuf sz1 sz1b pdo pdob vdd vss outsel
 Xbuf   ybuf out nb pdo pdob vdd vss outbuf
 * estimated wiring between the blocks

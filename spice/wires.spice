@@ -1,7 +1,7 @@
-* each load is its route length at 0.1 fF/um to substrate, 5 fF at least; the drawn core's own
-* wiring comes with its extraction
+* route length at 0.1 fF/um, 5 fF at least
+* the core's own wiring comes with its extraction.
 
-* floorplan (um, origin at the core's lower-left corner, x to the right, y up)
+* floorplan in um from the core's lower left
 *   mccta core    0..200 x 0..200    ccii in x 0..100 (Y in the middle, X and the Z copies along its
 *                                     lower edge), gm1 array x 100..200 y 0..130, gm2 x 100..200 y 130..200
 *   C1            215..272 x 140..197 beside gm1/gm2's outputs (y)
@@ -25,9 +25,9 @@ Cw_z2     z2     vss  12f
 Cw_iz3    iz3    vss  15f
 * ref1 to gm1, 300 um
 Cw_ref1   ref1   vss  30f
-* vcm to inroute, gm2: 450 um
+* vcm to inroute and gm2, 450 um
 Cw_vcm    vcm    vss  45f
-* gm1 tails: 200 um each
+* gm1 tails, 200 um each
 Cw_is1a   is1a   vss  20f
 Cw_is1g4  is1g4  vss  20f
 Cw_is1g3  is1g3  vss  20f
@@ -36,13 +36,13 @@ Cw_is1g1  is1g1  vss  20f
 Cw_is1g0  is1g0  vss  20f
 * is2 to gm2, 250 um
 Cw_is2    is2    vss  25f
-* nb to three blocks, 480 um
+* nb to four blocks, 480 um
 Cw_nb     nb     vss  48f
 * pb to ccii, 50 um
 Cw_pb     pb     vss  5f
 * v1 to C2, 120 um
 Cw_v1     v1     vss  12f
-* v2, v3: 30 um each
+* v2 and v3, 30 um each
 Cw_v2     v2     vss  5f
 Cw_v3     v3     vss  5f
 * in to inroute, 250 um
@@ -59,16 +59,16 @@ Cw_sz1b   sz1b   vss  50f
 * all-pass law to biasdac, 150 um
 Cw_ap     ap     vss  15f
 Cw_apb    apb    vss  15f
-* standby lines to four blocks, 500 um
+* standby lines, 500 um
 Cw_pdo    pdo    vss  50f
 Cw_pdob   pdob   vss  50f
 * ybuf 20 um, out 100 um
 Cw_ybuf   ybuf   vss  5f
 Cw_out    out    vss  10f
-* vref, iref: 100 um each
+* vref and iref, 100 um each
 Cw_vref   vref   vss  10f
 Cw_iref   iref   vss  10f
-* mode, code pins: 50 um
+* mode and code pins, 50 um
 Cw_m1     m1     vss  5f
 Cw_m0     m0     vss  5f
 Cw_m2     m2     vss  5f

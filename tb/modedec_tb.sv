@@ -17,12 +17,12 @@ module modedec_tb;
         logic [5:0] t;  // s1 s2 s3 sz1 ap pdo
         logic [11:0] want;
         if (pins[0] === 1'b1) t = 6'b000001;
-        else if (pins[3] === 1'b1) t = 6'b110010;  // all-pass: in on C2 and R1
+        else if (pins[3] === 1'b1) t = 6'b110010;  // all-pass, C2 and R1 in
         else case (pins[2:1])
-            2'b00: t = 6'b010100;  // low-pass: in on R1, read z1
-            2'b01: t = 6'b100000;  // band-pass: in on C2
-            2'b10: t = 6'b001000;  // high-pass: in on R2
-            default: t = 6'b010000;  // notch: in on R1
+            2'b00: t = 6'b010100;  // low-pass, R1 in, z1 out
+            2'b01: t = 6'b100000;  // band-pass, C2 in
+            2'b10: t = 6'b001000;  // high-pass, R2 in
+            default: t = 6'b010000;  // notch, R1 in
         endcase
         for (int i = 0; i < 6; i++) begin
             want[2 * i + 1] = t[i];
@@ -41,7 +41,7 @@ module modedec_tb;
         end
     endtask
 
-    // a settled output must not move while the pins stand still
+    // no glitch while pins hold
     always @(outs) if (watching) begin
         failures++;
         $display("FAIL %0t: outputs moved to %b with m2 m1 m0 pd at %b%b%b%b", $time, outs, m2, m1, m0, pd);
@@ -62,7 +62,7 @@ module modedec_tb;
         settle(pins, when);
     endtask
 
-    // in standby the mode pins may move but no output may
+    // outputs held through standby
     task automatic apply_quiet(input logic [3:0] pins, input string when);
         watching = 1;
         {m2, m1, m0, pd} = pins;
@@ -76,7 +76,7 @@ module modedec_tb;
     endtask
 
     initial begin
-        // power-up
+        // power-up from undriven pins
         for (int p = 0; p < 16; p++) begin
             undrive();
             apply(p[3:0], "from undriven pins");
@@ -90,7 +90,7 @@ module modedec_tb;
             apply({m[2:0], 1'b0}, "pd falling after power-up");
         end
 
-        // orders
+        // up, down and gray orders
         for (int p = 0; p < 16; p++) apply(p[3:0], "counting up");
         for (int p = 15; p >= 0; p--) apply(p[3:0], "counting down");
         for (int p = 0; p < 16; p++) apply(p[3:0] ^ (p[3:0] >> 1), "gray");

@@ -3,24 +3,22 @@ Vdd vdd 0 {vdd}
 Iref vdd nb 10u
 XMref nb nb 0 0 sky130_fd_pr__nfet_01v8 L=1 W=40 nf=4 ad=11.6 as=14.5 pd=49.16 ps=61.45 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 Vin inp 0 dc {vcm} ac 1 sin({vcm} 0.124 12e6)
-X1 inp out nb 0 vdd vdd 0 outbuf
+X1 inp out nb 0 vdd 0 outbuf
 Cl out 0 2p
 * standby buffer, own supply
 Vdd2 vdd2 0 {vdd}
 Vpd pd 0 pwl(0 0 2u 0 2.001u {vdd} 22u {vdd} 22.001u 0)
-Vpdb pdb 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 22u 0 22.001u {vdd})
 * input held low in standby
 Vin2 inp2 0 pwl(0 {vcm} 2u {vcm} 2.001u 0 22u 0 22.001u {vcm})
 * nb as biasdac gives it
 Iref2 vdd2 nb2 pwl(0 10u 2u 10u 2.001u 0 22u 0 22.001u 10u)
 XMref2 nb2 nb2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=40 nf=4 ad=11.6 as=14.5 pd=49.16 ps=61.45 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 XMnbo nb2 pd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-X2 inp2 out2 nb2 pd pdb vdd2 0 outbuf
+X2 inp2 out2 nb2 pd vdd2 0 outbuf
 Cl2 out2 0 2p
 .control
 set num_threads=1
 op
-let vds_sk = v(x1.sk)
 let vdsat_sk = @m.x1.xmsk.msky130_fd_pr__nfet_01v8[vdsat]
 set vdsat_s = "$&vdsat_sk"
 let idd_ua = -i(vdd) * 1e6
@@ -29,8 +27,6 @@ let out_dc = v(out)
 echo "out_dc_v = $&out_dc"
 let vdsat_mv = vdsat_sk * 1000
 echo "sink_vdsat_mv = $&vdsat_mv"
-let drop_mv = (v(out) - v(x1.sk)) * 1000
-echo "sink_cut_drop_mv = $&drop_mv"
 ac dec 100 1e5 3e9
 let g = mag(v(out))
 meas ac g_lf find g at=1e5
@@ -40,13 +36,12 @@ meas ac f3 when g = glim fall=1
 let f3db_mhz = f3 / 1e6
 echo "gain_12m = $&gain_12m"
 echo "f3db_mhz = $&f3db_mhz"
-save out x1.sk
+save out
 tran 0.2n 1333.33n 0 0.2n
-linearize v(out) v(x1.sk)
+linearize v(out)
 let n = length(time)
 let p0 = floor(n / 2)
 let vo = v(out)[p0, n - 2]
-let vk = v(x1.sk)[p0, n - 2]
 let tt = time[p0, n - 2]
 let w = 2 * pi * 12e6
 let a1 = mean(vo * sin(w * tt))
@@ -55,7 +50,7 @@ let a3 = mean(vo * sin(3 * w * tt))
 let b3 = mean(vo * cos(3 * w * tt))
 let hd3_pct = sqrt(a3 * a3 + b3 * b3) / sqrt(a1 * a1 + b1 * b1) * 100
 echo "hd3_pct = $&hd3_pct"
-let vmin = vecmin(vk)
+let vmin = vecmin(vo)
 let sink_margin_mv = (vmin - $vdsat_s) * 1000
 echo "sink_margin_mv = $&sink_margin_mv"
 alter vin dc = 1.1

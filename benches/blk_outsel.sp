@@ -17,13 +17,13 @@ Va1 z1s z1 0 ac 0
 Va2 z2s z2 0 ac 0
 * z2 selected, own supply
 X1 z1 z2 y1 0 vdd pd pdb vdd 0 outsel
-XB1 y1 out1 nb pd pdb vbb 0 outbuf
+XB1 y1 out1 nb pd vbb 0 outbuf
 Cl1 out1 0 2p
 * z1 selected, own copies
 Vb1 z1s z1b 0 ac 0
 Vb2 z2s z2b 0 ac 0
 X2 z1b z2b y2 vdd2 0 pd pdb vdd2 0 outsel
-XB2 y2 out2 nb pd pdb vbb 0 outbuf
+XB2 y2 out2 nb pd vbb 0 outbuf
 Cl2 out2 0 2p
 * ron test currents
 Ir1 y1 0 1u

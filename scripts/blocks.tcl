@@ -64,7 +64,7 @@ Ir3 0 u3 dc 0 ac 0
 * output path in band-pass
 Vzo zo 0 dc {vz2} ac 0
 Xsel zo zo ybuf 0 vdd 0 vdd vdd 0 outsel
-Xbuf ybuf out nb 0 vdd vdd 0 outbuf
+Xbuf ybuf out nb 0 vdd 0 outbuf
 Cload out 0 2p
 }]
     append d ".control\nset filetype=binary\n$control\n.endc\n.end\n"

@@ -23,7 +23,7 @@ XR1 z2 v2 vss sky130_fd_pr__res_high_po_2p85 L=16.3 mult=1 m=1
 XR2 x v3 vss sky130_fd_pr__res_high_po_2p85 L=16.3 mult=1 m=1
 * z1 in low-pass, else z2
 Xsel   z1 z2 ybuf sz1 sz1b pdo pdob vdd vss outsel
-Xbuf   ybuf out nb pdo pdob vdd vss outbuf
+Xbuf   ybuf out nb pdo vdd vss outbuf
 * estimated wiring between the blocks
 .include wires.spice
 .ends penmix

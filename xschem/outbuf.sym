@@ -23,9 +23,6 @@ B 5 -102.5 27.5 -97.5 32.5 {name=nb dir=in}
 L 4 -100 50 -80 50 {}
 T {pd} -75 45 0 0 0.15 0.15 {}
 B 5 -102.5 47.5 -97.5 52.5 {name=pd dir=in}
-L 4 -100 70 -80 70 {}
-T {pdb} -75 65 0 0 0.15 0.15 {}
-B 5 -102.5 67.5 -97.5 72.5 {name=pdb dir=in}
 L 4 80 30 100 30 {}
 T {vdd} 75 25 0 1 0.15 0.15 {}
 B 5 97.5 27.5 102.5 32.5 {name=vdd dir=inout}

@@ -201,7 +201,7 @@ C {lab_pin.sym} 740 2110 0 0 {name=l_M2X_D lab=vcm}
 C {lab_pin.sym} 700 2080 0 1 {name=l_M2X_G lab=pdh}
 C {lab_pin.sym} 740 2050 0 0 {name=l_M2X_S lab=v2s}
 C {lab_pin.sym} 740 2080 0 0 {name=l_M2X_B lab=vdd}
-T {standby cut, 4-8 mV drop} 790 2035 0 0 0.2 0.2 {}
+T {standby cut, 4-34 mV drop} 790 2035 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 2860 0 0 {name=M2XN W=20 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1780 2830 0 0 {name=l_M2XN_D lab=vcm}
 C {lab_pin.sym} 1740 2860 0 1 {name=l_M2XN_G lab=pdx}
@@ -213,7 +213,7 @@ C {lab_pin.sym} 1260 2110 0 0 {name=l_MRX_D lab=ref1}
 C {lab_pin.sym} 1220 2080 0 1 {name=l_MRX_G lab=pdh}
 C {lab_pin.sym} 1260 2050 0 0 {name=l_MRX_S lab=r1s}
 C {lab_pin.sym} 1260 2080 0 0 {name=l_MRX_B lab=vdd}
-T {standby cut, 12-23 mV drop} 1310 2035 0 0 0.2 0.2 {}
+T {standby cut, 12-32 mV drop} 1310 2035 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 2080 0 0 {name=M3X W=20 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 2110 0 0 {name=l_M3X_D lab=d3}
 C {lab_pin.sym} 1740 2080 0 1 {name=l_M3X_G lab=pdh}
@@ -270,3 +270,15 @@ C {lab_pin.sym} 220 2890 0 0 {name=l_MI2P_D lab=pdh}
 C {lab_pin.sym} 180 2860 0 1 {name=l_MI2P_G lab=pdx}
 C {lab_pin.sym} 220 2830 0 0 {name=l_MI2P_S lab=vdd}
 C {lab_pin.sym} 220 2860 0 0 {name=l_MI2P_B lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2860 0 0 {name=MSPBN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 2830 0 0 {name=l_MSPBN_D lab=pbs}
+C {lab_pin.sym} 700 2860 0 1 {name=l_MSPBN_G lab=pdx}
+C {lab_pin.sym} 740 2890 0 0 {name=l_MSPBN_S lab=pbl}
+C {lab_pin.sym} 740 2860 0 0 {name=l_MSPBN_B lab=vss}
+T {passes pbl at ss} 790 2815 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 2860 0 0 {name=MSPRN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 2830 0 0 {name=l_MSPRN_D lab=prs}
+C {lab_pin.sym} 1220 2860 0 1 {name=l_MSPRN_G lab=pdx}
+C {lab_pin.sym} 1260 2890 0 0 {name=l_MSPRN_S lab=pbl}
+C {lab_pin.sym} 1260 2860 0 0 {name=l_MSPRN_B lab=vss}
+T {passes pbl at ss} 1310 2815 0 0 0.2 0.2 {}

@@ -519,6 +519,27 @@ and ff_cold ran). The delayed release had its pull-down nfet, W 0.42 L 20, on pd
 **A standby cut's drop was written as ~10 mV where B2 read 57 to 90 mV** (the follower's drain cut, M1X; the
 ref1 cut read 12 to 23 mV where "<1 mV" stood). The device texts now give B2's spans; vcm_zo and vcm_noise hold.
 
+**The filter latched at start-up at ss** (run R10, the clean-clone CI of commit 882bdcd: ref1 at 0.903 V, the
+`startup` row failed). Cause: vcmbuf's pbf and pbr filters are joined to their diode line pbl by pfet
+switches, and at ss cold a pfet W 0.42 cannot pass pbl's ~0.52 V, so the filters, pulled to vdd during the
+supply's ramp, never came back. Fix: an nfet beside each, on pdx (transmission gates). `startup` at ss on the
+working tree after 882bdcd: settled in 19.8 us, ref1 1.107 V.
+
+**The model fixture's operating point failed at ff_cold** (R10: "gmin stepping failed"; model_alpha1,
+model_alpha2, model_beta, the tracking and model rows gave no figure and the Z1 copy fault went uncaught).
+Cause: outbuf's series sink cut, an nfet W 80 on pdb between out and the sink, left out's node with no DC
+path in the solver's gmin steps. The cut was redundant (the bias DAC holds nb at vss in standby, so the sink
+is off) and cost ~5 mV of the sink's headroom. Fix: the cut removed, and with it outbuf's pdb pin;
+`model_core` at ff_cold runs in 21 s (46.7 s in R10, on source stepping).
+
+**The decoder bench was killed** (R10, exit -9 at tt). Cause: sixteen instances of the gate netlist, one a
+state, each with its own copy of the kit's binned models: 6.3 GB for one operating point and 113 s. Fix: one
+instance, the sixteen states stepped by `alter` and an operating point each: 5 s, the same 192 levels.
+
+**B2's drops at ss were read with pbf unsettled.** With the transmission gates (run B3: `blk_vcmbuf` at the five
+corners on the working tree after 882bdcd) the cuts drop 59 to 90 mV (M1X), 4 to 34 mV (M2X, 34 at ss) and 12
+to 32 mV (MRX); the device texts give B3's spans. vcm_zo 4.46 to 10.82 ohm, vcm_noise 3.49 nV/rtHz at most.
+
 ## The all-pass response
 
 Runs: the `allpass` bench at the five corners on the working tree before commit d2f05c0 (AP1); scratch decks

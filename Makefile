@@ -56,7 +56,7 @@ CORNER ?= tt
 MODE ?= bp
 IS1 ?= 16
 IS2 ?= 8
-.PHONY: sim test test-meas signoff check-args tune layout lvs pex layout-png model sweep-tuning plots
+.PHONY: sim test test-meas signoff check-args tune layout lvs pex model sweep-tuning plots
 
 check-args:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "CORNER=$(CORNER) is not a corner; choose one of: $(CORNERS)" >&2; exit 2;; esac
@@ -109,12 +109,6 @@ lvs: layout
 pex: layout check-args
 	signoff extract signoff/mccta.toml mccta
 	signoff sim signoff/penmix.toml ac_mid --corner $(CORNER) --samples 0
-
-## layout-png         doc/plots/mccta_layout.png from the extracted core's GDS (KLayout)
-layout-png: layout
-	signoff extract signoff/mccta.toml mccta
-	@mkdir -p doc/plots
-	klayout -zz -r scripts/layout_png.py -rd gds=build/extracted/mccta.gds -rd png=doc/plots/mccta_layout.png
 
 # the datasheet's plots
 SRC ?= build/signoff/penmix/spec

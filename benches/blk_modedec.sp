@@ -4,7 +4,7 @@ Vm2 m2 0 0
 Vm1 m1 0 0
 Vm0 m0 0 0
 Vpd pd 0 0
-* one instance, codes stepped: sixteen copies of the gate netlist's models take gigabytes
+* one decoder, states stepped
 X1 m2 m1 m0 pd s1 s1b s2 s2b s3 s3b sz1 sz1b ap apb pdo pdob vdd 0 modedec
 
 .control

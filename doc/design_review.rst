@@ -29,6 +29,23 @@ Runs
 - **R8**: ``bash .ci/run`` on a clean clone of commit c1b85d9 (R7's design with its records) beside a copy of
   shared/, with an empty HOME and CI=true: exit 0 in 12 min 4 s wall (spec 659 s, faults 38 s); its values.csv
   equal to R7's, line for line.
+- **R9**: ``bash .ci/run`` on a clean clone of commit 4a6b6ab beside a copy of shared/, with an empty HOME and
+  CI=true: exit 0 in 12 min 1 s wall (spec 657 s, faults 38 s); its values equal to R7's.
+- **R10**: the same on a clean clone of commit 882bdcd (power-down and all-pass): exit 2 in 29 min 57 s; start-up
+  latched at ss, the model fixture's operating point failed at ff_cold, the decoder bench was killed
+  (``doc/failures.md``, "Power-down"). Its all-pass and power-down figures stand where named.
+- **R11**: the same on a clean clone of commit 7208075: R11RESULT
+- **B1, B2, B3**: ``blk_vcmbuf``, ``blk_outbuf`` and ``blk_outsel`` at the five corners on the working trees
+  before commit 4ea4e67 (B1, B2) and after 882bdcd (B3, ``blk_vcmbuf``).
+- **F4**: ``signoff run signoff/penmix.toml`` restricted to its faults in a copy of commit 4ea4e67: the ref1-cut
+  fault fails standby_tt with 10.30 uA at tt.
+- **AP1, AP2, AP3**: the ``allpass`` bench at the five corners on the working tree before commit d2f05c0 (AP1);
+  scratch decks from its deck with IS2 an ideal tail current swept (AP2) and with IS1 one and two codes up (AP3).
+- **S5**: ``make sim MODE=ap`` at commit 769eee8, one core: tt at codes 11/4 in 94 s, ss_hot at 28/13 in 81 s.
+  **S6**: the all-pass THD at tt, codes 11/4: ``make sim MODE=ap``'s transient (200 mV peak-to-peak) and
+  scratch copies of its deck at 100 and 50 mV.
+- **K5**: ``make tune MODE=ap F0=12e6 CORNER=tt`` at commit 769eee8: IS1 11, all-pass IS2 4, ripple 2.194 dB,
+  phase -197.42 deg, in 2 min 22 s.
 - **L1**: a scratch deck made from a ``stability`` run's deck and extraction (band-pass, codes 16/8, tt and ss)
   that takes both the old closed-loop fit and the loop gain at the xf probe: at 492430a's drawing and at
   88fa2a0's.

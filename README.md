@@ -30,7 +30,6 @@ On a fresh machine of this project's kind (ngspice 45, xschem, Magic, netgen, KL
 | `make layout` | draws the MCCTA core: `layout/mccta.tcl` in Magic, into `build/layout/mccta.mag` |
 | `make lvs` | DRC (Magic and KLayout) and netgen LVS of the drawn core (`signoff run signoff/mccta.toml --only drc,lvs`) |
 | `make pex CORNER=` | extracts the core (C only, `signoff extract`) and runs the band-pass at the mid codes on it |
-| `make layout-png` | `doc/plots/mccta_layout.png` from the extracted core's GDS (`scripts/layout_png.py`, KLayout) |
 | `make plots [SRC=build/signoff/penmix/spec] [RUN="name"] [TUNING=doc/tuning/sweep_tt.txt]` | the datasheet's plots, `doc/plots/{responses,tuning_map,thd_spectrum,noise_density,layout}.png`, from a sign-off run's raw files at CORNER (tt), the tuning map of `make sweep-tuning` and the extracted core (`scripts/plotdata.tcl`, `scripts/layout_shapes.py`, `scripts/plots.gp`); each title names RUN, and a missing or short input stops it |
 | `make netlist` | writes `netlist/CELL.spice` from each xschem schematic `xschem/CELL.sch` |
 | `make logic` | the mode decoder's self-checking Icarus bench (`tb/modedec_tb.sv`) on the RTL and on the gate netlist; prints `failures` |

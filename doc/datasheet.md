@@ -294,8 +294,8 @@ at an IS2 DAC unit (47.5 mV, R7; pending, three attempts).
 - Output buffer: an lvt NMOS source follower 80/0.25 in deep n-well, body on its source, on a 300 uA sink.
 - vcmbuf: a flipped-voltage follower with a servo, about 110 pF of MOS capacitance by the schematic's sizes
   for the reference's filter, the servo's pole and a snubber; vcm's impedance is at most 12 ohm at 12 MHz
-  (vcm_zo). Series pfet cuts in the follower, servo-shift and ref1 branches drop 57 to 90 mV, 4 to 8 mV and
-  12 to 23 mV running (the block bench at the five corners, run B2).
+  (vcm_zo). Series cuts in the follower, servo-shift and ref1 branches drop 59 to 90 mV, 4 to 34 mV and
+  12 to 32 mV running (the block bench at the five corners, run B3).
 
 **Output common-mode level.** `out` sits at the source follower's drop below the node it reads: z2 at 0.9 V in
 band-pass, high-pass and notch, z1 at ref1 (~1.1 V) in low-pass. At the mid codes (the `modes` bench, R7):

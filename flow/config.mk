@@ -25,3 +25,6 @@ export SKIP_CTS_REPAIR_TIMING = 1
 
 # drop the platform's adder map, which turns the decode's and/xnor pairs into half adders.
 export ADDER_MAP_FILE :=
+
+# the blocks drive their own switches
+export DONT_BUFFER_PORTS = 1

@@ -10,9 +10,11 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_output_delay -max 4 -clock vclk [all_outputs]
 set_output_delay -min 0 -clock vclk [all_outputs]
 
-# input switch pfets and clamps, ~1.1 pF
-set_load 1.2 [get_ports {s1b s2b s3b}]
-# nfet, selector and law switches
-set_load 0.15 [get_ports {s1 s2 s3 sz1 sz1b ap apb}]
+# router nfets and well switches, ~85 fF
+set_load 0.1 [get_ports {s1 s2 s3}]
+# local drivers and gate logic
+set_load 0.02 [get_ports {s1b s2b s3b sz1 sz1b}]
+# law switches, ~25 fF
+set_load 0.04 [get_ports {ap apb}]
 # standby lines across the macro
-set_load 0.5 [get_ports {pdo pdob}]
+set_load 0.08 [get_ports {pdo pdob}]

@@ -36,24 +36,10 @@ module modedec (ap,
  wire _00_;
  wire _01_;
  wire _02_;
- wire net5;
- wire net6;
- wire net1;
  wire net2;
- wire net3;
+ wire pdob6;
  wire net4;
- wire net7;
- wire net8;
- wire net9;
- wire net10;
- wire net11;
- wire net12;
- wire net13;
- wire net14;
- wire net15;
- wire net25;
- wire net23;
- wire net24;
+ wire ap5;
 
  sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_TAPCELL_ROW_0_0 ();
  sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_TAPCELL_ROW_0_1 ();
@@ -85,88 +71,57 @@ module modedec (ap,
  sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_TAPCELL_ROW_8_13 ();
  sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_TAPCELL_ROW_8_14 ();
  sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_TAPCELL_ROW_9_15 ();
- sky130_fd_sc_hd__inv_12 _03_ (.A(net4),
-    .Y(net7));
- sky130_fd_sc_hd__nor2b_4 _04_ (.A(net24),
-    .B_N(net3),
-    .Y(net5));
- sky130_fd_sc_hd__inv_1 _05_ (.A(net5),
-    .Y(net6));
- sky130_fd_sc_hd__xnor2_1 _06_ (.A(net1),
-    .B(net2),
+ sky130_fd_sc_hd__inv_1 _03_ (.A(pd),
+    .Y(net4));
+ sky130_fd_sc_hd__nor2b_2 _04_ (.A(pd),
+    .B_N(m2),
+    .Y(net2));
+ sky130_fd_sc_hd__inv_1 _05_ (.A(ap5),
+    .Y(apb));
+ sky130_fd_sc_hd__xnor2_1 _06_ (.A(m0),
+    .B(m1),
     .Y(_00_));
- sky130_fd_sc_hd__o21a_1 _07_ (.A1(net3),
+ sky130_fd_sc_hd__o21a_2 _07_ (.A1(m2),
     .A2(_00_),
-    .B1(net7),
-    .X(net10));
- sky130_fd_sc_hd__o21ai_1 _08_ (.A1(net3),
-    .A2(_00_),
-    .B1(net7),
-    .Y(net11));
- sky130_fd_sc_hd__nor3_1 _09_ (.A(net4),
-    .B(net1),
-    .C(net3),
-    .Y(_01_));
- sky130_fd_sc_hd__nand2_1 _10_ (.A(net25),
-    .B(_01_),
-    .Y(net13));
- sky130_fd_sc_hd__and2_1 _11_ (.A(net25),
-    .B(_01_),
-    .X(net12));
- sky130_fd_sc_hd__nor4_2 _12_ (.A(net24),
-    .B(net1),
-    .C(net3),
-    .D(net25),
-    .Y(net14));
- sky130_fd_sc_hd__inv_1 _13_ (.A(net14),
-    .Y(net15));
- sky130_fd_sc_hd__nor2b_4 _14_ (.A(net2),
-    .B_N(net1),
-    .Y(_02_));
- sky130_fd_sc_hd__o21ai_0 _15_ (.A1(_02_),
-    .A2(net3),
-    .B1(net7),
-    .Y(net9));
- sky130_fd_sc_hd__o21a_1 _16_ (.A1(net3),
-    .A2(_02_),
-    .B1(net7),
-    .X(net8));
- sky130_fd_sc_hd__clkdlybuf4s15_1 input1 (.A(m0),
-    .X(net1));
- sky130_fd_sc_hd__clkdlybuf4s15_1 input2 (.A(m1),
-    .X(net2));
- sky130_fd_sc_hd__clkdlybuf4s15_1 input3 (.A(m2),
-    .X(net3));
- sky130_fd_sc_hd__clkdlybuf4s15_1 input4 (.A(pd),
-    .X(net4));
- sky130_fd_sc_hd__buf_4 output11 (.A(net10),
+    .B1(pdob6),
     .X(s2));
- sky130_fd_sc_hd__buf_4 output13 (.A(net12),
+ sky130_fd_sc_hd__o21ai_1 _08_ (.A1(m2),
+    .A2(_00_),
+    .B1(pdob6),
+    .Y(s2b));
+ sky130_fd_sc_hd__nor3_1 _09_ (.A(pd),
+    .B(m0),
+    .C(m2),
+    .Y(_01_));
+ sky130_fd_sc_hd__nand2_1 _10_ (.A(m1),
+    .B(_01_),
+    .Y(s3b));
+ sky130_fd_sc_hd__and2_2 _11_ (.A(m1),
+    .B(_01_),
     .X(s3));
- sky130_fd_sc_hd__buf_4 output15 (.A(net14),
-    .X(sz1));
- sky130_fd_sc_hd__buf_4 output16 (.A(net15),
-    .X(sz1b));
- sky130_fd_sc_hd__buf_4 output5 (.A(net5),
-    .X(ap));
- sky130_fd_sc_hd__buf_4 output6 (.A(net6),
-    .X(apb));
- sky130_fd_sc_hd__buf_4 output9 (.A(net8),
+ sky130_fd_sc_hd__nor4_4 _12_ (.A(pd),
+    .B(m0),
+    .C(m2),
+    .D(m1),
+    .Y(sz1));
+ sky130_fd_sc_hd__inv_1 _13_ (.A(sz1),
+    .Y(sz1b));
+ sky130_fd_sc_hd__nor2b_1 _14_ (.A(m1),
+    .B_N(m0),
+    .Y(_02_));
+ sky130_fd_sc_hd__o21ai_0 _15_ (.A1(m2),
+    .A2(_02_),
+    .B1(pdob6),
+    .Y(s1b));
+ sky130_fd_sc_hd__o21a_2 _16_ (.A1(m2),
+    .A2(_02_),
+    .B1(pdob6),
     .X(s1));
- sky130_fd_sc_hd__buf_4 place24 (.A(net9),
-    .X(net23));
- sky130_fd_sc_hd__buf_4 place25 (.A(net4),
-    .X(net24));
- sky130_fd_sc_hd__buf_4 place26 (.A(net2),
-    .X(net25));
- sky130_fd_sc_hd__buf_16 wire17 (.A(net13),
-    .X(s3b));
- sky130_fd_sc_hd__buf_16 wire18 (.A(net11),
-    .X(s2b));
- sky130_fd_sc_hd__buf_16 wire19 (.A(net23),
-    .X(s1b));
- sky130_fd_sc_hd__buf_16 wire20 (.A(net7),
-    .X(pdob));
- sky130_fd_sc_hd__buf_16 wire21 (.A(net24),
-    .X(pdo));
+ sky130_fd_sc_hd__buf_4 place5 (.A(net2),
+    .X(ap5));
+ sky130_fd_sc_hd__buf_4 place6 (.A(net4),
+    .X(pdob6));
+ assign ap = ap5;
+ assign pdo = pd;
+ assign pdob = pdob6;
 endmodule

@@ -49,7 +49,7 @@ echo "nb_v = $&nb_v"
 echo "pb_vsg_v = $&pb_vsg_v"
 echo "iref_v = $&iref_v"
 echo "idd_bias_ua = $&idd_bias_ua"
-tran 2n 64u 0 5n
+tran 2n 64u 0 20n
 let i1 = -(i(voa) + i(vo4) + i(vo3) + i(vo2) + i(vo1) + i(vo0)) * 1e6
 let i2 = -i(voq) * 1e6
 let is1 = vector(32) * 0 - 1

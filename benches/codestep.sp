@@ -17,7 +17,7 @@ Vc20 is2b0 0 pwl(0 {vdd} {7*sp} {vdd} {7*sp+tr} 0 {8*sp} 0 {8*sp+tr} {vdd} {9*sp
 .save v(out) v(xdut.nb) i(v.xdut.vsa) i(v.xdut.vs4) i(v.xdut.vs3) i(v.xdut.vs2) i(v.xdut.vs1) i(v.xdut.vs0) i(v.xdut.vsq)
 .control
 let tstop = 11 * sp
-tran 1n $&tstop
+tran 1n $&tstop 0 2n
 let ia = -i(v.xdut.vsa)
 let i4 = -i(v.xdut.vs4)
 let i3 = -i(v.xdut.vs3)

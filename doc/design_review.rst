@@ -34,7 +34,11 @@ Runs
 - **R10**: the same on a clean clone of commit 882bdcd (power-down and all-pass): exit 2 in 29 min 57 s; start-up
   latched at ss, the model fixture's operating point failed at ff_cold, the decoder bench was killed
   (``doc/failures.md``, "Power-down"). Its all-pass and power-down figures stand where named.
-- **R11**: the same on a clean clone of commit 7208075: R11RESULT
+- **R11**: the same on a clean clone of commit 7208075: exit 0 in 40 min 16 s (spec 2,185 s, faults 184 s);
+  SIGNOFF OPEN, its eight misses on ``signoff/pending``.
+- **R12**: the same on a clean clone of commit 2fd28b4, stopped unfinished (``doc/failures.md``, "CI time").
+- **R13**: the same on a clean clone of commit 74f2fa5: R13RESULT
+- **D2, D3, N1, A2**: the runs behind the CI's time (``doc/failures.md``, "CI time").
 - **B1, B2, B3**: ``blk_vcmbuf``, ``blk_outbuf`` and ``blk_outsel`` at the five corners on the working trees
   before commit 4ea4e67 (B1, B2) and after 882bdcd (B3, ``blk_vcmbuf``).
 - **F4**: ``signoff run signoff/penmix.toml`` restricted to its faults in a copy of commit 4ea4e67: the ref1-cut

@@ -290,7 +290,9 @@ at an IS2 DAC unit (47.5 mV, R7; pending, three attempts).
   units are off, each weight gains a 9 uA unit beside each of its 12 uA units, and a 9 uA unit sets the
   offset: 9 + 20 x code uA by design (dac_ap_dnl and dac_ap_monotonic judge it).
 - Router: lvt transmission gates (nfet 33/0.15 in deep n-well, pfet 250/0.35), each device's body on its own
-  side: Ron 43.7 ohm at most at ss over 0.9 +- 0.15 V (inroute_ron, R7).
+  side: Ron 43.7 ohm at most at ss over 0.9 +- 0.15 V (inroute_ron, R13). A local driver (two inverters, the
+  second 8/4 um) on each of s1b, s2b and s3b drives the ~1 pF of pfet and clamp gates, so the decoder's
+  outputs see a few fF and it is 130 devices of the kit's smallest cells.
 - Output buffer: an lvt NMOS source follower 80/0.25 in deep n-well, body on its source, on a 300 uA sink.
 - vcmbuf: a flipped-voltage follower with a servo, about 110 pF of MOS capacitance by the schematic's sizes
   for the reference's filter, the servo's pole and a snubber; vcm's impedance is at most 12 ohm at 12 MHz

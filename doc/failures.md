@@ -555,3 +555,32 @@ and -191.5 deg, IS1 13 / IS2 5 2.19 dB and -186.2 deg; not kept, since IS1 keeps
 Cause: the zeros sit about 4.5 % under the poles (11.50 MHz against the band-pass peak's 12.04 MHz at tt),
 moved by the loops' net excess phase, the notch's cause too; the buffer and outsel add only -2.6 deg at 12 MHz
 (z2 to in reads -194.5 deg). The rows stand pending until the loops' excess phase is met.
+
+## CI time
+
+Runs: R11 and R12 (the clean-clone CIs, doc/design_review.rst); D2, scratch copies of the `codestep` deck at tt
+(commit 7208075) and of its operating point alone, on one core; N1, `signoff sim signoff/penmix.toml stability
+--corner tt` (with its ten mismatch samples) at commit 7208075, with and without the `noopiter` option, side by
+side; A2, `signoff sim` of codestep, pd, startup and modes at tt on attempt 3's tree; D3, `signoff sim
+signoff/penmix.toml codestep --corner tt` at commits 7208075 and 74f2fa5, each alone on the machine.
+
+**CI took 40 min 16 s** (R11; at most 20). The spec stage ran 2,185 s on 8 cores, the run folders' times add to
+about 16,400 core-seconds: model 3,291, stability 3,132, codestep 1,376, tuned 1,237, f0law 1,055, allpass
+983, notch 932, startup 887, pd 838, blk_biasdac 822, ac_mid 740, the rest under 300 each. The faults stage
+ran 184 s, most of it the `pd` bench at tt that the ref1-cut fault reran.
+
+Cause: the decoder's gate netlist is 486 of the filter's ~1,040 devices, 220 of them in five buf_16 cells and
+100 in ten buf_4 cells that the flow put on the outputs to drive the router's pfet gates (1.2 pF) and the
+standby lines (0.5 pF); the kit's cells are drawn a finger a device, so each finger is a device of its own.
+D2: `codestep` took 148 s with the gate netlist, 101 s with each cell at its smallest size and 64 s with
+resistors to the rails in its place, its 51 printed figures within 0.002 % of each other. Every filter
+operating point also ends in gmin stepping (3.1 s each with the decoder, 1.4 s without).
+
+Attempt 1 (commit 7208075): the decoder bench on one instance and the model fixture's op repaired (above).
+Attempt 2 (commit 2fd28b4): operating points go straight to gmin stepping (`noopiter`; N1: 1,298 s against
+1,542 s, every figure the same) and the ref1-cut fault judged on vcmbuf's block bench (row vcmbuf_standby,
+5 s a corner); its CI (R12) was stopped unfinished for attempt 3. Attempt 3 (commit 74f2fa5): a local driver
+beside the router's pfets on each of s1b, s2b and s3b, the decoder's SDC loads set to what its pins now see
+(0.02 to 0.1 pF, from 0.15 to 1.2) and the flow's port buffers left out: the decoder is 130 devices, and
+`codestep` at tt takes 110 s on one idle core against 201 s at commit 7208075 (D3); A2 against R11:
+lp_stopband 52.99 against 52.74 dB, wake 0.493 against 0.499 us, every other row at tt within 0.2 %. CI: R13.

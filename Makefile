@@ -152,12 +152,12 @@ model: check-args layout
 # signoff sim exits non-zero here whatever the outcome, as these tasks give the model_f0 row no figure.
 # the task's own line in the bench's log decides.
 TASKLOG = build/signoff/$@-$(CORNER)/spec/model/$(CORNER)/command.log
-# f0 reach, run R6
-F0_REACH_MIN := 5.986e6
-F0_REACH_MAX := 22.01e6
+# f0 reach, run R13
+F0_REACH_MIN := 6.007e6
+F0_REACH_MAX := 22.10e6
 .PHONY: check-reach
 check-reach: check-tune
-	@awk 'BEGIN{exit !($(F0) >= $(F0_REACH_MIN) && $(F0) <= $(F0_REACH_MAX))}' || { echo "F0=$(F0) is out of reach: f0 spans $(F0_REACH_MIN) to $(F0_REACH_MAX) Hz over the corners (range bench, run R6)" >&2; exit 2; }
+	@awk 'BEGIN{exit !($(F0) >= $(F0_REACH_MIN) && $(F0) <= $(F0_REACH_MAX))}' || { echo "F0=$(F0) is out of reach: f0 spans $(F0_REACH_MIN) to $(F0_REACH_MAX) Hz over the corners (range bench, run R13)" >&2; exit 2; }
 tune: check-args check-reach layout
 ifeq ($(MODE),ap)
 	@rm -rf build/signoff/$@-$(CORNER)

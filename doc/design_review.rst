@@ -5,7 +5,8 @@ Every finding of the reviews with the test or run that shows it, its figure and 
 review of the architecture (DR1 to DR11), the second review's two cases, the review of the first cut and of
 the first revision (DR12 to DR20, with its housekeeping), and the review by simulation of the signed-off design
 and of the second revision (DR21 to DR33). No limit was eased. Figures are given tt / ss / ff / ss_hot /
-ff_cold unless a corner is named.
+ff_cold unless a corner is named; rows DR24, DR27, DR29 to DR31 and logic give R14, the others the run they
+name (every row's figure at R14 is in the datasheet's tables).
 
 Runs
 ----
@@ -37,12 +38,16 @@ Runs
 - **R11**: the same on a clean clone of commit 7208075: exit 0 in 40 min 16 s (spec 2,185 s, faults 184 s);
   SIGNOFF OPEN, its eight misses on ``signoff/pending``.
 - **R12**: the same on a clean clone of commit 2fd28b4, stopped unfinished (``doc/failures.md``, "CI time").
-- **R13**: the same on a clean clone of commit 74f2fa5: R13RESULT
-- **D2, D3, N1, A2**: the runs behind the CI's time (``doc/failures.md``, "CI time").
+- **R13**: the same on a clean clone of commit 74f2fa5: exit 0 in 22 min 25 s (spec 1,243 s, faults 57 s).
+- **R14**: the same on a clean clone of commit dfd5944: exit 0 in 18 min 21 s (spec 1,020 s, faults 43 s);
+  tcltests 71 passed, 0 failed; mccta SIGNOFF PASS; penmix SIGNOFF OPEN (spec 59 of 67 items, the eight
+  misses on ``signoff/pending``; faults 4 of 4 caught). The datasheet's tables are R14's.
+- **D2, D3, N1, A2, T2**: the runs behind the CI's time (``doc/failures.md``, "CI time").
 - **B1, B2, B3**: ``blk_vcmbuf``, ``blk_outbuf`` and ``blk_outsel`` at the five corners on the working trees
   before commit 4ea4e67 (B1, B2) and after 882bdcd (B3, ``blk_vcmbuf``).
 - **F4**: ``signoff run signoff/penmix.toml`` restricted to its faults in a copy of commit 4ea4e67: the ref1-cut
-  fault fails standby_tt with 10.30 uA at tt.
+  fault fails standby_tt with 10.30 uA at tt. **F5**: ``blk_vcmbuf`` at the five corners in a copy of commit
+  7208075 with that fault applied: standby 9.94 / 3.79 / 10.36 / 6.92 / 10.03 uA.
 - **AP1, AP2, AP3**: the ``allpass`` bench at the five corners on the working tree before commit d2f05c0 (AP1);
   scratch decks from its deck with IS2 an ideal tail current swept (AP2) and with IS1 one and two codes up (AP3).
 - **S5**: ``make sim MODE=ap`` at commit 769eee8, one core: tt at codes 11/4 in 94 s, ss_hot at 28/13 in 81 s.
@@ -216,12 +221,14 @@ Scratch and bench runs behind the mends are named in ``doc/failures.md``.
        0.5 LSB)
      - met
    * - DR24
-     - R7, the clean-clone CI; T1, the THD step's convergence; ``tuned`` prints the headroom from its own THD
-       transient; ``codestep`` on 1.2 us steps; the Z1 copy fault on the short ``model_core`` bench
-     - R7: 12 min 50 s wall (spec 704 s, faults 36 s). T1: THD 1.0883 / 1.6602 % at 100 steps a period
-       against 1.0914 / 1.6661 % at 0.05 ns (tt / ss), after the rework 1.1886 / 1.7710 against 1.1920 /
-       1.7769: within 0.006 points (at most 0.02)
-     - met
+     - the clean-clone CI (R7, R11, R13, R14; ``doc/failures.md``, "CI time"); T1, the THD step's convergence;
+       ``tuned`` prints the headroom from its own THD transient; ``codestep`` on 1.2 us steps; the Z1 copy fault
+       on the short ``model_core`` bench, the ref1-cut fault on ``blk_vcmbuf``
+     - R7: 12 min 50 s wall (spec 704 s, faults 36 s). R11, with power-down and all-pass: 40 min 16 s; R13:
+       22 min 25 s; R14: 18 min 21 s (spec 1,020 s, faults 43 s).
+       T1: THD 1.0883 / 1.6602 % at 100 steps a period against 1.0914 / 1.6661 % at 0.05 ns (tt / ss), after the
+       rework 1.1886 / 1.7710 against 1.1920 / 1.7769: within 0.006 points (at most 0.02)
+     - met (R11's 40 min brought under 20 by the four attempts in ``doc/failures.md``, "CI time")
    * - DR25
      - S2, S3: ``make sim`` timed on one core; ``make tune F0=100e6`` timed
      - S2: notch at ss_hot in 51 s, each figure printed as measured; S3: 36 / 41 / 45 / 45 s (notch / bp / lp /
@@ -233,25 +240,33 @@ Scratch and bench runs behind the mends are named in ``doc/failures.md``.
        explanation in the datasheet alone
      - done
    * - DR27
-     - the Style paragraph, file by file
-     - not taken in this release
-     - open
+     - the Style paragraph, file by file; the command benches in ``benches/``; one layout picture
+     - a count of every comment in the committed sources (schematic texts, SPICE, Tcl, Make, Verilog, gnuplot,
+       TOML) at the release: 451 of 591 bare lower-case labels of two to five words (76 %); no ruled lines; the six files
+       named open on code
+     - done
    * - DR28
      - each break point drawn as a kit metal resistor, swapped for its probe by the bench
      - xf is a core port joined one level up through a 0 V source while that level is a schematic; the metal
        resistor comes with the macro
      - open (the macro)
    * - DR29
-     - the ``allpass`` bench with its own IS2 law
-     - not built
-     - open
+     - the ``allpass`` bench: IS1 by the band-pass trim, IS2 on its all-pass law (9 + 20 x code uA) trimmed for
+       the flattest magnitude (``ap_ripple``, ``ap_phase``, ``ap_is2_margin``; ``ap_q`` reported); AP1 to AP3
+     - R14: ripple 2.19 / 1.86 / 2.63 / 2.15 / 2.25 dB (at most 2); phase -197.3 / -194.0 / -199.8 / -194.9 /
+       -201.6 deg (-180 +- 15); IS2 code 4 / 6 / 4 / 13 / 2 (2 to 13); Q 1.112 / 0.920 / 1.189 / 0.917 / 1.029
+     - the law and its code met; ripple and phase missed at four and three corners, three attempts, listed
    * - DR30
-     - the ``pd`` bench: standby current and wake-up
-     - not built
-     - open
+     - the ``pd`` bench (``standby_tt``, ``standby``, ``wake``, ``wake_change``); ``blk_vcmbuf``'s standby
+       (``vcmbuf_standby``) and the ref1-cut fault on it; B1 to B3
+     - R14: standby 0.294 / 0.274 / 3.560 / 0.363 / 0.273 uA (at most 1 at tt, 10 elsewhere); wake-up
+       0.49 / 0.60 / 0.72 / 0.56 / 0.40 us, after a change 0.50 / 0.62 / 0.46 / 0.57 / 0.43 us (at most 20);
+       vcmbuf 0.00049 / 0.00025 / 0.13 / 0.0015 / 0.00036 uA (at most 0.5); F5, the ref1-cut fault: 3.8 to
+       10.4 uA
+     - met
    * - DR31
      - a clean-clone CI with the macro drawn
-     - R7 without the macro: 12 min 50 s
+     - R14 without the macro: 18 min 21 s
      - open (the macro)
    * - DR32
      - the two-parameter large-signal law a pair, checked on the ota bench's HD2 and HD3
@@ -280,12 +295,15 @@ Scratch and bench runs behind the mends are named in ``doc/failures.md``.
        and Q 0.977; F3: alpha1 0.926 to 0.944
      - met
    * - logic
-     - ``logic`` (Icarus, RTL and gate netlist), ``flow`` (ORFS on sky130hd, slow and fast Liberty, 5 %
-       derate); the swapped-modes fault
-     - R7: 0 failures; setup slack 0.348 ns, hold 1.469 ns, 0 violations
+     - ``logic`` (Icarus, RTL and gate netlist, every state of m2, m1, m0 and pd), ``flow`` (ORFS on sky130hd,
+       slow and fast Liberty, 5 % derate), ``blk_modedec`` (the gate netlist's 16 states at every corner); the
+       swapped-modes fault
+     - R14: 0 failures; setup slack 1.600 ns, hold 1.108 ns, 0 violations; every output at its rail in
+       all 16 states at every corner; the decoder 130 devices (486 in R11, ``doc/failures.md``, "CI time")
      - met
    * - housekeeping
-     - one document folder; pending rows speak of parts; the figures in ``doc/datasheet.md`` from R7
+     - one document folder; pending rows speak of parts; the figures in ``doc/datasheet.md`` from R14; the
+       command benches in ``benches/``
      - ``doc/``; ``signoff/pending``; README
      - done
 

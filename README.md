@@ -9,9 +9,9 @@ corner with the run that made it, the trim, the model, standby and wake-up, and 
 
 ## Results
 
-In run R10 (`bash .ci/run` on a clean clone of commit R10COMMIT) `signoff run signoff/mccta.toml` ends
-SIGNOFF PASS and `signoff run signoff/penmix.toml` SIGNOFF OPEN: the rows it misses stand on
-`signoff/pending`, each with its best figure and its recorded attempts. The whole of CI took R10TIME on 8
+In run R14 (`bash .ci/run` on a clean clone of commit dfd5944) `signoff run signoff/mccta.toml` ends
+SIGNOFF PASS and `signoff run signoff/penmix.toml` SIGNOFF OPEN: the eight rows it misses stand on
+`signoff/pending`, each with its best figure and its recorded attempts. The whole of CI took 18 min 21 s on 8
 cores.
 
 ## Set-up

@@ -558,13 +558,14 @@ moved by the loops' net excess phase, the notch's cause too; the buffer and outs
 
 ## CI time
 
-Runs: R11 and R12 (the clean-clone CIs, doc/design_review.rst); D2, scratch copies of the `codestep` deck at tt
+Runs: R11 to R14 (the clean-clone CIs, doc/design_review.rst); D2, scratch copies of the `codestep` deck at tt
 (commit 7208075) and of its operating point alone, on one core; N1, `signoff sim signoff/penmix.toml stability
 --corner tt` (with its ten mismatch samples) at commit 7208075, with and without the `noopiter` option, side by
 side; A2, `signoff sim` of codestep, pd, startup and modes at tt on attempt 3's tree; D3, `signoff sim
-signoff/penmix.toml codestep --corner tt` at commits 7208075 and 74f2fa5, each alone on the machine.
+signoff/penmix.toml codestep --corner tt` at commits 7208075 and 74f2fa5, each alone on the machine; T2,
+`blk_biasdac` and `codestep` at tt and ss on copies of commit 74f2fa5 at three largest steps each, side by side.
 
-**CI took 40 min 16 s** (R11; at most 20). The spec stage ran 2,185 s on 8 cores, the run folders' times add to
+**CI took 40 min 16 s** (R11; at most 20; 18 min 21 s in R14 after the four attempts below). The spec stage ran 2,185 s on 8 cores, the run folders' times add to
 about 16,400 core-seconds: model 3,291, stability 3,132, codestep 1,376, tuned 1,237, f0law 1,055, allpass
 983, notch 932, startup 887, pd 838, blk_biasdac 822, ac_mid 740, the rest under 300 each. The faults stage
 ran 184 s, most of it the `pd` bench at tt that the ref1-cut fault reran.
@@ -583,4 +584,11 @@ Attempt 2 (commit 2fd28b4): operating points go straight to gmin stepping (`noop
 beside the router's pfets on each of s1b, s2b and s3b, the decoder's SDC loads set to what its pins now see
 (0.02 to 0.1 pF, from 0.15 to 1.2) and the flow's port buffers left out: the decoder is 130 devices, and
 `codestep` at tt takes 110 s on one idle core against 201 s at commit 7208075 (D3); A2 against R11:
-lp_stopband 52.99 against 52.74 dB, wake 0.493 against 0.499 us, every other row at tt within 0.2 %. CI: R13.
+lp_stopband 52.99 against 52.74 dB, wake 0.493 against 0.499 us, every other row at tt within 0.2 %. R13: 22 min
+25 s (spec 1,243 s, faults 57 s; about 9,400 core-seconds). Attempt 4 (commit dfd5944): the largest step of
+the two block-level transients that ran on a fixed fine step, set by T2: `blk_biasdac` at 20 ns (113 s to 41 s
+at tt; dac_settle 378.2 / 377.5 ns at tt, 440.6 / 442.9 ns at ss, the DNL and currents unchanged) and
+`codestep` at 2 ns (116 s to 69 s; code_steps_settle 0.0443 / 0.0442 mV at tt, 0.0631 / 0.0607 mV at ss, the
+group and nb figures within 1.2 %; at 4 ns the ripple moved 2.7 % at tt, not kept). R14: 18 min 21 s (spec
+1,020 s, faults 43 s); against R13 only those two benches' rows moved, each within 1.5 % at every corner
+(dac2_settle 119.7 / 118.0 ns at ff_cold), and every other figure is the same.

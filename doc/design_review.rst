@@ -241,9 +241,9 @@ Scratch and bench runs behind the mends are named in ``doc/failures.md``.
      - done
    * - DR27
      - the Style paragraph, file by file; the command benches in ``benches/``; one layout picture
-     - a count of every comment in the committed sources (schematic texts, SPICE, Tcl, Make, Verilog, gnuplot,
-       TOML) at the release: 451 of 591 bare lower-case labels of two to five words (76 %); no ruled lines; the six files
-       named open on code
+     - a scratch script's count of every comment in the committed sources (schematic texts, SPICE, Tcl, Make,
+       Verilog, gnuplot, TOML) at commit 5ad789e: 451 of 591 bare lower-case labels of two to five words (76 %);
+       no ruled comment lines (grep); the six files named open on code
      - done
    * - DR28
      - each break point drawn as a kit metal resistor, swapped for its probe by the bench

@@ -42,6 +42,8 @@ Runs
 - **R14**: the same on a clean clone of commit dfd5944: exit 0 in 18 min 21 s (spec 1,020 s, faults 43 s);
   tcltests 71 passed, 0 failed; mccta SIGNOFF PASS; penmix SIGNOFF OPEN (spec 59 of 67 items, the eight
   misses on ``signoff/pending``; faults 4 of 4 caught). The datasheet's tables are R14's.
+- **R15**: the same on a clean clone of commit d6140d2 (R14's design with its records): exit 0 in 13 min 7 s
+  (spec 716 s, faults 43 s); its values.csv equal to R14's, line for line.
 - **D2, D3, N1, A2, T2**: the runs behind the CI's time (``doc/failures.md``, "CI time").
 - **B1, B2, B3**: ``blk_vcmbuf``, ``blk_outbuf`` and ``blk_outsel`` at the five corners on the working trees
   before commit 4ea4e67 (B1, B2) and after 882bdcd (B3, ``blk_vcmbuf``).
@@ -225,7 +227,7 @@ Scratch and bench runs behind the mends are named in ``doc/failures.md``.
        ``tuned`` prints the headroom from its own THD transient; ``codestep`` on 1.2 us steps; the Z1 copy fault
        on the short ``model_core`` bench, the ref1-cut fault on ``blk_vcmbuf``
      - R7: 12 min 50 s wall (spec 704 s, faults 36 s). R11, with power-down and all-pass: 40 min 16 s; R13:
-       22 min 25 s; R14: 18 min 21 s (spec 1,020 s, faults 43 s).
+       22 min 25 s; R14: 18 min 21 s (spec 1,020 s, faults 43 s); R15, the same design: 13 min 7 s.
        T1: THD 1.0883 / 1.6602 % at 100 steps a period against 1.0914 / 1.6661 % at 0.05 ns (tt / ss), after the
        rework 1.1886 / 1.7710 against 1.1920 / 1.7769: within 0.006 points (at most 0.02)
      - met (R11's 40 min brought under 20 by the four attempts in ``doc/failures.md``, "CI time")

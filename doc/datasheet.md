@@ -40,7 +40,7 @@ The band-pass bandwidth w0/Q does not depend on gm1, so IS1 trims f0 and then IS
 | vref | input | the system's 0.9 V behind 10 kohm; filtered on chip by vcmbuf |
 | iref | input | 10 uA into the chip |
 | m2, m1, m0 | static logic | the response (table below) |
-| pd | static logic | 1: standby; 0: running |
+| pd | static logic | 1: standby, out held low and vcm on vref (Power-down below); 0: running |
 | is1b4..is1b0 | static logic | f0 trim, code 0 to 31: N = 8 + code gm1 slices |
 | is2b3..is2b0 | static logic | Q trim, code 0 to 15: IS2 = (4 + code) x 12 uA; in all-pass IS2 = 9 + 20 x code uA |
 | iz3 | output | the Z3 current (the current-mode output), to be held near 0.9 V by its load |

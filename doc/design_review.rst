@@ -301,7 +301,7 @@ Scratch and bench runs behind the mends are named in ``doc/failures.md``.
        slow and fast Liberty, 5 % derate), ``blk_modedec`` (the gate netlist's 16 states at every corner); the
        swapped-modes fault
      - R14: 0 failures; setup slack 1.600 ns, hold 1.108 ns, 0 violations; every output at its rail in
-       all 16 states at every corner; the decoder 130 devices (486 in R11, ``doc/failures.md``, "CI time")
+       all 16 states at every corner; the decoder 134 devices (486 in R11, ``doc/failures.md``, "CI time")
      - met
    * - housekeeping
      - one document folder; pending rows speak of parts; the figures in ``doc/datasheet.md`` from R14; the

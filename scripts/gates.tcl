@@ -34,7 +34,9 @@ proc header_ports {text} {
 }
 
 # instances of the gate netlist
-proc instances {text} {
+proc instances {text {aliases_var ""}} {
+    if {$aliases_var ne ""} { upvar 1 $aliases_var aliases }
+    set aliases {}
     regsub -all {//[^\n]*} $text {} text
     if {![regexp {module\s+modedec\s*\(([^)]*)\)\s*;(.*)endmodule} $text -> portlist body]} {
         fail "no module modedec in the netlist"
@@ -46,7 +48,7 @@ proc instances {text} {
         if {$stmt eq "" || [regexp {^(input|output|inout|wire|assign)\M} $stmt]} {
             if {[string match assign* $stmt]} {
                 if {![regexp {^assign (\w+) = (\w+)$} $stmt -> lhs rhs]} { fail "not a net's alias: $stmt" }
-                lappend ::aliases $lhs $rhs
+                lappend aliases $lhs $rhs
             }
             continue
         }
@@ -85,13 +87,18 @@ switch -- $what {
         append out "* that the flow wired to an input joins it through a 0 V source.\n"
         append out ".subckt modedec $ports\n"
         set n 0
-        set ::aliases {}
-        set insts [instances $text]
-        # an output on an inner wire takes its name; on an input, a 0 V source
+        set insts [instances $text aliases]
+        # an output on an inner wire takes its name; on an input or a taken wire, a 0 V source
         set rename {}
         set feeds ""
-        foreach {lhs rhs} $::aliases {
-            if {$rhs in $ports} { append feeds "V$lhs $lhs $rhs 0\n" } else { dict set rename $rhs $lhs }
+        foreach {lhs rhs} $aliases {
+            if {$rhs in $ports} {
+                append feeds "V$lhs $lhs $rhs 0\n"
+            } elseif {[dict exists $rename $rhs]} {
+                append feeds "V$lhs $lhs [dict get $rename $rhs] 0\n"
+            } else {
+                dict set rename $rhs $lhs
+            }
         }
         foreach inst $insts {
             lassign $inst cell name map

@@ -231,7 +231,7 @@ At the five corners (the `pd` bench, R14; levels late in the first standby windo
 | z2 (V) | 0.898 | 0.898 | 0.899 | 0.895 | 0.900 |
 | out (mV) | 0.0002 | 0.0000 | 0.0070 | 0.0027 | 0.0000 |
 
-vcmbuf alone draws 0.0002 to 0.13 uA in standby (its block bench, row vcmbuf_standby), and a ref1 cut tied on
+vcmbuf alone draws 0.0002 to 0.13 uA in standby (its block bench, row vcmbuf_standby, R14), and a ref1 cut tied on
 (the planted fault tests/faults/vcmbuf_ref1_cut_tied_on.patch) reads 3.8 to 10.4 uA there and fails the row
 (run F5). y and z1 hold no level in standby: they sit where the off devices' leakage leaves them, inside the
 rails, and the wake-up figures include their return.
@@ -333,7 +333,7 @@ at an IS2 DAC unit (38.4 mV at IS2 code 11, R14; 47.5 mV at code 10 in R7; pendi
 - Router: lvt transmission gates (nfet 33/0.15 in deep n-well, pfet 250/0.35), each device's body on its own
   side: Ron 43.7 ohm at most at ss over 0.9 +- 0.15 V (inroute_ron, R14). A local driver (two inverters, the
   second 8/4 um) on each of s1b, s2b and s3b drives the ~1 pF of pfet and clamp gates, so the decoder's
-  outputs see a few fF and it is 130 devices of the kit's smallest cells.
+  outputs see a few fF and the decoder is 134 devices in 15 cells of drive 1 to 4 (netlist/modedec.spice).
 - Output buffer: an lvt NMOS source follower 80/0.25 in deep n-well, body on its source, on a 300 uA sink.
 - vcmbuf: a flipped-voltage follower with a servo, about 110 pF of MOS capacitance by the schematic's sizes
   for the reference's filter, the servo's pole and a snubber; vcm's impedance is at most 12 ohm at 12 MHz

@@ -505,7 +505,9 @@ the merge of main's xf port (commit d2d38b0, the same command) 1.27 % and 3.37 %
 
 Runs: the `pd` bench at the five corners on the working tree before commit d2f05c0 (with the first cut of the
 standby cells), and `blk_vcmbuf`, `blk_outbuf`, `blk_outsel` at the five corners on the working tree before
-commit 4ea4e67 (runs B1, then B2 after the fix below).
+commit 4ea4e67 (runs B1, then B2 after the fix below). W1: `signoff sim signoff/penmix.toml` of `startup` at ss,
+`model_core` at ff_cold, `blk_outbuf` at tt and ss and `blk_modedec` at tt, one core each, on the working tree
+after commit 882bdcd with the fixes below (the decoder bench's old and new decks both at tt).
 
 **The pd bench's supply current rang point to point** (first pd deck, trapezoidal integration), so the
 wake-up's 1 % window on it did not read the circuit. Cause: the trapezoidal rule's undamped mode on the
@@ -522,19 +524,20 @@ ref1 cut read 12 to 23 mV where "<1 mV" stood). The device texts now give B2's s
 **The filter latched at start-up at ss** (run R10, the clean-clone CI of commit 882bdcd: ref1 at 0.903 V, the
 `startup` row failed). Cause: vcmbuf's pbf and pbr filters are joined to their diode line pbl by pfet
 switches, and at ss cold a pfet W 0.42 cannot pass pbl's ~0.52 V, so the filters, pulled to vdd during the
-supply's ramp, never came back. Fix: an nfet beside each, on pdx (transmission gates). `startup` at ss on the
-working tree after 882bdcd: settled in 19.8 us, ref1 1.107 V.
+supply's ramp, never came back. Fix: an nfet beside each, on pdx (transmission gates). W1: `startup` at ss
+settled in 19.8 us, ref1 1.107 V.
 
 **The model fixture's operating point failed at ff_cold** (R10: "gmin stepping failed"; model_alpha1,
 model_alpha2, model_beta, the tracking and model rows gave no figure and the Z1 copy fault went uncaught).
-Cause: outbuf's series sink cut, an nfet W 80 on pdb between out and the sink, left out's node with no DC
-path in the solver's gmin steps. The cut was redundant (the bias DAC holds nb at vss in standby, so the sink
+Cause, found by bisection on a scratch copy of the fixture: outbuf's series sink cut (an nfet W 80 on pdb
+between out and the sink); with it removed, gmin stepping completes. The cut was redundant (the bias DAC holds nb at vss in standby, so the sink
 is off) and cost ~5 mV of the sink's headroom. Fix: the cut removed, and with it outbuf's pdb pin;
-`model_core` at ff_cold runs in 21 s (46.7 s in R10, on source stepping).
+W1: `model_core` at ff_cold runs in 21 s and gives alpha1 1.0002 (46.7 s in R10, on source stepping).
 
 **The decoder bench was killed** (R10, exit -9 at tt). Cause: sixteen instances of the gate netlist, one a
-state, each with its own copy of the kit's binned models: 6.3 GB for one operating point and 113 s. Fix: one
-instance, the sixteen states stepped by `alter` and an operating point each: 5 s, the same 192 levels.
+state, each with its own copy of the kit's binned models: 6.3 GB for one operating point (read off `ps` in a
+scratch copy of its deck) and 113 s (W1). Fix: one instance, the sixteen states stepped by `alter` and an
+operating point each: 5 s, the same 192 levels (W1).
 
 **B2's drops at ss were read with pbf unsettled.** With the transmission gates (run B3: `blk_vcmbuf` at the five
 corners on the working tree after 882bdcd) the cuts drop 59 to 90 mV (M1X), 4 to 34 mV (M2X, 34 at ss) and 12
@@ -582,7 +585,7 @@ Attempt 2 (commit 2fd28b4): operating points go straight to gmin stepping (`noop
 1,542 s, every figure the same) and the ref1-cut fault judged on vcmbuf's block bench (row vcmbuf_standby,
 5 s a corner); its CI (R12) was stopped unfinished for attempt 3. Attempt 3 (commit 74f2fa5): a local driver
 beside the router's pfets on each of s1b, s2b and s3b, the decoder's SDC loads set to what its pins now see
-(0.02 to 0.1 pF, from 0.15 to 1.2) and the flow's port buffers left out: the decoder is 130 devices, and
+(0.02 to 0.1 pF, from 0.15 to 1.2) and the flow's port buffers left out: the decoder is 134 devices, and
 `codestep` at tt takes 110 s on one idle core against 201 s at commit 7208075 (D3); A2 against R11:
 lp_stopband 52.99 against 52.74 dB, wake 0.493 against 0.499 us, every other row at tt within 0.2 %. R13: 22 min
 25 s (spec 1,243 s, faults 57 s; about 9,400 core-seconds). Attempt 4 (commit dfd5944): the largest step of

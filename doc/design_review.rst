@@ -44,6 +44,8 @@ Runs
   misses on ``signoff/pending``; faults 4 of 4 caught). The datasheet's tables are R14's.
 - **R15**: the same on a clean clone of commit d6140d2 (R14's design with its records): exit 0 in 13 min 7 s
   (spec 716 s, faults 43 s); its values.csv equal to R14's, line for line.
+- **R16**: the same on a clean clone of commit c6e0a03 (the review's mends): exit 0 in 17 min 32 s (spec 969 s,
+  faults 46 s); its values.csv equal to R14's, line for line.
 - **D2, D3, N1, A2, T2**: the runs behind the CI's time (``doc/failures.md``, "CI time").
 - **B1, B2, B3**: ``blk_vcmbuf``, ``blk_outbuf`` and ``blk_outsel`` at the five corners on the working trees
   before commit 4ea4e67 (B1, B2) and after 882bdcd (B3, ``blk_vcmbuf``).

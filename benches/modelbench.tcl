@@ -41,6 +41,33 @@ proc nearest {vals target} {
 }
 proc column {p pairs key tag} { lmap m [model::bp $p $pairs $tag] {dict get $m $key} }
 
+# make tune: f0 first, then q
+proc predict {p f0t qt} {
+    set c2 8
+    for {set pass 1} {$pass <= 2} {incr pass} {
+        set f0s [column $p [lmap c [lsearch -all [lrepeat 32 x] x] {list $c $c2}] f0 tune_f0_$pass]
+        set known [lsearch -all -inline -not $f0s none]
+        set lo [tcl::mathfunc::min {*}$known]; set hi [tcl::mathfunc::max {*}$known]
+        # reach plus 2 %
+        if {$f0t < $lo * 0.98 || $f0t > $hi * 1.02} {
+            penmix::fail [format "F0 = %.4g MHz lies outside the range this corner reaches on the model (IS2 %d): %.3f to %.3f MHz" \
+                [expr {$f0t / 1e6}] $c2 [expr {$lo / 1e6}] [expr {$hi / 1e6}]]
+        }
+        set c1 [nearest $f0s $f0t]
+        set qs [column $p [lmap c [lsearch -all [lrepeat 16 x] x] {list $c1 $c}] q tune_q_$pass]
+        set known [lsearch -all -inline -not $qs none]
+        set qlo [tcl::mathfunc::min {*}$known]; set qhi [tcl::mathfunc::max {*}$known]
+        if {$qt < $qlo * 0.95 || $qt > $qhi * 1.05} {
+            penmix::fail [format "Q = %.4g lies outside the range IS2 reaches on the model at IS1 %d: %.3f to %.3f" $qt $c1 $qlo $qhi]
+        }
+        set n2 [nearest $qs $qt]
+        puts stderr "tune: pass $pass: IS1 $c1 (model f0 [format %.4f [expr {[lindex $f0s $c1] / 1e6}]] MHz at IS2 $c2), IS2 $n2 (model Q [format %.4f [lindex $qs $n2]])"
+        if {$n2 == $c2} break
+        set c2 $n2
+    }
+    return [list $c1 $n2]
+}
+
 switch $task {
     bench {
         # the trim keeps a railed code pair, so that the model is still judged there
@@ -79,32 +106,18 @@ switch $task {
         }
         puts [format "eq_f0_err_pct = %.3f" $eqf]
         puts [format "eq_q_err_pct = %.3f" $eqq]
+
+        # thd at make tune's codes
+        lassign [predict $p 12e6 1.0] k1 k2
+        set r [penmix::bp $k1 $k2]
+        puts "tune_is1_code = $k1"
+        puts "tune_is2_code = $k2"
+        puts [format "tune_f0_mhz = %.4f" [expr {[dict get $r f0] / 1e6}]]
+        puts [format "tune_q = %.4f" [dict get $r q]]
+        puts [format "thd_tune_pct = %.4f" [penmix::thd $k1 $k2 1 0.1 12e6]]
     }
     tune {
-        # f0 first, then q
-        set c2 8
-        for {set pass 1} {$pass <= 2} {incr pass} {
-            set f0s [column $p [lmap c [lsearch -all [lrepeat 32 x] x] {list $c $c2}] f0 tune_f0_$pass]
-            set known [lsearch -all -inline -not $f0s none]
-            set lo [tcl::mathfunc::min {*}$known]; set hi [tcl::mathfunc::max {*}$known]
-            # reach plus 2 %
-            if {$f0t < $lo * 0.98 || $f0t > $hi * 1.02} {
-                penmix::fail [format "F0 = %.4g MHz lies outside the range this corner reaches on the model (IS2 %d): %.3f to %.3f MHz" \
-                    [expr {$f0t / 1e6}] $c2 [expr {$lo / 1e6}] [expr {$hi / 1e6}]]
-            }
-            set c1 [nearest $f0s $f0t]
-            set qs [column $p [lmap c [lsearch -all [lrepeat 16 x] x] {list $c1 $c}] q tune_q_$pass]
-            set known [lsearch -all -inline -not $qs none]
-            set qlo [tcl::mathfunc::min {*}$known]; set qhi [tcl::mathfunc::max {*}$known]
-            if {$qt < $qlo * 0.95 || $qt > $qhi * 1.05} {
-                penmix::fail [format "Q = %.4g lies outside the range IS2 reaches on the model at IS1 %d: %.3f to %.3f" $qt $c1 $qlo $qhi]
-            }
-            set n2 [nearest $qs $qt]
-            puts stderr "tune: pass $pass: IS1 $c1 (model f0 [format %.4f [expr {[lindex $f0s $c1] / 1e6}]] MHz at IS2 $c2), IS2 $n2 (model Q [format %.4f [lindex $qs $n2]])"
-            if {$n2 == $c2} break
-            set c2 $n2
-        }
-        set c2 $n2
+        lassign [predict $p $f0t $qt] c1 c2
         set m [lindex [model::bp $p [list [list $c1 $c2]] tune_final] 0]
         set r [penmix::bp $c1 $c2]
         set ef [expr {([dict get $r f0] / $f0t - 1) * 100}]

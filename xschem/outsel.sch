@@ -25,18 +25,18 @@ C {lab_pin.sym} 700 0 0 1 {name=l_MP1_G lab=p1g}
 C {lab_pin.sym} 740 -30 0 0 {name=l_MP1_S lab=z1}
 C {lab_pin.sym} 740 0 0 0 {name=l_MP1_B lab=vdd}
 T {z1 pfet, z1 near 1.1 V} 790 -45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 0 0 0 {name=MN2 W=27.0 L=0.15 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 0 0 0 {name=MN2 W=15.0 L=0.15 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 0 {name=l_MN2_D lab=y}
 C {lab_pin.sym} 1220 0 0 1 {name=l_MN2_G lab=n2g}
 C {lab_pin.sym} 1260 30 0 0 {name=l_MN2_S lab=z2}
 C {lab_pin.sym} 1260 0 0 0 {name=l_MN2_B lab=vss}
-T {z2 nfet, low ron at 0.9 V} 1310 -45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 0 0 0 {name=MP2 W=2.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {z2 nfet, bottom of the swing} 1310 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 0 0 0 {name=MP2 W=8.0 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1780 30 0 0 {name=l_MP2_D lab=y}
 C {lab_pin.sym} 1740 0 0 1 {name=l_MP2_G lab=p2g}
 C {lab_pin.sym} 1780 -30 0 0 {name=l_MP2_S lab=z2}
 C {lab_pin.sym} 1780 0 0 0 {name=l_MP2_B lab=vdd}
-T {z2 pfet, top of swing} 1830 -45 0 0 0.2 0.2 {}
+T {z2 pfet, top at ss; ~90 fF with mn2} 1830 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 260 0 0 {name=MA1P W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 290 0 0 {name=l_MA1P_D lab=p1g}
 C {lab_pin.sym} 180 260 0 1 {name=l_MA1P_G lab=sz1}

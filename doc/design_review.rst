@@ -6,7 +6,7 @@ review of the architecture (DR1 to DR11), the second review's two cases, the rev
 the first revision (DR12 to DR20, with its housekeeping), and the review by simulation of the signed-off design
 and of the second revision (DR21 to DR33). No limit was eased. Figures are given tt / ss / ff / ss_hot /
 ff_cold unless a corner is named; rows DR24, DR27, DR29 to DR31 and logic give R14, the others the run they
-name (every row's figure at R14 is in the datasheet's tables).
+name (every row's figure at R17 is in the datasheet's tables).
 
 Runs
 ----
@@ -41,11 +41,14 @@ Runs
 - **R13**: the same on a clean clone of commit 74f2fa5: exit 0 in 22 min 25 s (spec 1,243 s, faults 57 s).
 - **R14**: the same on a clean clone of commit dfd5944: exit 0 in 18 min 21 s (spec 1,020 s, faults 43 s);
   tcltests 71 passed, 0 failed; mccta SIGNOFF PASS; penmix SIGNOFF OPEN (spec 59 of 67 items, the eight
-  misses on ``signoff/pending``; faults 4 of 4 caught). The datasheet's tables are R14's.
+  misses on ``signoff/pending``; faults 4 of 4 caught).
 - **R15**: the same on a clean clone of commit d6140d2 (R14's design with its records): exit 0 in 13 min 7 s
   (spec 716 s, faults 43 s); its values.csv equal to R14's, line for line.
 - **R16**: the same on a clean clone of commit c6e0a03 (the review's mends): exit 0 in 17 min 32 s (spec 969 s,
   faults 46 s); its values.csv equal to R14's, line for line.
+- **R17**: the same on a clean clone of commit 0ca9a5c (outsel's z2 gate balanced): exit 0 in 17 min 10 s (spec
+  935 s, faults 60 s); tcltests 71 passed, 0 failed; mccta SIGNOFF PASS; penmix SIGNOFF OPEN (spec 60 of 68
+  items, the eight misses on ``signoff/pending``; faults 4 of 4 caught). The datasheet's tables are R17's.
 - **D2, D3, N1, A2, T2**: the runs behind the CI's time (``doc/failures.md``, "CI time").
 - **B1, B2, B3**: ``blk_vcmbuf``, ``blk_outbuf`` and ``blk_outsel`` at the five corners on the working trees
   before commit 4ea4e67 (B1, B2) and after 882bdcd (B3, ``blk_vcmbuf``).
@@ -229,7 +232,8 @@ Scratch and bench runs behind the mends are named in ``doc/failures.md``.
        ``tuned`` prints the headroom from its own THD transient; ``codestep`` on 1.2 us steps; the Z1 copy fault
        on the short ``model_core`` bench, the ref1-cut fault on ``blk_vcmbuf``
      - R7: 12 min 50 s wall (spec 704 s, faults 36 s). R11, with power-down and all-pass: 40 min 16 s; R13:
-       22 min 25 s; R14: 18 min 21 s (spec 1,020 s, faults 43 s); R15, the same design: 13 min 7 s.
+       22 min 25 s; R14: 18 min 21 s (spec 1,020 s, faults 43 s); R15, the same design: 13 min 7 s;
+       R17: 17 min 10 s (spec 935 s, faults 60 s).
        T1: THD 1.0883 / 1.6602 % at 100 steps a period against 1.0914 / 1.6661 % at 0.05 ns (tt / ss), after the
        rework 1.1886 / 1.7710 against 1.1920 / 1.7769: within 0.006 points (at most 0.02)
      - met (R11's 40 min brought under 20 by the four attempts in ``doc/failures.md``, "CI time")
@@ -305,8 +309,12 @@ Scratch and bench runs behind the mends are named in ``doc/failures.md``.
      - R14: 0 failures; setup slack 1.600 ns, hold 1.108 ns, 0 violations; every output at its rail in
        all 16 states at every corner; the decoder 134 devices (486 in R11, ``doc/failures.md``, "CI time")
      - met
+   * - make tune THD
+     - ``thd_make_tune`` (``model``); outsel's z2 gate balanced
+     - H1: 2.150 % at ss. R17: 1.16 / 1.93 / 1.39 / 1.41 / 1.36 % (at most 2)
+     - fixed; two attempts not kept
    * - housekeeping
-     - one document folder; pending rows speak of parts; the figures in ``doc/datasheet.md`` from R14; the
+     - one document folder; pending rows speak of parts; the figures in ``doc/datasheet.md`` from R17; the
        command benches in ``benches/``
      - ``doc/``; ``signoff/pending``; README
      - done

@@ -61,6 +61,8 @@ if {![dict size $vals]} { fail "$src/values.csv holds no figure" }
 
 # origin of a figure
 proc origin {figure} {
+    # transistors at the codes the model sets
+    if {$figure eq "model.thd_tune_pct"} { return "extraction at the model's codes" }
     set bench [lindex [split $figure .] 0]
     switch -glob $bench {
         model { return "model against extraction" }
@@ -103,7 +105,13 @@ proc table {names} {
                     if {[dict get $r min] ne "" && $v < [dict get $r min]} { set bad 1 }
                     if {[dict get $r max] ne "" && $v > [dict get $r max]} { set bad 1 }
                 }
-                if {$bad && ![dict get $r stretch]} { lappend cells "**[fmt $v]**" } else { lappend cells [fmt $v] }
+                set shown [fmt $v]
+                # a met figure never printed on its limit
+                set lo [dict get $r min]; set hi [dict get $r max]
+                if {!$bad && [string is double -strict $v] && (($lo ne "" && $v != $lo && $shown <= $lo) || ($hi ne "" && $v != $hi && $shown >= $hi))} {
+                    set shown $v
+                }
+                if {$bad && ![dict get $r stretch]} { lappend cells "**$shown**" } else { lappend cells $shown }
             } elseif {$c in [dict get $r corners]} {
                 lappend cells "no figure"
             } else {

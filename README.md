@@ -9,9 +9,9 @@ corner with the run that made it, the trim, the model, standby and wake-up, and 
 
 ## Results
 
-In run R14 (`bash .ci/run` on a clean clone of commit dfd5944) `signoff run signoff/mccta.toml` ends
+In run R17 (`bash .ci/run` on a clean clone of commit 0ca9a5c) `signoff run signoff/mccta.toml` ends
 SIGNOFF PASS and `signoff run signoff/penmix.toml` SIGNOFF OPEN: the eight rows it misses stand on
-`signoff/pending`, each with its best figure and its recorded attempts. The whole of CI took 18 min 21 s on 8
+`signoff/pending`, each with its best figure and its recorded attempts. The whole of CI took 17 min 10 s on 8
 cores.
 
 ## Set-up
@@ -37,7 +37,7 @@ On a fresh machine of this project's kind (ngspice 45, xschem, Magic, netgen, KL
 | `make gates` | `netlist/modedec.v` and `netlist/modedec.spice`, the filter's decoder on the kit's cells, from the last `make flow` |
 | `make test` | the measurement tcltests, the netlists rebuilt for comparison, the core drawn, then both sign-offs |
 | `make signoff` | both sign-offs alone |
-| `make model CORNER=` | the `model` bench at one corner: block measurements on the extracted core, the Verilog-A model's fit and calibration, its parameters, and its f0 against the transistors' at the tuned codes and the code ends |
+| `make model CORNER=` | the `model` bench at one corner: block measurements on the extracted core, the Verilog-A model's fit and calibration, its parameters, and its f0 against the transistors' at the tuned codes and the code ends, and band-pass THD at the codes `make tune` sets |
 | `make tune F0=12e6 Q=1 [CORNER=]` | IS1 for f0, then IS2 for Q, predicted by the model; the transistors then give f0 and Q at those codes, with their errors (it fails beyond 3 % in f0 or 10 % in Q); an F0 outside 5.986 to 22.01 MHz, the lowest and highest f0 of the `range` bench over the corners (run R6), stops it at once with one message, before any simulation; an F0 or Q out of the model's reach at the corner, Q <= 0 or an unknown corner stops it with a message |
 | `make tune MODE=ap F0=12e6 [CORNER=]` | all-pass: IS1 by the band-pass trim on the transistors, then IS2 on its all-pass law for the flattest magnitude; prints the codes, `ap_ripple_db` and `ap_phase_deg` (2 min 22 s at tt on one core, at commit 769eee8) |
 | `make sweep-tuning [CORNER=]` | the model's f0 and Q over all 32 x 16 code pairs into `doc/tuning/sweep_CORNER.txt` (its header names the commit; pairs with no f0 or Q marked `none`) |

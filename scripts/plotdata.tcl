@@ -112,7 +112,7 @@ foreach a [dict get $r harmonics] {
     lappend lines [format "%d %.4f %.3f" $h [expr {$h * $fin / 1e6}] [expr {20.0 * log10(max($a / $h1, 1e-9))}]]
 }
 dat thd_harmonics.dat $lines
-lappend labels [format "thd_label = %s" [gpstr [format "%.3g V pk from 50 ohm at %.4g MHz: %.3g V pk out, THD %.2f %%" \
+lappend labels [format "thd_label = %s" [gpstr [format "%.3g V pk open-circuit from 50 ohm at %.4g MHz: %.3g V pk out, THD %.2f %%" \
     $vpk [expr {$fin / 1e6}] $h1 [dict get $r thd_pct]]]]
 puts [format "plotdata: THD %.4f %% at codes %s/%s from %s" [dict get $r thd_pct] $t1 $t2 $thdraw]
 

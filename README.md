@@ -26,7 +26,7 @@ On a fresh machine of this project's kind (ngspice 45, xschem, Magic, netgen, KL
 
 | target | what it does |
 |---|---|
-| `make sim CORNER=tt\|ss\|ff\|ss_hot\|ff_cold MODE=lp\|bp\|hp\|notch\|ap [IS1=0..31 IS2=0..15]` | the whole filter at one corner, on the drawn core's extraction: AC (f0, Q, gain at f0; in all-pass the magnitude's ripple from 1 to 48 MHz and the phase at 12 MHz), `.noise` (100 kHz to 100 MHz) and a transient (THD of 200 mV peak-to-peak from 50 ohm at 12 MHz, at 1.2 MHz in notch mode, whose f0 is notched out; 18 periods to settle, 12 measured, 100 steps a period); mid codes 16/8 unless given; each figure is printed as it is measured; 36 s (notch) to 45 s (lp, hp) a mode at ss_hot on one core (`make sim CORNER=ss_hot MODE=...` at commit 5311f9b), 81 s in all-pass (`make sim CORNER=ss_hot MODE=ap IS1=28 IS2=13` at commit 769eee8) |
+| `make sim CORNER=tt\|ss\|ff\|ss_hot\|ff_cold MODE=lp\|bp\|hp\|notch\|ap [IS1=0..31 IS2=0..15]` | the whole filter at one corner, on the drawn core's extraction: AC (f0, Q, gain at f0; in all-pass the magnitude's ripple from 1 to 48 MHz and the phase at 12 MHz), `.noise` (100 kHz to 100 MHz) and a transient (THD of 200 mV peak-to-peak open-circuit from 50 ohm at 12 MHz, at 1.2 MHz in notch mode, whose f0 is notched out; 18 periods to settle, 12 measured, 100 steps a period); mid codes 16/8 unless given; each figure is printed as it is measured; 36 s (notch) to 45 s (lp, hp) a mode at ss_hot on one core (`make sim CORNER=ss_hot MODE=...` at commit 5311f9b), 81 s in all-pass (`make sim CORNER=ss_hot MODE=ap IS1=28 IS2=13` at commit 769eee8) |
 | `make layout` | draws the MCCTA core: `layout/mccta.tcl` in Magic, into `build/layout/mccta.mag` |
 | `make lvs` | DRC (Magic and KLayout) and netgen LVS of the drawn core (`signoff run signoff/mccta.toml --only drc,lvs`) |
 | `make pex CORNER=` | extracts the core (C only, `signoff extract`) and runs the band-pass at the mid codes on it |

@@ -49,6 +49,8 @@ Runs
 - **R17**: the same on a clean clone of commit 0ca9a5c (outsel's z2 gate balanced): exit 0 in 17 min 10 s (spec
   935 s, faults 60 s); tcltests 71 passed, 0 failed; mccta SIGNOFF PASS; penmix SIGNOFF OPEN (spec 60 of 68
   items, the eight misses on ``signoff/pending``; faults 4 of 4 caught). The datasheet's tables are R17's.
+- **R18**: the same on a clean clone of commit 50ed48f (R17's design with its records): exit 0 in 16 min 43 s
+  (spec 912 s, faults 55 s); its values.csv equal to R17's, line for line.
 - **D2, D3, N1, A2, T2**: the runs behind the CI's time (``doc/failures.md``, "CI time").
 - **B1, B2, B3**: ``blk_vcmbuf``, ``blk_outbuf`` and ``blk_outsel`` at the five corners on the working trees
   before commit 4ea4e67 (B1, B2) and after 882bdcd (B3, ``blk_vcmbuf``).

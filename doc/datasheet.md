@@ -350,7 +350,8 @@ at an IS2 DAC unit (38.4 mV at IS2 code 11, R17; 47.5 mV at code 10 in R7; pendi
   second 8/4 um) on each of s1b, s2b and s3b drives the ~1 pF of pfet and clamp gates, so the decoder's
   outputs see a few fF and the decoder is 134 devices in 15 cells of drive 1 to 4 (netlist/modedec.spice).
 - Output selector: lvt transmission gates from z1 and z2 to the buffer's gate. z2's nfet 15/0.15 and pfet
-  8/0.35 share its swing at 1.71 V and -20 C, at ~90 fF on z2.
+  8/0.35 share its swing at 1.71 V and -20 C, at 89 to 95 fF on z2 over the five corners (`blk_outsel`, run H5
+  of doc/failures.md).
 - Output buffer: an lvt NMOS source follower 80/0.25 in deep n-well, body on its source, on a 300 uA sink.
 - vcmbuf: a flipped-voltage follower with a servo, about 110 pF of MOS capacitance by the schematic's sizes
   for the reference's filter, the servo's pole and a snubber; vcm's impedance is at most 12 ohm at 12 MHz

@@ -599,13 +599,14 @@ group and nb figures within 1.2 %; at 4 ns the ripple moved 2.7 % at tt, not kep
 ## Band-pass THD at make tune's codes
 
 Runs here: H1, `signoff sim signoff/penmix.toml model --corner ss --samples 0` at commit 03fd6f6 (the row
-thd_make_tune on the circuit of d9e547b); H2, `signoff sim signoff/penmix.toml` of `tuned`, `model`,
+thd_make_tune on the circuit of d9e547b), and `blk_outsel` and `blk_outbuf` at tt and ss on that commit; H2, `signoff sim signoff/penmix.toml` of `tuned`, `model`,
 `blk_outbuf`, `blk_outsel`, `modes`, `psrr` and `allpass` at the five corners on attempt 1's tree, with `tuned`
 and `model` at slow transistors, 1.89 V and -20 C (passives high, a scratch configuration); H3, scratch copies
-of `make sim`'s band-pass deck at ss (its THD transient, THD read at out, outbuf's input, z2, y, z1 and x) and of
-the AC decks in band-pass at ss_hot and in all-pass at ss and ss_hot, each with one cell changed; H4,
-`signoff run signoff/penmix.toml` on the tree of commit 0ca9a5c; H5, `tuned` and `model` at slow transistors and
-1.89 V, at -20 and 85 C (the scratch configuration), on that tree.
+of `make sim`'s band-pass deck at ss and at slow transistors, 1.89 V and -20 C (its THD transient, THD read at
+out, outbuf's input, z2, y, z1 and x) and of the AC decks in band-pass at ss_hot and in all-pass at ss and
+ss_hot, each with one cell changed; H4, `signoff run signoff/penmix.toml` on the tree of commit 0ca9a5c; H5,
+`tuned` and `model` at slow transistors and 1.89 V, at -20 and 85 C (the scratch configuration), and
+`blk_outsel` at the five corners, on that tree.
 
 **Band-pass THD 2.150 % at make tune's codes at ss** (H1: codes 18/4, Q 1.054; the tuned bench's own trim lands
 on 18/5, Q 0.981, 1.76 % in R14). Along the path at 18/4 (H3): 1.39 % at y, 1.64 % at z2, 1.98 % at outbuf's
@@ -614,14 +615,14 @@ vss) is nearly off at the top of z2's swing, and the 2/0.35 pfet carried that ha
 resistance into outbuf's input swung with the signal. With the gate replaced by 1 ohm, outbuf's input reads
 z2's 1.64 % and out 1.90 % (H3); outbuf adds the rest, its sink nearest triode at the trough (out 0.109 V).
 Fix: the gate balanced, nfet 15/0.15 and pfet 8/0.35, at the same ~90 fF on z2 (`blk_outsel` 89 to 95 fF at
-the five corners, 92.6 fF before at ss). H4: 1.927 % at ss, 18/4; thd_make_tune 1.16 to 1.93 % at the five
+the five corners in H5, 92.6 fF before at ss in H1). H4: 1.927 % at ss, 18/4; thd_make_tune 1.16 to 1.93 % at the five
 corners; every trim and all-pass code as in R14. H5: 1.61 % at -20 C and 1.56 % at 85 C, where both trims set
 17/5 and 26/11. With a 14/0.15 nfet outbuf's input read 1.70 % against z2's 1.64 % (H3). The gate's resistance
-at 0.9 V rose from 511 to 710 ohm at ss (`blk_outsel`).
+at 0.9 V rose from 511 to 710 ohm at ss (`blk_outsel`, H1 and H5).
 - Attempt 1 (H2, not kept): pfet 16/0.35 and outbuf's follower 160/0.25, which lifts out 33 mV at ss: thd 1.44 %
   and thd_make_tune 1.76 % at ss, 1.45 % at 1.89 V cold. But 65 fF more on z2 raised f0 about 0.8 % at ss_hot,
   its trim moved from IS1 28 to 27, where ap_phase reads -196.9 deg, and ap_ripple at ss rose from 1.857 to
-  2.007 dB: two rows that held would have missed.
+  2.007 dB: two rows that held would have missed. The f0 rise at ss_hot is H3's, at codes 27/10.
 - Attempt 2 (H3, not kept): the balanced gate with a follower of 100 to 160 um, with or without fewer sink units
   (15 to 27): 1.74 to 1.85 % at ss, 18/4. A wider follower flattens outbuf's response and its gate adds to z2.
   At ss_hot each variant moved the all-pass flattest IS2 code from 13 to 14 (its row allows 13 at most), IS1
@@ -629,4 +630,4 @@ at 0.9 V rose from 511 to 710 ohm at ss (`blk_outsel`).
   code 13 by 0.001 dB. ss_hot's ap_phase holds by 0.03 deg (H4), its all-pass code by about 0.01 dB and its IS1
   trim by about 0.15 % of f0 (H3, 14/0.15 and 16/0.15 nfets), so outbuf's response and z2's load stay as they are.
 - Left: outbuf adds about 0.25 % at ss (mostly HD2, from its sink at the trough), and at 1.89 V and -20 C the
-  codes 17/4 read 1.95 % (1.97 % before), though neither trim sets them there.
+  codes 17/4 read 1.95 % (1.97 % before, both H3), though neither trim sets them there.
